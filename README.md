@@ -1,0 +1,41 @@
+# siacell
+
+Siacell draws SKY130 analog layout primitives for delta-sigma converters: matched transistor rows, guard rings and common-centroid arrays of unit current sources, from `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt` on a 1.2 V supply. Each cell is described once by a parameter set. Jinja2 templates render its schematic, and a Python generator writes the Magic Tcl that draws its layout. The first block is dac9, the rotated 9-level current-cell DAC.
+
+## Commands
+
+    make         # every netlist and layout, from source into build/
+    make test    # signoff run on each configuration, then the tests
+
+`make test` is what CI runs (`.ci/run`, which also installs the Python packages and prints `signoff/pending`).
+
+## Sign-off
+
+The project needs the command `signoff`, which judges what the project builds: the kit's KLayout and Magic DRC, Magic extraction with netgen LVS, parasitic extraction, the specification's benches, the project's faults and the lock of the limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every item of the specification that is not met or not built yet.
+
+The limits (`signoff/*.limits.toml`) are copies of locked files and are never edited here.
+
+## Tools
+
+| tool | named in the plan | used here |
+|---|---|---|
+| Python | 3.11 | 3.11.7 |
+| ngspice | 45 | 45 |
+| Magic | 8.3 | 8.3.629 |
+| netgen | | 1.5.321 |
+| KLayout | 0.30 | 0.30.8 (program), 0.30.12 (Python module, from PyPI) |
+| Yosys | | 0.69 |
+| Jinja2 | | 3.1.6 |
+| process kit | sky130A | sky130A under `$PDK_ROOT` |
+
+Magic, netgen, KLayout, ngspice, Yosys and `signoff` come with the machine; `.ci/run` checks for them and installs the rest.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `siacell/` | technology constants, Magic Tcl writer, primitives, array generator, own checks |
+| `siacell/templates/` | Jinja2 SPICE templates of cells and benches |
+| `signoff/` | sign-off configurations, copies of the locked limits, `pending` |
+| `tests/` | pytest tests, `tests/cases/`, `tests/fixtures/`, `tests/faults/` (deliberate test bugs) |
+| `doc/` | primitive reference, sizing record, design review |
