@@ -1,0 +1,143 @@
+Design review of dac9
+=====================
+
+The plan of dac9 was reviewed twice before any of it was built. The first
+review (three readers, each hunting one kind of failure: normal operation,
+limits and mode changes, and budgets) worked its cases with hand calculations
+and short ngspice runs on schematics. The second review read the plan and the
+specification only, and simulated nothing. Every finding below is carried by
+the plan. The last column names the test or run that covers the finding in
+this repository, or says that it is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - At ss, 1.08 V and -40 C the pull-ups of ``sky130_fd_sc_hd`` (pfet_01v8_hvt,
+       threshold near 1.04 V) slow a ``dfxtp_1`` to 5 to 7 ns from clock to Q, and
+       captures at 10 ns are missed. Settling and update fail there, and the kit
+       has no Liberty below 1.28 V that would show it.
+     - high
+     - Slow and cold at low supply is not a CI corner. It is simulated as a
+       crossing and mended or listed with its analysis. Only the three pointer
+       registers stay in the logic macro, and the cells' own lvt latches take the
+       enables.
+     - Not built yet: the crossing study (pending row
+       ``siacell:study:corner_crossings``) and ``tran`` at ss_hot.
+   * - 2
+     - A separate cascode needs about 1.10 V at ss and -40 C. With the on switch
+       holding its source at 0.80 V, no cascode bias keeps both the source and
+       the cascode saturated (9.3 uA at VBC = 0 V, 8.5 uA at 0.1 V).
+     - high
+     - No separate cascode. The conducting switch acts as the cascode of the
+       unit source (9.7 uA at the same corner).
+     - The unit characterisation bench prints the margin above saturation of
+       the source and the switch at the CI corners and at the crossings
+       (see the unit sizing record). The margins of the bias mirror and
+       ``unit_current`` in ``tran`` are not built yet.
+   * - 3
+     - Fifteen hd registers and eight drivers drew 131 uA at tt and 137 uA at
+       ff_cold, over the 120 uA of the specification.
+     - high
+     - The budget is set at ff_cold as 495 fJ a period for logic, latches and
+       drivers. No input register, no enable registers in the macro, one bias
+       branch.
+     - Not built yet: ``supply_current`` on the schematic with the synthesised
+       netlist, and after extraction.
+   * - 4
+     - The extracted-shaping proof could not pass. At the nominal corner the
+       extracted units are equal, so the mismatch is zero, and a slope window
+       applied to each sample rejected 2 to 4 of 30 correct samples.
+     - high
+     - The proof runs on the Monte Carlo samples, with the running-sum bound in
+       each sample and the slope window on the averaged spectrum. A spread
+       under 0.01% fails with a message.
+     - Not built yet (pending rows ``siacell:proof:extracted_shaping`` and
+       ``dac9:spec:unit_mismatch``).
+   * - 5
+     - Measured against ideal levels, the update error failed on a static gain
+       error of 6.9% at ss and -40 C (code 8 read 186 mV, not 200 mV, 0.55 LSB),
+       which ``unit_current`` allows.
+     - medium
+     - The error is taken against the settled level of the same code in the
+       same run.
+     - Not built yet: tests of the ``tran`` post script (a 7% gain error gives
+       0 LSB, an update a period late fails).
+   * - 6
+     - A register on C added a period of loop delay. The user's first-order
+       loop then had poles on the unit circle at fs/6 and clipped 12% of codes.
+     - medium
+     - C is taken at the edge at which the cells switch. There is no input
+       register.
+     - Not built yet: the cocotb test that the cells follow the first edge,
+       and the loop through the RTL that clips no code after 16 samples.
+   * - 7
+     - The guard-ring check read the rings from the manifest. A removed ring
+       left it nothing to test, and the fault was caught by LVS (floating well)
+       or not at all where another tap remained.
+     - medium
+     - The check starts from the transistors in the GDS. The fault keeps the
+       well taps between the rows, so LVS stays clean.
+     - ``tests/test_guard_ring.py`` (closed ring, missing side, side without
+       contacts, transistor outside the ring, manifest without a ring, wrong
+       tap kind, missing and unreadable inputs) and the fault
+       ``missing_guard_ring`` of ``signoff/dac9.toml``, caught by the check
+       while LVS of the patched array matches.
+   * - 8
+     - The CI estimate of 41 minutes held for 8 cores. On 2 cores it came to 64
+       to 131 minutes, with about 8 s of model loading in each ngspice run.
+     - medium
+     - The budget is counted in CPU minutes, under 60 of the 120 that two cores
+       give in an hour, with one ``tran`` run a corner and three CI corners.
+     - ``.ci/run`` prints the time of each step and the total, and is timed
+       pinned to two cores before a change lands.
+
+Second review
+-------------
+
+These cases were found by reading the plan. Neither part that they concern
+(the ``tran`` bench and the pointer logic) exists yet, so neither case could be
+simulated. Both hold for the plan as written. Each has a pending row, and
+the rule below is part of the description of the part that it concerns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 9
+     - A pointer stuck at 7 (its flip-flops missing captures at ss_hot) passes
+       every row. Code c still turns on c cells, the eight periods at code 7
+       read the same unit off eight times, and at code 4 nothing switches, so
+       the supply current falls. The mismatch bench contains no logic, and the
+       paper-sequence proof names no corner, so the block could ship without
+       shaping at that corner.
+     - high
+     - In ``tran``, at every corner and crossing, the eight switch states of
+       each period are compared with the Python pointer model, and any
+       difference fails the bench.
+     - Not built yet (pending row ``siacell:review:pointer_in_tran``).
+   * - 10
+     - C has no hold time. The cell latches are clocked through a fast lvt tree
+       and the pointer through hd buffers of about 0.6 ns each at ss_hot. If C
+       changes 0.2 ns after the edge, the cells take the old code while the
+       pointer may take the new one: after codes 4 and 3, P becomes 2 instead
+       of 3, and the output count stays right while the rotation is lost.
+     - medium
+     - Setup and hold of C at the block's pins are stated for every corner.
+       ``tran`` changes C at the hold limit after the edge and checks which
+       cells are selected.
+     - Not built yet (pending row ``siacell:review:code_hold_time``).

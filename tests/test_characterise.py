@@ -1,0 +1,77 @@
+import math
+
+import pytest
+
+from siacell import characterise
+from siacell.characterise import Case, ParseError, parse
+
+PRINTED = """\
+Circuit: dac9 unit cell 10/5 x 4, tt_mm 1.2 V 27 C
+unit_ua 9.95934
+vsg 0.698734
+m1_margin 0.346966
+sw_margin 0.211027
+m1_gm_id 8.07213
+sample 1 10.172
+sample 2 10.1463
+sample 3 10.2042
+"""
+
+
+def test_parse():
+    figures = parse(PRINTED, samples=3)
+    assert figures["unit_ua"] == pytest.approx(9.95934)
+    assert figures["sw_margin"] == pytest.approx(0.211027)
+    assert figures["samples"] == pytest.approx([10.172, 10.1463, 10.2042])
+
+
+@pytest.mark.parametrize("bad", ["vsg 0.69q", "vsg $&vsg", "vsg", "vsg 0.69 V", "vsg nan", "vsg 1_0"])
+def test_garbled_figure(bad):
+    with pytest.raises(ParseError, match="vsg"):
+        parse(PRINTED.replace("vsg 0.698734", bad), samples=3)
+
+
+def test_missing_figure():
+    with pytest.raises(ParseError, match="m1_margin"):
+        parse(PRINTED.replace("m1_margin 0.346966\n", ""), samples=3)
+
+
+def test_repeated_figure():
+    with pytest.raises(ParseError):
+        parse(PRINTED + "unit_ua 9.9\n", samples=3)
+
+
+def test_missing_sample():
+    with pytest.raises(ParseError):
+        parse(PRINTED.replace("sample 2 10.1463\n", ""), samples=3)
+    with pytest.raises(ParseError):
+        parse(PRINTED, samples=4)
+
+
+def test_garbled_sample():
+    with pytest.raises(ParseError):
+        parse(PRINTED.replace("sample 3 10.2042", "sample 3 10.2.042"), samples=3)
+
+
+def test_sigma_by_hand():
+    # mean 10, squares 0.01 + 0 + 0.01 + 0 over n - 1 = 3
+    sigma = characterise.relative_sigma([9.9, 10.0, 10.1, 10.0])
+    assert sigma == pytest.approx(math.sqrt(0.02 / 3) / 10, rel=1e-12)
+    assert sigma == pytest.approx(0.0081650, abs=1e-7)
+
+
+def test_sigma_needs_two_samples():
+    with pytest.raises(ValueError):
+        characterise.relative_sigma([10.0])
+
+
+def test_chi2_table_value():
+    # 95th percentile of chi-square with 7 degrees of freedom
+    assert characterise.chi2_survival(14.067, 7) == pytest.approx(0.05, abs=1e-4)
+
+
+def test_segments_are_instances():
+    deck = characterise.render(Case("mm", "tt_mm", 1.2, 27, 10, 5, 4, samples=2))
+    assert deck.startswith("dac9 unit cell 10/5 x 4")
+    assert sum(line.startswith("xm2_") for line in deck.splitlines()) == 4
+    assert " m=" not in deck and "mult" not in deck
