@@ -1,16 +1,28 @@
 PYTHON ?= python3
 SOURCES := $(wildcard siacell/*.py siacell/templates/*.j2)
+CELLS := dac9_array row_p_small row_p_large row_n_small row_n_large array_p_small
 
-all: build/dac9_array/dac9_array.gds
+all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 
-build/dac9_array/dac9_array.gds: $(SOURCES)
-	$(PYTHON) -m siacell dac9_array
+define cell_rule
+build/$(1)/$(1).gds: $(SOURCES)
+	$(PYTHON) -m siacell $(1)
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 
 test: all
 	signoff run signoff/dac9.toml
+	signoff run signoff/primitives.toml
+	$(MAKE) rings
 	$(PYTHON) -m pytest -q
+
+rings: all
+	$(foreach cell,$(CELLS),$(PYTHON) -m siacell.checks.guard_ring build/$(cell)/$(cell).gds build/$(cell)/$(cell).manifest.json &&) true
+
+characterise:
+	$(PYTHON) -m siacell.characterise --samples 200
 
 clean:
 	rm -rf build
 
-.PHONY: all test clean
+.PHONY: all test rings characterise clean

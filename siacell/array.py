@@ -10,7 +10,7 @@ ROW_GAP = 2000          # diff to diff between rows
 BUS_LOW = 800           # supply bus, above the diff top of the row below
 RING_CLEAR = 1500       # array to guard ring
 PORT_TRACK = 600        # pitch of the tracks that join a unit's drain lines
-LINE_OFFSET = 2000      # drain lines either side of the drain strip
+LINE_CLEAR = 415        # drain strip to a drain line's via pad, with met1 spacing
 TAP_HALF = 300          # half height of the well taps between rows
 TAP_CLEAR = 1000        # well taps short of the guard ring
 
@@ -36,6 +36,9 @@ class CommonCentroidArray:
         self.row = FetRow(self.device, self.w, self.l, fingers=2 * (len(self.pattern[0]) + 2), dummies=0)
         if self.row.kind[0] != "pdiff" or self.ring != "ntap":
             raise ParameterError(f"device = {self.device}: the array is drawn for pfets in an ntap ring")
+        if self.row.pitch < 2 * LINE_CLEAR:
+            raise ParameterError(
+                f"l = {self.l} um: the gates are too short to carry the drain lines of the array")
         self.columns = len(self.pattern[0]) + 2
         self.rows = len(self.pattern) + 2
         self.ring_primitive = GuardRing(self.ring)
@@ -179,6 +182,8 @@ class CommonCentroidArray:
     def line_x(self, column, unit):
         units = self.column_lines(column)
         drain_x = self.row.sd_centre(0, 2 * column + 1)
+        # lines run midway between the drain strip and the source strips
+        offset = self.row.pitch // 2 // 5 * 5
         if len(units) == 1:
-            return drain_x - LINE_OFFSET
-        return drain_x + (LINE_OFFSET if units.index(unit) else -LINE_OFFSET)
+            return drain_x - offset
+        return drain_x + (offset if units.index(unit) else -offset)

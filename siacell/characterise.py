@@ -34,7 +34,6 @@ EXTRA_CORNERS = (
 
 # width, length, segments per unit
 SIZES = ((10, 5, 4), (12, 6, 4), (8, 4, 4), (12, 6, 1))
-PLAN_SIZE = SIZES[0]
 
 
 class ParseError(ValueError):

@@ -23,7 +23,7 @@ templates = Environment(loader=PackageLoader("siacell", "templates"), undefined=
 
 
 def array_schematic(params=ARRAY):
-    return templates.get_template("dac9_array.spice.j2").render(
+    return templates.get_template("cc_array.spice.j2").render(
         dict(params, fingers=FINGERS, supply="VDDA", gate="VBP"))
 
 

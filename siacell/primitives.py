@@ -20,6 +20,10 @@ VIA = 260               # magic's via1 area: 0.15 um cut with 0.055 um border
 VIA_M1_END = 30         # met1 past magic's via1 area, via.5a
 STRAP = 400             # signal and supply wires
 NWELL_TAP = 180         # nwell enclosure of n+ tap, difftap.10
+BUS_FAR = 1200          # outer edge of the source and drain buses from the diff
+GATE_PAD = 1000         # gate pad left of the row
+RING_SPACE = 1000       # buses to guard ring
+PAD_SIDE = 140          # met1 pad past mcon, wide enough for met1.6
 
 KINDS = {"p": ("pdiff", "pdc", "pfetlvt"), "n": ("ndiff", "ndc", "nfetlvt")}
 TAP_KINDS = {"ntap": ("nsd", "nsc"), "ptap": ("psd", "psc")}
@@ -203,3 +207,71 @@ def centroids(pattern):
             sx, sy, n = sums.get(unit, (0, 0, 0))
             sums[unit] = (sx + x, sy + y, n + 1)
     return {unit: (sx / n, sy / n) for unit, (sx, sy, n) in sorted(sums.items())}
+
+
+def row_cell(name, row, ring_width=0.5):
+    """A FET row as a cell of its own: ports D, G, S and B, dummies tied to S, in its guard ring."""
+    from .magic import Cell
+
+    if row.dummies and row.fingers % 2:
+        raise ParameterError(f"fingers = {row.fingers}: a row with dummies needs an even number")
+    cell = Cell(name)
+    total = row.total
+    active = range(row.dummies, total - row.dummies)
+    heads = ["top" if index in active else "bottom" for index in range(total)]
+    pcs = row.draw(cell, 0, 0, heads)
+    top = row.w_nm
+    source_bus = Rect(-GATE_PAD, -BUS_FAR, row.width(), -BUS_FAR + STRAP)
+    drain_bus = Rect(0, top + BUS_FAR - STRAP, row.width(), top + BUS_FAR)
+
+    for index in range(total + 1):
+        xc = row.sd_centre(0, index)
+        strip = row.strip_m1(xc, 0)
+        drain = row.dummies < index < total - row.dummies and (index - row.dummies) % 2
+        if drain:
+            cell.paint("m1", Rect(strip.x1, strip.y1, strip.x2, drain_bus.y2))
+        else:
+            cell.paint("m1", Rect(strip.x1, source_bus.y1, strip.x2, strip.y2))
+
+    # dummy gates to the source strip beside them
+    half = CONTACT // 2
+    for index in range(total):
+        if index in active:
+            continue
+        pc = pcs[index]
+        xc = row.sd_centre(0, index)
+        cell.paint("li", Rect(xc - half, pc.y1, row.sd_centre(0, index + 1) + half, pc.y2))
+        cell.paint("li", Rect(xc - half, pc.y1, xc + half, CONTACT_INSET + 100))
+
+    # gate strap in li1 over the heads, to a met1 pad at the left
+    first, last = pcs[active.start], pcs[active.stop - 1]
+    pad_x = -GATE_PAD // 2
+    strap = Rect(pad_x - half, first.y1, last.x2 + LI_END, first.y2)
+    cell.paint("li", strap)
+    pad = Rect(pad_x - half, first.y1, pad_x + half, first.y2)
+    cell.paint("mcon", pad)
+    pad_m1 = Rect(pad.x1 - PAD_SIDE, pad.y1 - M1_SIDE, pad.x2 + PAD_SIDE, pad.y2 + M1_SIDE)
+    cell.paint("m1", pad_m1)
+
+    cell.paint("m1", source_bus)
+    cell.paint("m1", drain_bus)
+    kind = "ntap" if row.kind[0] == "pdiff" else "ptap"
+    inner = Rect(source_bus.x1, source_bus.y1, source_bus.x2, drain_bus.y2).grown(RING_SPACE)
+    outer = GuardRing(kind, ring_width).draw(cell, inner)
+    cell.port("D", "m1", drain_bus)
+    cell.port("G", "m1", pad_m1)
+    cell.port("S", "m1", source_bus)
+    cell.port("B", "m1", Rect(outer.x1, outer.y1, outer.x2, inner.y1))
+    manifest = {
+        "cell": name,
+        "grid_um": 0.005,
+        "generator": "siacell.primitives.row_cell",
+        "parameters": {"device": row.device, "w": row.w, "l": row.l, "fingers": row.fingers,
+                       "dummies": row.dummies},
+        "primitives": [{"name": "row", "kind": "fet_row", "ring": "ring", "bbox": cell.bbox().um()}],
+        "devices": [{"name": f"f{index}", "primitive": "row", "device": row.device,
+                     "role": "unit" if index in active else "dummy", "w": row.w, "l": row.l,
+                     "gates": [row.gate(0, 0, index).um()]} for index in range(total)],
+        "rings": [{"name": "ring", "kind": kind, "net": "B", "outer": outer.um(), "inner": inner.um()}],
+    }
+    return cell, manifest

@@ -73,5 +73,6 @@ def test_chi2_table_value():
 def test_segments_are_instances():
     deck = characterise.render(Case("mm", "tt_mm", 1.2, 27, 10, 5, 4, samples=2))
     assert deck.startswith("dac9 unit cell 10/5 x 4")
-    assert sum(line.startswith("xm2_") for line in deck.splitlines()) == 4
-    assert " m=" not in deck and "mult" not in deck
+    instances = [line for line in deck.splitlines() if line.startswith("x")]
+    assert sum(line.startswith("xm2_") for line in instances) == 4
+    assert not any(" m=" in line or "mult=" in line for line in instances)

@@ -13,6 +13,8 @@ vout out 0 {{ vout }}
 ibias vbp 0 {{ ibias }}
 xdiode vbp vbp vdd vdd {{ device }} w={{ "%g" % (width * segments / 4) }} l={{ length }}
 
+* the kit draws mismatch once per instance and scales it by 1/sqrt(mult),
+* so segments are separate instances to get a draw each
 {% for cell in range(1, cells + 1) -%}
 * cell {{ cell }}
 {% for segment in range(1, segments + 1) -%}
