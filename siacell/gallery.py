@@ -2,8 +2,8 @@
 
 from pathlib import Path
 
-from .array import CommonCentroidArray
-from .dac9 import FINGERS, templates
+from . import dac9
+from .dac9 import templates
 from .magic import build
 from .primitives import FetRow, row_cell
 
@@ -20,16 +20,7 @@ ARRAYS = {
 
 
 def build_array(name, outdir):
-    params = dict(ARRAYS[name], name=name)
-    array = CommonCentroidArray(**params)
-    cell = array.draw()
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
-    count = build(cell, array.manifest, outdir)
-    schematic = templates.get_template("cc_array.spice.j2").render(
-        dict(params, fingers=FINGERS, supply="VDDA", gate="VBP"))
-    (outdir / f"{name}.spice").write_text(schematic)
-    return count
+    return dac9.build_array(outdir, dict(ARRAYS[name], name=name))
 
 
 def build_row(name, outdir):
