@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .magic import Cell, ParameterError, Rect, nm
+from .magic import Cell, ParameterError, Rect
 from .primitives import (CONTACT, GuardRing, FetRow, HEAD_GAP, LI_END, STRAP, VIA, check_pattern,
                          centroids, mirror_pattern, via1)
 
@@ -62,13 +62,9 @@ class CommonCentroidArray:
     def draw(self):
         cell = Cell(self.name)
         row = self.row
-        pitch = 2 * row.pitch
         row_pitch = row.w_nm + ROW_GAP
         width = row.width()
         devices = []
-
-        def segment_x(column):
-            return column * pitch
 
         # rows of segments
         for r in range(self.rows):
