@@ -119,7 +119,7 @@ class Cell:
             "drc on",
             "drc check",
             "drc catchup",
-            f'puts "magic drc count: [drc list count total]"',
+            'puts "magic drc count: [drc list count total]"',
             "quit -noprompt",
         ]
         return "\n".join(lines) + "\n"
