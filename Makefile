@@ -2,13 +2,18 @@ PYTHON ?= python3
 SOURCES := $(wildcard siacell/*.py siacell/templates/*.j2)
 CELLS := dac9_array row_p_small row_p_large row_n_small row_n_large array_p_small
 
-all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
+all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) build/dac9_logic/dac9_pointer.v
 
 define cell_rule
 build/$(1)/$(1).gds: $(SOURCES)
 	$(PYTHON) -m siacell $(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+build/dac9_logic/dac9_pointer.v: rtl/dac9_pointer.v flow/synth.tcl
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl
+
+logic: build/dac9_logic/dac9_pointer.v
 
 test: all
 	signoff run signoff/dac9.toml
@@ -25,4 +30,4 @@ characterise:
 clean:
 	rm -rf build
 
-.PHONY: all test rings characterise clean
+.PHONY: all logic test rings characterise clean
