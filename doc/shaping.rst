@@ -1,0 +1,214 @@
+Mismatch shaping of dac9
+========================
+
+Loop
+----
+
+The shaping of the dac9 cell mismatch is checked in a first-order low-pass
+delta-sigma loop, simulated in ``siacell/loop.py`` with NumPy. All signals are
+in LSB, one LSB being one unit cell. The integrator state u starts at 0. At
+every sample n the quantizer gives the code
+
+  q(n) = floor(u(n) + 1/2), clipped to 0 ... 8
+
+and a selection turns on q(n) of the eight cells. The DAC output y(n) is the sum
+of the weights of the cells that are on, with weight_k = 1 + e_k, and the
+integrator takes
+
+  u(n + 1) = u(n) + x(n) - y(n)
+
+The record is 16,384 samples long. The input is a slow sine well inside full
+scale:
+
+  x(n) = 4 + 3 sin(2 pi 13 n / 16384)
+
+It has exactly 13 periods in the record and runs from 1 to 7 LSB, so the codes
+stay between 1 and 7 after the first sample (code 0 at n = 0 comes from the
+reset state) and no code is clipped.
+
+The selection is a callable that takes a code and returns eight enables. Two
+are run:
+
+=========  ==================  =========================================
+name       selection           description
+=========  ==================  =========================================
+rotated    ``Pointer().step``  reference model of ``rtl/dac9_pointer.v``
+rotated    ``--rtl``           ``rtl/dac9_pointer.v`` on Icarus, through
+                               cocotb
+unrotated  ``unrotated``       cells 0 to code - 1
+=========  ==================  =========================================
+
+With ``--rtl`` the loop is closed through the RTL. For every sample the
+testbench drives the code onto C after the falling edge of CLK, reads the
+eight enables 4 ns later, before the rising edge at which the cells' latches
+take them and the pointer takes the code, and feeds them to the modulator.
+The selections of the run are then replayed through a fresh modulator, which
+must arrive at the same codes. ``tests/test_shaping.py`` runs the loop through
+the RTL, requires every rule to pass, and requires the RTL to select exactly
+the cells of the model in each of the 16,384 samples.
+
+The rotated selection follows the low-pass element rotation of section 2.2 of
+"A Noise-Shaping Algorithm of Multi-bit DAC Nonlinearities in Complex Bandpass
+Delta-Sigma AD Modulators". The cells mod8(P + 1) to mod8(P + c) are turned
+on, and then P takes mod8(P + c). The pointer resets to 7, so the first code
+turns on cells from 0, as in the 4, 3, 2, 2, 5 example of that section. The
+loop is also available as the class ``Modulator``, whose ``code()`` and
+``feed(enables)`` step one sample, so that a cocotb testbench can place the RTL
+between the two. Every selection must return eight enables with exactly q(n)
+of them on. Anything else stops the run with a message.
+
+Mismatch
+--------
+
+The cell mismatch e_k is DAC1 of section 4 of the same paper. The values add
+up to 0.005 LSB, not zero, so their mean of 0.000625 LSB is removed from every
+cell before the run, and the command prints the mean it removed. The mean is a
+gain error common to all cells, which no selection can shape. Kept in, it would
+add 8 x 0.000625 = 0.005 LSB to the running sum of the error at every full
+turn of the pointer, so the running sum would drift without bound. The vector
+can be read from a file with ``--mismatch FILE`` (a JSON list of eight
+numbers). A missing file, invalid JSON, a list of another length or an entry
+that is not a finite number stops the command with a message and exit code 2.
+
+====  ==============  ==============  ==========================
+cell  e_k (LSB)       e_k - mean      prefix sum, cells 0 to k
+====  ==============  ==============  ==========================
+0     0.0023          0.001675        0.001675
+1     -0.0015         -0.002125       -0.000450
+2     -0.003          -0.003625       -0.004075
+3     0.0028          0.002175        -0.001900
+4     0.0025          0.001875        -0.000025
+5     0.0029          0.002275        0.002250
+6     -0.001          -0.001625       0.000625
+7     0.0             -0.000625       0
+====  ==============  ==============  ==========================
+
+Measurement
+-----------
+
+The DAC error is the output minus the code, y(n) - q(n). Four figures are
+taken for each selection.
+
+Running sum
+  s(n) is the sum of the error over the samples before n, with s(0) = 0.
+  Section 2.2 of the paper derives the rotation from a DAC with an unbounded
+  row of cells driven by the running sum of the codes, whose output C3(n)
+  differs from the ideal C2(n) by the mismatch summed over the first C2(n)
+  cells, and s(n) is that difference folded onto the ring of eight cells.
+  With rotation the cells turned on from the first sample up to sample n are
+  consecutive around the ring, starting at the cell after the reset
+  pointer. Because the mismatch sums to zero, every full turn adds nothing,
+  and s(n) is the prefix sum of the mismatch over the first mod8(S) cells from
+  that start, S being the sum of the codes so far. The prefix sums from a
+  start cell a are E(a + j) - E(a) for j = 0 ... 7, with E the prefix sums
+  from cell 0 in the table above repeated every eight cells, so their span
+  (max - min) is the same for every start cell. This ring span is
+  0.002250 - (-0.004075) = 0.006325 LSB. The rule is that the span of s(n)
+  over the record may not exceed the ring span. A margin of 1e-9 LSB is
+  allowed, because the float sum of 16,384 outputs near 4 LSB leaves an error
+  of about 2e-12 LSB. The rule holds whatever the reset position of the
+  pointer is.
+
+Spectrum and slope
+  The error spectrum is a Welch average of 15 Hann segments of 2,048 samples
+  with half overlap, each with its mean removed, given as a one-sided density
+  in LSB^2 per fs. The slope is the least-squares line of 10 log10(density)
+  against log10(f) over the fitted band, in dB per decade. The fitted band is
+  4/2048 to 64/2048 fs (0.00195 to 0.03125 fs, the 61 bins 4 to 64). It starts
+  above the main lobe of the Hann window at DC and above the input frequency
+  (13/16384 fs, bin 1.6). At its top, first-order shaping, ``|1 - z^-1|^2``, has
+  a local slope of 19.94 dB per decade. The estimator refuses a band with an
+  edge outside the spectrum (below 0 or above 0.5 fs), a band that reaches DC,
+  a band of fewer than three bins and a band with a zero, negative or
+  non-finite density. On white noise of 16,384 samples its slope scatters by
+  0.7 dB (one sigma).
+
+In-band error
+  The in-band error is the density summed over the bins of the fitted band
+  times the bin width of 1/2048 fs, in LSB^2.
+
+Clipping
+  A code is counted as clipped when floor(u + 1/2) lies outside 0 ... 8. The
+  first 16 samples are not counted.
+
+The run passes when all of these rules hold:
+
+==============================================  ==========================
+rule                                            limit
+==============================================  ==========================
+span of the rotated running sum                 ring span + 1e-9 LSB
+rotated slope                                   17 to 23 dB per decade
+unrotated slope                                 below 5 dB per decade
+rotated in-band error                           below the unrotated one
+clipped codes after sample 16, both runs        0
+==============================================  ==========================
+
+Results
+-------
+
+The figures and the plot were produced by:
+
+.. code-block:: sh
+
+   python3 -m siacell.loop --rtl
+
+The command without ``--rtl`` (the pointer model) prints the same figures,
+because the RTL selects the same cells in every sample. It prints every figure, writes ``build/loop/figures.json`` and
+``build/loop/spectra.png`` and exits with 1 when a rule fails. On this machine
+the rotated loop takes 0.35 to 0.47 s of CPU time with the model and about
+5.5 s through the RTL (the simulator included), and the unrotated loop 0.10
+to 0.17 s. Each run records its own in ``figures.json``.
+
+==============================  ============  ============
+figure                          rotated       unrotated
+==============================  ============  ============
+mean removed (LSB)              0.000625      0.000625
+running sum max (LSB)           0.002250      0.738125
+running sum min (LSB)           -0.004075     -0.065700
+running sum span (LSB)          0.006325      0.803825
+ring span (LSB)                 0.006325      0.006325
+slope (dB per decade)           20.79         -36.37
+in-band error (LSB^2)           8.78e-10      1.75e-06
+in-band error (dB LSB^2)        -90.57        -57.57
+clipped codes after sample 16   0             0
+==============================  ============  ============
+
+All five rules pass. The rotated running sum reaches both ends of the prefix
+sums from cell 0, so its span equals the ring span (to 1.8e-12 LSB). The
+rotated error rises at 20.8 dB per decade in the band, and its in-band error
+is 33.0 dB below that of the unrotated DAC.
+
+The unrotated error falls with frequency instead of lying flat as in the
+fourth-order modulator of the paper. The first-order loop moves mostly between
+two adjacent codes, so the unrotated error is the prefix sum of the mismatch
+interpolated at the input, which is a distortion of the slow sine, plus a
+first-order shaped part. In a one-off 16,384-point Hann FFT of the same error,
+not part of the command, 99.96 % of the in-band power lies at harmonics of the
+13-period input.
+
+The rotated error is set by the pointer sequence and is not random, so its
+slope depends on the input. A one-off sweep of the input,
+not part of the command (7 to 31 periods, amplitudes 2 to 3.5 LSB, 32 inputs),
+gave rotated slopes from 16.9 to 23.5 dB per decade, three of them outside
+17 to 23. The unrotated slope stayed between -38.5 and -22.2 dB per decade,
+the rotated in-band error was 18.6 to 38.7 dB lower, and no code was clipped.
+
+The figure shows both densities, the fitted band (grey) and the fitted lines
+(dashed). The copy in this directory was made by:
+
+.. code-block:: sh
+
+   python3 -m siacell.loop --rtl && cp build/loop/spectra.png doc/shaping_spectra.png
+
+.. image:: shaping_spectra.png
+   :alt: DAC error density of the rotated and the unrotated dac9 against frequency
+
+Fault
+-----
+
+The fault ``pointer_off_by_one`` of ``signoff/dac9.toml`` patches the RTL to
+P(n+1) = mod8(P(n) + c + 1) and runs ``python3 -m siacell.loop --rtl``. The
+pointer then skips a cell at every sample, the running sum leaves the ring
+span, and the command fails the first rule. The test of the measurement with
+the same off-by-one pointer in Python gives a running-sum span of 0.564 LSB
+against the ring span of 0.006325 LSB.
