@@ -1,14 +1,16 @@
 import json
 
 from siacell import loop
+from siacell.loop import BUILD
 from siacell.pointer import Pointer
 
 
-def test_loop_through_the_rtl(tmp_path, capsys):
-    assert loop.main(["--rtl", "--out", str(tmp_path)]) == 0
+def test_loop_through_the_rtl(capsys):
+    assert loop.main(["--rtl"]) == 0
     printed = capsys.readouterr().out
     assert "rotated selection: pointer RTL" in printed
-    figures = json.loads((tmp_path / "figures.json").read_text())
+    figures = json.loads((BUILD / "figures.json").read_text())
+    assert (BUILD / "spectra.png").stat().st_size > 0
     assert figures["pass"] and all(figures["rules"].values())
 
 
