@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SOURCES := $(wildcard siacell/*.py siacell/templates/*.j2)
-CELLS := dac9_array row_p_small row_p_large row_n_small row_n_large array_p_small
+ARRAYS := dac9_array array_p_small
+CELLS := $(ARRAYS) row_p_small row_p_large row_n_small row_n_large
 
 all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) build/dac9_logic/dac9_pointer.v
 
@@ -18,11 +19,12 @@ logic: build/dac9_logic/dac9_pointer.v
 test: all
 	signoff run signoff/dac9.toml
 	signoff run signoff/primitives.toml
-	$(MAKE) rings
+	$(MAKE) checks
 	$(PYTHON) -m pytest -q
 
-rings: all
+checks: all
 	$(foreach cell,$(CELLS),$(PYTHON) -m siacell.checks.guard_ring build/$(cell)/$(cell).gds build/$(cell)/$(cell).manifest.json &&) true
+	$(foreach cell,$(ARRAYS),$(PYTHON) -m siacell.checks.centroid build/$(cell)/$(cell).manifest.json &&) true
 
 characterise:
 	$(PYTHON) -m siacell.characterise --samples 200
@@ -30,4 +32,4 @@ characterise:
 clean:
 	rm -rf build
 
-.PHONY: all logic test rings characterise clean
+.PHONY: all logic test checks characterise clean

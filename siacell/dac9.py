@@ -24,7 +24,8 @@ templates = Environment(loader=PackageLoader("siacell", "templates"), undefined=
 
 def array_schematic(params=ARRAY):
     return templates.get_template("cc_array.spice.j2").render(
-        dict(params, fingers=FINGERS, supply="VDDA", gate="VBP"))
+        dict(params, fingers=FINGERS, supply="VDDA", gate="VBP",
+             widths={int(unit): width for unit, width in (params.get("widths") or {}).items()}))
 
 
 def build_array(outdir, params=ARRAY):

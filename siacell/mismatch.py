@@ -1,0 +1,67 @@
+"""Post script of the mismatch bench: the rms spread of the eight unit currents of one sample."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+UNITS = 8
+LINE = re.compile(r"^\s*unit_ua_(\d+)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(ValueError):
+    pass
+
+
+def parse_currents(text, units=UNITS):
+    """The unit currents printed by the deck, in uA, in unit order."""
+    currents = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            if "unit_ua_" in line:
+                raise BenchError(f"unreadable line: {line.strip()!r}")
+            continue
+        unit = int(match.group(1))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"unit {unit}: {match.group(2)!r} is not a current") from None
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"unit {unit}: {value} uA is not a unit current")
+        if unit in currents:
+            raise BenchError(f"unit {unit} is printed twice")
+        currents[unit] = value
+    missing = [unit for unit in range(units) if unit not in currents]
+    extra = sorted(set(currents) - set(range(units)))
+    if missing or extra:
+        raise BenchError(f"units missing {missing}, unknown {extra}")
+    return [currents[unit] for unit in range(units)]
+
+
+def rms_pct(currents):
+    """rms over the units of I_k / mean - 1, in percent."""
+    if len(currents) < 2:
+        raise BenchError("fewer than two currents")
+    mean = sum(currents) / len(currents)
+    return 100 * math.sqrt(sum((value / mean - 1) ** 2 for value in currents) / len(currents))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("mismatch: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    log = Path(folder) / "run.log"
+    try:
+        currents = parse_currents(log.read_text())
+    except (OSError, BenchError) as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 2
+    print(f"unit_rms_pct = {rms_pct(currents):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
