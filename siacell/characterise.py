@@ -21,7 +21,7 @@ MISMATCH_PARAMETER = "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt"
 
 FIGURES = ("unit_ua", "vsg", "m1_margin", "sw_margin", "m1_gm_id")
 SEED = 1
-JOBS = 4
+JOBS = 3
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -34,6 +34,11 @@ EXTRA_CORNERS = (
 
 # width, length, segments per unit
 SIZES = ((10, 5, 4), (12, 6, 4), (8, 4, 4), (12, 6, 1))
+PLAN = SIZES[0]
+
+SECTION = re.compile(r"\.lib\s+(\S+)\s*$", re.IGNORECASE)
+SECTION_END = re.compile(r"\.endl\b", re.IGNORECASE)
+SWITCH = re.compile(r"\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 class ParseError(ValueError):
@@ -62,6 +67,10 @@ def size_label(width, length, segments):
 
 def size_tag(width, length, segments):
     return f"{width:g}x{length:g}x{segments}"
+
+
+def corner_of(case):
+    return case.name.removeprefix("mm_").rsplit("_", 1)[0]
 
 
 def render(case, seed=SEED):
@@ -104,6 +113,41 @@ def parse(text, samples=0):
         raise ParseError(f"expected samples 1 to {samples}, got {len(found)}")
     figures["samples"] = [found[index] for index in range(1, samples + 1)]
     return figures
+
+
+def library_sections(text):
+    sections = {}
+    body = None
+    for line in text.splitlines():
+        line = line.strip()
+        if body is None:
+            match = SECTION.fullmatch(line)
+            if match:
+                body = sections.setdefault(match.group(1).lower(), [])
+        elif SECTION_END.match(line):
+            body = None
+        elif line and not line.startswith("*"):
+            body.append(line)
+    return sections
+
+
+def mismatch_section(process, sections):
+    # the kit switches mismatch on in a copy of the corner section that sets
+    # MC_MM_SWITCH=1, so a copy that differs in anything else is not used
+    name = f"{process}_mm"
+    if process not in sections:
+        return None, f"no section {process} in the kit"
+    if name not in sections:
+        return None, f"no section {name} in the kit"
+    plain, switched = sections[process], sections[name]
+    values = [SWITCH.fullmatch(line) for line in switched]
+    values = [match.group(1) for match in values if match]
+    if values != ["1"]:
+        return None, f"{name} does not set MC_MM_SWITCH=1 exactly once"
+    if [line for line in plain if not SWITCH.fullmatch(line)] != \
+            [line for line in switched if not SWITCH.fullmatch(line)]:
+        return None, f"{name} differs from {process} in more than MC_MM_SWITCH"
+    return name, None
 
 
 def number(name, word):
@@ -177,14 +221,28 @@ def simulate(case, seed=SEED):
         raise ParseError(f"{case.name}: {error}") from None
 
 
-def cases(samples):
+def all_corners():
     corners, _ = load_limits()
-    corners += EXTRA_CORNERS
+    return corners + list(EXTRA_CORNERS)
+
+
+def cases(samples, sections):
+    corners = all_corners()
     nominal = [Case(f"{name}_{size_tag(*size)}", process, vdd, temp, *size)
                for size in SIZES for name, process, vdd, temp in corners]
-    mismatch = [Case(f"mm_{size_tag(*size)}", "tt_mm", 1.20, 27, *size, samples=samples)
-                for size in SIZES]
-    return nominal, mismatch
+
+    # every size at tt, the plan size at every corner as well
+    wanted = [(corner, size) for size in SIZES for corner in corners if corner[0] == "tt"]
+    wanted += [(corner, PLAN) for corner in corners if corner[0] != "tt"]
+    mismatch, refused = [], {}
+    for (name, process, vdd, temp), size in wanted:
+        section, reason = mismatch_section(process, sections)
+        if section is None:
+            refused[name] = reason
+            continue
+        mismatch.append(Case(f"mm_{name}_{size_tag(*size)}", section, vdd, temp, *size,
+                             samples=samples))
+    return nominal, mismatch, refused
 
 
 def table(headers, rows):
@@ -197,7 +255,17 @@ def table(headers, rows):
     return "\n".join(lines)
 
 
-def report(nominal, mismatch, results, a_vt, specs):
+def mismatch_figures(case, results, a_vt, spread):
+    corner = corner_of(case)
+    operating = results[f"{corner}_{size_tag(case.width, case.length, case.segments)}"]
+    sigma = relative_sigma(results[case.name]["samples"])
+    expected = pelgrom_sigma(operating["m1_gm_id"], case.width, case.length,
+                             case.segments, a_vt)
+    failure = array_failure(sigma * 100, spread["max"], arrays=spread["samples"])
+    return corner, operating, sigma, expected, failure
+
+
+def report(nominal, mismatch, refused, results, a_vt, specs):
     current = specs["unit_current"]
     spread = specs["unit_mismatch"]
 
@@ -205,7 +273,7 @@ def report(nominal, mismatch, results, a_vt, specs):
     for case in nominal:
         figures = results[case.name]
         inside = current["min"] <= figures["unit_ua"] <= current["max"]
-        rows.append((case.size, case.name.rsplit("_", 1)[0], case.corner, f"{case.vdd:.2f}",
+        rows.append((case.size, corner_of(case), case.corner, f"{case.vdd:.2f}",
                      f"{case.temp:g}", f"{figures['unit_ua']:.3f}", f"{figures['vsg']:.3f}",
                      f"{figures['m1_margin'] * 1e3:.0f}", f"{figures['sw_margin'] * 1e3:.0f}",
                      "pass" if inside else "FAIL"))
@@ -215,19 +283,39 @@ def report(nominal, mismatch, results, a_vt, specs):
 
     rows = []
     for case in mismatch:
-        figures = results[case.name]
-        typical = results[f"tt_{size_tag(case.width, case.length, case.segments)}"]
-        sigma = relative_sigma(figures["samples"])
-        expected = pelgrom_sigma(typical["m1_gm_id"], case.width, case.length,
-                                 case.segments, a_vt)
-        failure = array_failure(sigma * 100, spread["max"], arrays=spread["samples"])
+        corner, typical, sigma, expected, failure = mismatch_figures(case, results, a_vt, spread)
+        if corner != "tt":
+            continue
         rows.append((case.size, f"{case.width * case.length * case.segments:g}",
                      f"{typical['m1_gm_id']:.2f}", f"{sigma * 100:.3f}",
                      f"{expected * 100:.3f}", f"{sigma / expected:.2f}",
                      f"{failure:.1e}"))
     sigma_table = table(("size", "gate area (um2)", "gm/id (1/V)", "sigma (%)",
                          "pelgrom (%)", "ratio", "p(fail)"), rows)
-    return corner_table, sigma_table
+
+    # plan size, one row per corner
+    measured = {}
+    for case in mismatch:
+        if (case.width, case.length, case.segments) == PLAN:
+            corner, _, sigma, expected, failure = mismatch_figures(case, results, a_vt, spread)
+            measured[corner] = (case.corner, sigma, expected, failure)
+    rows = []
+    for name, process, vdd, temp in all_corners():
+        figures = results[f"{name}_{size_tag(*PLAN)}"]
+        if name in measured:
+            section, sigma, expected, failure = measured[name]
+            spread_cells = (section, f"{figures['m1_gm_id']:.2f}", f"{sigma * 100:.3f}",
+                            f"{expected * 100:.3f}", f"{sigma / expected:.2f}", f"{failure:.1e}")
+        else:
+            spread_cells = ("none", f"{figures['m1_gm_id']:.2f}", "no mismatch", "", "", "")
+        rows.append((name, process, f"{vdd:.2f}", f"{temp:g}", f"{figures['unit_ua']:.3f}",
+                     f"{figures['vsg']:.3f}", f"{figures['m1_margin'] * 1e3:.0f}",
+                     f"{figures['sw_margin'] * 1e3:.0f}") + spread_cells)
+    plan_table = table(("case", "process", "vdd (V)", "temp (C)", "unit (uA)", "vsg (V)",
+                        "m1 margin (mV)", "switch margin (mV)", "mismatch section",
+                        "gm/id (1/V)", "sigma (%)", "pelgrom (%)", "ratio", "p(fail)"), rows)
+    notes = "".join(f"{name}: no mismatch, {reason}\n" for name, reason in refused.items())
+    return corner_table, sigma_table, plan_table, notes
 
 
 def main(argv=None):
@@ -238,7 +326,7 @@ def main(argv=None):
     if arguments.samples < 2:
         parser.error("--samples must be at least 2")
 
-    nominal, mismatch = cases(arguments.samples)
+    nominal, mismatch, refused = cases(arguments.samples, library_sections(LIBRARY.read_text()))
     _, specs = load_limits()
     a_vt = read_a_vt()
 
@@ -248,14 +336,16 @@ def main(argv=None):
         figures = list(pool.map(simulate, everything))
     results = {case.name: result for case, result in zip(everything, figures)}
 
-    corner_table, sigma_table = report(nominal, mismatch, results, a_vt, specs)
-    summary = (f"{corner_table}\n\n{sigma_table}\n\n"
+    corner_table, sigma_table, plan_table, notes = report(nominal, mismatch, refused,
+                                                         results, a_vt, specs)
+    summary = (f"{corner_table}\n\n{sigma_table}\n\n{plan_table}\n\n{notes}"
                f"samples {arguments.samples}, seed {SEED}, "
                f"a_vt {a_vt * 1e3:.2f} mV um ({MISMATCH_PARAMETER})\n")
     (BUILD / "summary.rst").write_text(summary)
     sys.stdout.write(summary)
 
-    samples = {case.size: results[case.name]["samples"] for case in mismatch}
+    samples = {f"{case.size} {corner_of(case)}": results[case.name]["samples"]
+               for case in mismatch}
     with open(BUILD / "samples.csv", "w") as handle:
         handle.write("sample," + ",".join(samples) + "\n")
         for index, row in enumerate(zip(*samples.values()), start=1):

@@ -76,3 +76,90 @@ def test_segments_are_instances():
     instances = [line for line in deck.splitlines() if line.startswith("x")]
     assert sum(line.startswith("xm2_") for line in instances) == 4
     assert not any(" m=" in line or "mult=" in line for line in instances)
+
+
+LIBRARY = """\
+* basic corners
+.lib tt
+.param MC_MM_SWITCH=0
+.param mismatch_factor=1
+.include continuous/parameters_fet_tt.spice
+.endl tt
+
+.lib tt_mm
+.param MC_MM_SWITCH=1
+.param mismatch_factor=1
+* same models
+.include continuous/parameters_fet_tt.spice
+.endl tt_mm
+
+.lib ss
+.param MC_MM_SWITCH=0
+.include continuous/parameters_fet_ss.spice
+.endl ss
+
+.lib ss_mm
+.param MC_MM_SWITCH=1
+.include continuous/parameters_fet_tt.spice
+.endl ss_mm
+
+.lib ff
+.param MC_MM_SWITCH=0
+.include continuous/parameters_fet_ff.spice
+.endl ff
+
+.lib ff_mm
+.param MC_MM_SWITCH=0
+.include continuous/parameters_fet_ff.spice
+.endl ff_mm
+
+.lib sf
+.lib other.lib.spice sf
+.endl sf
+"""
+
+
+def test_sections():
+    sections = characterise.library_sections(LIBRARY)
+    assert sorted(sections) == ["ff", "ff_mm", "sf", "ss", "ss_mm", "tt", "tt_mm"]
+    assert sections["tt_mm"][0] == ".param MC_MM_SWITCH=1"
+    assert sections["sf"] == [".lib other.lib.spice sf"]
+
+
+@pytest.mark.parametrize("process, section, reason", [
+    ("tt", "tt_mm", None),
+    ("ss", None, "more than MC_MM_SWITCH"),
+    ("ff", None, "MC_MM_SWITCH=1"),
+    ("sf", None, "no section sf_mm"),
+    ("fs", None, "no section fs "),
+])
+def test_mismatch_section(process, section, reason):
+    found, why = characterise.mismatch_section(process, characterise.library_sections(LIBRARY))
+    assert found == section
+    if reason is None:
+        assert why is None
+    else:
+        assert reason in why
+
+
+def test_refused_corners_are_left_out():
+    sections = characterise.library_sections(LIBRARY)
+    nominal, mismatch, refused = characterise.cases(5, sections)
+    assert {case.name for case in mismatch} == {
+        f"mm_tt_{characterise.size_tag(*size)}" for size in characterise.SIZES}
+    assert all(case.corner == "tt_mm" and case.samples == 5 for case in mismatch)
+    assert set(refused) == {"ss_hot", "ff_cold", "ss_cold", "sf_cold", "ff_hot"}
+    assert len(nominal) == 6 * len(characterise.SIZES)
+
+
+@pytest.mark.skipif(not characterise.LIBRARY.exists(), reason="sky130A not installed")
+def test_kit_has_mismatch_at_every_corner():
+    sections = characterise.library_sections(characterise.LIBRARY.read_text())
+    _, mismatch, refused = characterise.cases(200, sections)
+    plan = [case for case in mismatch
+            if (case.width, case.length, case.segments) == characterise.PLAN]
+    assert not refused
+    assert [characterise.corner_of(case) for case in plan] == \
+        ["tt", "ss_hot", "ff_cold", "ss_cold", "sf_cold", "ff_hot"]
+    assert [case.corner for case in plan] == \
+        ["tt_mm", "ss_mm", "ff_mm", "ss_mm", "sf_mm", "ff_mm"]

@@ -25,10 +25,12 @@ The limits (`signoff/*.limits.toml`) are copies of locked files and are never ed
 | netgen | | 1.5.321 |
 | KLayout | 0.30 | 0.30.8 (program), 0.30.12 (Python module, from PyPI) |
 | Yosys | | 0.69 |
+| Icarus Verilog | | 13.0 |
+| cocotb | | 2.1.0 (from PyPI) |
 | Jinja2 | | 3.1.6 |
 | process kit | sky130A | sky130A under `$PDK_ROOT` |
 
-Magic, netgen, KLayout, ngspice, Yosys and `signoff` come with the machine; `.ci/run` checks for them and installs the rest.
+Magic, netgen, KLayout, ngspice, Yosys, Icarus Verilog and `signoff` come with the machine; `.ci/run` checks for them and installs the rest.
 
 ## Layout
 
@@ -36,6 +38,9 @@ Magic, netgen, KLayout, ngspice, Yosys and `signoff` come with the machine; `.ci
 |---|---|
 | `siacell/` | technology constants, Magic Tcl writer, primitives, array generator, own checks |
 | `siacell/templates/` | Jinja2 SPICE templates of cells and benches |
+| `rtl/` | Verilog of the dac9 pointer |
+| `flow/` | Yosys script of the pointer |
+| `benches/` | bench decks that signoff runs |
 | `signoff/` | sign-off configurations, copies of the locked limits, `pending` |
 | `tests/` | pytest tests, `tests/cases/`, `tests/fixtures/`, `tests/faults/` (deliberate test bugs) |
-| `doc/` | primitive reference, sizing record, design review |
+| `doc/` | primitive reference, pointer, mismatch shaping, unit sizing record, design review |
