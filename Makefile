@@ -18,6 +18,7 @@ logic: build/dac9_logic/dac9_pointer.v
 
 test: all
 	signoff run signoff/dac9.toml
+	$(PYTHON) -m siacell.extracted
 	signoff run signoff/primitives.toml
 	$(MAKE) checks
 	$(PYTHON) -m pytest -q

@@ -212,3 +212,111 @@ pointer then skips a cell at every sample, the running sum leaves the ring
 span, and the command fails the first rule. The test of the measurement with
 the same off-by-one pointer in Python gives a running-sum span of 0.564 LSB
 against the ring span of 0.006325 LSB.
+
+Extracted array
+---------------
+
+The loop is also closed around the unit currents of the extracted
+``dac9_array``. The bench ``mismatch`` of ``signoff/dac9.toml`` runs the layout
+netlist of the array for 30 fixed-seed Monte Carlo samples at tt and prints the
+eight unit currents of each sample. The command reads that run from
+``build/signoff/dac9`` (``--signoff`` names another folder):
+
+=====================================  ===========================================
+file                                   taken from it
+=====================================  ===========================================
+``report.json``                        status of the item ``unit_mismatch`` of the
+                                       check ``spec``, and the figure
+                                       ``spec.unit_mismatch``
+``spec/values.csv``                    the rms (%) of the ``unit_mismatch`` rows
+                                       ``tt sample 1`` to ``tt sample 30``, each on
+                                       the ``layout`` netlist
+``spec/mismatch/tt_sample_N/run.log``  ``unit_ua_0`` to ``unit_ua_7`` of sample N
+=====================================  ===========================================
+
+The report keeps one figure per row and not the currents, so the currents are
+read from the run logs with ``parse_currents`` of ``siacell/mismatch.py``. The
+report and ``values.csv`` show that the row ran on 30 samples of the layout
+netlist, and the largest value in ``values.csv`` must equal the report's figure
+to 1e-4 relative, so that both come from the same run. A missing or unreadable
+file, a report without the item ``unit_mismatch`` or with that item neither
+passed nor failed, a ``values.csv`` that does not hold exactly samples 1 to 30
+at tt on the layout netlist, and a run log without exactly the eight currents
+stop the command with a message and exit code 2.
+
+For each sample the mismatch is e_k = I_k / mean - 1, the mean being taken over
+the eight currents. One LSB is the mean unit current, so e_k is already in LSB
+and the vector sums to zero. The loop of the sections above then runs with the
+weights 1 + e_k and the rotated selection. The rotation is the pointer model
+(``Pointer().step``) and not the RTL, because ``tests/test_shaping.py`` shows the
+RTL selecting the same cells as the model in every one of the 16,384 samples,
+and 30 runs through the RTL would add about 2.5 minutes to CI. The command
+prints the same reason. The error spectra of the 30 rotated runs are averaged
+(the mean of the 30 Welch densities) and the slope of that mean is fitted over
+the band of the loop.
+
+The run passes when all of these rules hold:
+
+=============================================  ==================================
+rule                                           limit
+=============================================  ==================================
+rms of e_k, against ``values.csv``             within 1e-4 relative, every sample
+spread of e_k (max - min)                      at least 0.01 %, every sample
+span of the rotated running sum                ring span of the sample's vector
+                                               + 1e-9 LSB, every sample
+slope of the averaged spectrum                 17 to 23 dB per decade
+status of the signoff item ``unit_mismatch``   pass
+=============================================  ==================================
+
+The spread rule catches a run in which the Monte Carlo mismatch never reached
+the currents. With a spread that small the ring span is close to zero and the
+running-sum rule would pass without showing anything. The slope is judged only
+on the average, because a single rotated error sequence is deterministic and
+its slope scatters. In a one-off run of the 30 samples, not part of the
+command, the single slopes lay between 17.7 and 22.6 dB per decade.
+
+The command prints, for each sample, the rms, the spread, the running-sum span,
+the ring span and PASS or FAIL, then the failed rules with their figures, the
+worst and median rms, the averaged slope, the largest running-sum span against
+its ring span, and a last line ``siacell.extracted: PASS`` or ``FAIL``. It
+writes every figure and the currents to ``build/extracted/figures.json`` and
+exits with 0 when every rule holds and 1 when one fails. The function
+``evaluate`` takes a list of 30 vectors (LSB) directly and applies the same
+rules, except the status of the signoff item, and compares the rms only when
+it is given the 30 listed values as well.
+
+The figures of the run on the current layout were produced by:
+
+.. code-block:: sh
+
+   make && signoff run signoff/dac9.toml
+   python3 -m siacell.extracted
+
+=============================================  ==========================
+figure                                         value
+=============================================  ==========================
+worst rms                                      0.642429 % (sample 20)
+median rms                                     0.452840 %
+spread                                         0.668 to 2.211 %
+slope of the averaged spectrum                 19.70 dB per decade
+largest running-sum span (sample 20)           0.018700 LSB
+ring span of sample 20                         0.018700 LSB
+=============================================  ==========================
+
+Every rule passes. In each sample the running sum reaches both ends of the
+ring's prefix sums, so its span equals the ring span, exceeding it by at most
+6.8e-12 LSB of float error. The rms recomputed from the run logs agrees with
+``values.csv`` to 1.5e-6 relative, the rounding of its six digits. The command
+took 4.0 to 6.1 s of CPU time in six runs on this machine (the 30 loops with
+the model, imports not counted), and records its own in ``figures.json``.
+
+``tests/cases/extracted/mismatch.json`` holds the 30 vectors of this run,
+written by ``python3 -m siacell.extracted --vectors
+tests/cases/extracted/mismatch.json``. ``tests/test_extracted.py`` builds a
+signoff folder from them (currents of 10 uA x (1 + e_k), so it needs no signoff
+run) and checks that the 30 vectors pass, that a zero vector and a vector with
+a spread of 0.00999 % fail on the spread while one of 0.01001 % passes, that
+a missing or garbled report exits with 2, that a ``values.csv`` whose rms is
+0.1 % off the run log fails, and that the off-by-one pointer P(n+1) = mod8(P(n)
++ c + 1) takes the running sum past ten times the ring span in every one of the
+30 samples.
