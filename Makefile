@@ -3,7 +3,7 @@ SOURCES := $(wildcard siacell/*.py siacell/templates/*.j2)
 ARRAYS := dac9_array array_p_small
 CELLS := $(ARRAYS) row_p_small row_p_large row_n_small row_n_large
 
-all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) build/dac9_logic/dac9_pointer.v
+all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice
 
 define cell_rule
 build/$(1)/$(1).gds: $(SOURCES)
@@ -14,7 +14,16 @@ $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 build/dac9_logic/dac9_pointer.v: rtl/dac9_pointer.v flow/synth.tcl
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 
+build/dac9_logic/dac9_logic.spice: build/dac9_logic/dac9_pointer.v siacell/netlist.py
+	$(PYTHON) -m siacell.netlist $< $@
+
 logic: build/dac9_logic/dac9_pointer.v
+
+build/dac9/dac9.spice: $(SOURCES)
+	$(PYTHON) -c "from siacell import dac9; dac9.build_schematic('build/dac9')"
+
+build/dac9/tran.sp: $(SOURCES)
+	$(PYTHON) -m siacell.tran deck $@
 
 test: all
 	signoff run signoff/dac9.toml

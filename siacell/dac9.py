@@ -36,3 +36,62 @@ def build_array(outdir, params=ARRAY):
     count = build(cell, array.manifest, outdir)
     (outdir / f"{array.name}.spice").write_text(array_schematic(params))
     return count
+
+
+CELL = {
+    "name": "dac9_cell",
+    "switch_w": 2.0,
+    "switch_l": 0.35,
+    "n_w": 0.42,
+    "n_l": 0.15,
+    "p_w": 0.42,
+    "p_l": 0.35,
+    "tg_n_w": 0.42,
+    "tg_p_w": 0.42,
+    "driver_p_w": 0.42,
+}
+
+BIAS = {
+    "name": "dac9_bias",
+    "mirror_w": 10.0,
+    "mirror_l": 4.0,
+    "diode_w": ARRAY["w"],
+    "diode_l": ARRAY["l"],
+    "diode_fingers": FINGERS,
+    "decap_w": 10.0,
+    "decap_l": 10.0,
+}
+
+CLOCK = {
+    "name": "dac9_clock",
+    "root_n_w": 0.42,
+    "root_p_w": 0.84,
+    "branch_n_w": 0.42,
+    "branch_p_w": 0.84,
+    "n_l": 0.15,
+    "p_l": 0.35,
+}
+
+TOP = {
+    "name": "dac9",
+    "units": ARRAY["units"],
+    "array": ARRAY["name"],
+    "bias": BIAS["name"],
+    "cell": CELL["name"],
+    "clock": CLOCK["name"],
+    "logic": "dac9_logic",
+}
+
+
+def schematic():
+    """The dac9 subcircuit with the subcircuits of its own cells; the array and the
+    logic are cells of their own."""
+    parts = [("dac9.spice.j2", TOP), ("dac9_cell.spice.j2", CELL), ("dac9_bias.spice.j2", BIAS),
+             ("dac9_clock.spice.j2", CLOCK)]
+    return "\n".join(templates.get_template(template).render(params).strip() + "\n" for template, params in parts)
+
+
+def build_schematic(outdir):
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    (outdir / "dac9.spice").write_text(schematic())

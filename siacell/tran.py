@@ -1,0 +1,274 @@
+"""The tran bench of dac9: its stimulus, its deck and its post script."""
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .pointer import Pointer
+
+UNITS = 8
+PERIOD = 10.0           # ns
+FIRST_EDGE = 5.0        # ns, first rising edge of CLK
+RESET_EDGES = 2         # edges with RST_N low
+CODE_DELAY = 0.3        # ns after an edge, as from a register on the same clock
+SLEW = 0.1              # ns
+SAMPLE_BEFORE = 0.1     # ns before an edge, the end of a period
+LOAD_OHMS = 2500.0
+MAX_STEP = 0.02         # ns
+
+SEGMENTS = [
+    ("unit", [7] * 8),
+    ("hold0", [0] * 3),
+    ("rise", [8] * 3),
+    ("fall", [0] * 3),
+    ("paper", [4, 3, 2, 2, 5]),
+    ("mixed", [1, 6, 3, 8, 0, 5, 2, 7, 4, 1]),
+    ("supply", [4] * 10),
+]
+
+
+class WaveformError(ValueError):
+    pass
+
+
+@dataclass
+class Period:
+    index: int          # period after reset, 0 for the first code taken
+    segment: str
+    code: int
+    edge: float         # ns, the edge at which the code is taken
+    selected: list      # the model's cells for this period
+
+
+def schedule(segments=SEGMENTS):
+    pointer = Pointer(UNITS)
+    periods = []
+    for segment, codes in segments:
+        for code in codes:
+            index = len(periods)
+            edge = FIRST_EDGE + (RESET_EDGES + index) * PERIOD
+            periods.append(Period(index, segment, code, edge, pointer.step(code)))
+    return periods
+
+
+def stop_time(periods):
+    return periods[-1].edge + PERIOD
+
+
+def code_waves(periods):
+    """PWL points of C0 to C3 in ns and V (as fractions of the supply)."""
+    points = [[(0.0, 0.0)] for _ in range(4)]
+    previous = 0
+    for period in periods:
+        change = period.edge - PERIOD + CODE_DELAY
+        for bit in range(4):
+            old, new = previous >> bit & 1, period.code >> bit & 1
+            if old != new:
+                points[bit] += [(change, old), (change + SLEW, new)]
+        previous = period.code
+    return points
+
+
+def deck(periods=None):
+    periods = periods or schedule()
+    stop = stop_time(periods)
+    reset = FIRST_EDGE + (RESET_EDGES - 1) * PERIOD + PERIOD / 2
+    lines = [
+        "dac9 tran: reset, code 7, full-scale steps, the paper's sequence, a mixed sequence, code 4",
+        "* made by python3 -m siacell.tran deck; the post script reads the same schedule",
+        "",
+        "VDDA vdda 0 {vdd}",
+        "VDDD vddd 0 {vdd}",
+        "IREF 0 iref 2.5u",
+        f"VCLK clk 0 pulse(0 {{vdd}} {FIRST_EDGE - SLEW / 2}n {SLEW}n {SLEW}n {PERIOD / 2 - SLEW}n {PERIOD}n)",
+        f"VRST rst_n 0 pwl(0 0 {reset}n 0 {reset + SLEW}n {{vdd}})",
+    ]
+    for bit, points in enumerate(code_waves(periods)):
+        pwl = " ".join(f"{time:.3f}n {{{level}*vdd}}" if level else f"{time:.3f}n 0" for time, level in points)
+        lines.append(f"VC{bit} c{bit} 0 pwl({pwl})")
+    lines += [
+        "",
+        "XDUT vdda vddd 0 clk rst_n c0 c1 c2 c3 iref outp outn dac9",
+        f"RP outp 0 {LOAD_OHMS:g}",
+        "CP outp 0 100f",
+        f"RN outn 0 {LOAD_OHMS:g}",
+        "CN outn 0 100f",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {stop:.1f}n 0 {MAX_STEP}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata tran.txt v(outp) v(outn) i(VDDA) i(VDDD) v(vddd) "
+        + " ".join(f"v(xdut.xcell{unit}.gp)" for unit in range(UNITS)),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Waveform:
+    COLUMNS = ["time", "v(outp)", "v(outn)", "i(vdda)", "i(vddd)", "v(vddd)"] + [
+        f"v(xdut.xcell{unit}.gp)" for unit in range(UNITS)]
+
+    def __init__(self, path):
+        path = Path(path)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise WaveformError(f"cannot read {path}: {error.strerror}") from None
+        lines = text.splitlines()
+        if not lines:
+            raise WaveformError(f"{path} is empty")
+        header = [name.lower() for name in lines[0].split()]
+        missing = [name for name in self.COLUMNS if name not in header]
+        if missing:
+            raise WaveformError(f"{path} lacks the columns {', '.join(missing)}")
+        try:
+            data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+        except ValueError as error:
+            raise WaveformError(f"{path}: unparsed line ({error})") from None
+        if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(header):
+            raise WaveformError(f"{path}: ragged or short table")
+        if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, header.index("time")]) <= 0):
+            raise WaveformError(f"{path}: non-finite values or time not increasing")
+        self.columns = {name: data[:, header.index(name)] for name in self.COLUMNS}
+        self.time = self.columns["time"] * 1e9
+
+    def at(self, name, time):
+        if not self.time[0] <= time <= self.time[-1]:
+            raise WaveformError(f"{time:.3f} ns lies outside the waveform")
+        return float(np.interp(time, self.time, self.columns[name]))
+
+    def mean(self, name, start, stop):
+        if not self.time[0] <= start < stop <= self.time[-1]:
+            raise WaveformError(f"{start:.3f} to {stop:.3f} ns lies outside the waveform")
+        return average(self.time, self.columns[name], start, stop)
+
+
+def average(time, values, start, stop):
+    """Mean of a piecewise-linear table between two times."""
+    # integrate over the table's own points, because a resampling grid misses supply spikes narrower than its step
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, time, values), points) / (stop - start))
+
+
+def end_of(period):
+    return period.edge + PERIOD - SAMPLE_BEFORE
+
+
+def settled(wave, segment):
+    """Output level at the end of the last period of a segment."""
+    return wave.at("v(outp)", end_of(segment[-1]))
+
+
+def settle_time(wave, segment, level, tolerance):
+    """From the edge that takes the step to the last time OUTP lies outside the tolerance."""
+    start, stop = segment[0].edge, end_of(segment[-1])
+    inside = (wave.time >= start) & (wave.time <= stop)
+    times, values = wave.time[inside], wave.columns["v(outp)"][inside]
+    outside = np.abs(values - level) > tolerance
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    if last == len(times) - 1:
+        raise WaveformError(f"OUTP has not settled by {stop:.1f} ns")
+    # the crossing between the last sample outside and the first inside
+    t0, t1 = times[last], times[last + 1]
+    v0, v1 = abs(values[last] - level), abs(values[last + 1] - level)
+    crossing = t0 + (t1 - t0) * (v0 - tolerance) / (v0 - v1)
+    return crossing - start
+
+
+def measure(wave, periods=None):
+    periods = periods or schedule()
+    by_segment = {}
+    for period in periods:
+        by_segment.setdefault(period.segment, []).append(period)
+
+    low, high = settled(wave, by_segment["hold0"]), settled(wave, by_segment["rise"])
+    lsb = (high - low) / UNITS
+    if not lsb > 0:
+        raise WaveformError(f"full scale {high:.4f} V is not above zero scale {low:.4f} V")
+
+    figures = {"lsb_mv": lsb * 1e3, "zero_mv": low * 1e3, "full_mv": high * 1e3}
+
+    # selection of every period against the model
+    errors = 0
+    for period in periods:
+        supply = wave.at("v(vddd)", end_of(period))
+        on = [wave.at(f"v(xdut.xcell{unit}.gp)", end_of(period)) < supply / 2 for unit in range(UNITS)]
+        if on != period.selected:
+            errors += 1
+    figures["selection_errors"] = errors
+
+    # unit currents: the code-8 level less the level with unit k off
+    units = {}
+    for period in by_segment["unit"]:
+        off = [unit for unit in range(UNITS) if not period.selected[unit]]
+        if len(off) != 1:
+            raise WaveformError(f"period {period.index} at code {period.code} has {len(off)} cells off")
+        units[off[0]] = (high - wave.at("v(outp)", end_of(period))) / LOAD_OHMS * 1e6
+    if sorted(units) != list(range(UNITS)):
+        raise WaveformError(f"the code-7 periods turn off units {sorted(units)}, not every unit once")
+    figures["unit_current_ua"] = [units[unit] for unit in range(UNITS)]
+
+    # update error against the settled levels of the same run
+    worst = 0.0
+    for period in periods:
+        reference = low + period.code * lsb
+        worst = max(worst, abs(wave.at("v(outp)", end_of(period)) - reference) / lsb)
+    figures["update_error_lsb"] = worst
+
+    tolerance = lsb / 2
+    rise = settle_time(wave, by_segment["rise"], high, tolerance)
+    fall = settle_time(wave, by_segment["fall"], low, tolerance)
+    figures["settle_rise_ns"], figures["settle_fall_ns"] = rise, fall
+    figures["settle_ns"] = max(rise, fall)
+
+    supply = by_segment["supply"]
+    start, stop = supply[0].edge, supply[-1].edge + PERIOD
+    vdda = -wave.mean("i(vdda)", start, stop) * 1e6
+    vddd = -wave.mean("i(vddd)", start, stop) * 1e6
+    figures["vdda_current_ua"], figures["vddd_current_ua"] = vdda, vddd
+    figures["supply_current_ua"] = vdda + vddd
+    return figures
+
+
+def report(figures):
+    lines = []
+    for name, value in figures.items():
+        for item in value if isinstance(value, list) else [value]:
+            lines.append(f"{name} = {item:.6g}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["deck"]:
+        out = Path(argv[1]) if len(argv) > 1 else Path("build/dac9/tran.sp")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(deck())
+        return 0
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = measure(Waveform(Path(folder) / "tran.txt"))
+    except WaveformError as error:
+        print(f"tran: {error}", file=sys.stderr)
+        return 2
+    print(report(figures))
+    if figures["selection_errors"]:
+        # a pointer that stops or skips still gives the right output count, so only this shows it
+        print(f"tran: {figures['selection_errors']} periods select other cells than the pointer model",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
