@@ -1,0 +1,125 @@
+dac9 datasheet
+==============
+
+dac9 is the rotated 9-level current-cell DAC of section 2.2 of "A Noise-Shaping
+Algorithm of Multi-bit DAC Nonlinearities in Complex Bandpass Delta-Sigma AD
+Modulators". Eight unit current cells of 10 uA are steered between OUTP and
+OUTN. A pointer treats the cells as a ring and turns on the next c cells for a
+code c, so that the mismatch of the cells is shaped by (1 - z^-1).
+
+This issue of the datasheet holds the figures of the schematic of the block
+and of the extracted array. The top-level layout is not drawn yet, so the
+figures of the extracted block, its area and the co-simulation are still
+open in ``signoff/pending``.
+
+Design
+------
+
+Each unit is a pfet_01v8_lvt source of 40/5 um (four segments of two 5/5 um
+fingers) in the common-centroid array ``dac9_array``, with its gate at VBP.
+Its drain goes to a pair of pfet_01v8_lvt switches of 2/0.35 um, one to OUTP
+and one to OUTN. The conducting switch is the cascode of the source, and there
+is no separate cascode. The sizes are explained in the unit sizing record.
+
+VBP is made by the bias: IREF flows into an nfet_01v8_lvt diode of 10/4 um, a
+mirror branch of the same size pulls 2.5 uA from a pfet diode of one segment
+(a quarter of a unit), and a pfet of 10/10 um decouples VBP to VDDA.
+
+Every cell has its own latch and driver on VDDD, drawn from lvt devices. The
+latch is a master-slave register with transmission gates. It takes the cell's
+enable at the rising edge of CLK and is cleared while RST_N is low. The driver
+is a pair of cross-coupled NOR gates: the gate of a switch can rise (turning
+the switch off) only once the gate of the other switch is low, so one switch
+is always on and the drain of the source never collapses. The clock reaches
+the eight latches through a root inverter and two branch inverters of four
+cells each.
+
+The pointer (``rtl/dac9_pointer.v``, see the pointer reference) holds P in three
+``sky130_fd_sc_hd__dfstp_1`` registers and decodes the eight enables
+combinationally from P and C, so the code is taken at the edge at which the
+cells switch. It is synthesised by Yosys to 52 ``sky130_fd_sc_hd`` cells, which
+the schematic instantiates from the kit's SPICE.
+
+Ports
+-----
+
+=======  =========  ==========================================================
+port     direction  description
+=======  =========  ==========================================================
+VDDA     supply     1.2 V for the current cells and the bias
+VDDD     supply     1.2 V for the pointer, the latches, the drivers and the clock
+VSS      ground     common ground and substrate
+CLK      input      update clock, rising edge, 100 MHz
+RST_N    input      asynchronous reset, active low: pointer to 7, every cell to OUTN
+C0..C3   input      code 0 to 8, binary; 9 to 15 are taken as 8
+IREF     input      2.5 uA into the block
+OUTP     output     C x I_unit
+OUTN     output     (8 - C) x I_unit
+=======  =========  ==========================================================
+
+Specification
+-------------
+
+The figures are from ``signoff run signoff/dac9.toml`` (the ``tran`` bench on
+the schematic at the three sign-off corners, the ``mismatch`` bench on the
+extracted array). The tran bench loads each output with 2.5 kohm parallel
+100 fF and drives C 0.3 ns after the CLK edge, as from a register on the same
+clock.
+
+===============  ===================  ==========  ==========  ==========  ===========
+row              limit                tt          ss_hot      ff_cold     view
+===============  ===================  ==========  ==========  ==========  ===========
+unit_current     8.5 to 11.5 uA       9.623       9.718       9.591       schematic
+settling         4.0 ns at most       1.888       2.704       1.453       schematic
+update_rate      0.5 LSB at most      0.0013      0.0024      0.0011      schematic
+supply_current   120 uA at most       111.25      109.53      114.71      schematic
+unit_mismatch    1.0 % at most        0.642                               extracted array, worst of 30
+area             20,000 um2 at most                                       not drawn
+===============  ===================  ==========  ==========  ==========  ===========
+
+unit_current is the lowest of the eight units. On the schematic the units
+differ only through the output voltage, by 0.4 nA. The settling figure is the
+worse of the 0-to-8 and 8-to-0 steps (at tt 1.888 ns rising and 1.596 ns
+falling). In every period at every corner the eight switch states agree with
+the pointer model (``selection_errors = 0``), and the bench fails when they do
+not.
+
+Supply current
+--------------
+
+The supply current is the average from VDDA and VDDD over ten periods at code
+4, in which every cell switches in every period.
+
+===================  ==========  ==========  =======================  ======================
+part                 plan, tt    plan,       measured, tt             measured, ff_cold
+                                 ff_cold
+===================  ==========  ==========  =======================  ======================
+unit cells and bias  82.5 uA     82.5 uA     79.57 uA (VDDA)          79.32 uA (VDDA)
+pointer, latches,    26 uA       30 uA       31.68 uA (VDDD)          35.39 uA (VDDD)
+drivers, clock
+total                108.5 uA    112.5 uA    111.25 uA                114.71 uA
+===================  ==========  ==========  =======================  ======================
+
+The VDDD current is above the plan's share by 5.7 uA at tt, mostly because the
+synthesised pointer has 52 cells where the plan assumed about 30. The first
+drawing of the latches and drivers, with pfets of 0.84 um, drew 39.4 uA from
+VDDD at tt (118.95 uA in all, ``signoff sim signoff/dac9.toml tran --corner tt``
+with those sizes), so their pfets were cut to 0.42 um and the
+clock tree's to half, which gave the figures above with settling still under
+3 ns at every corner.
+
+The unit current is 9.6 uA rather than 10 uA, because the pfet diode of the
+bias sits at its VSG (0.70 V at tt) while a unit sees about 0.55 V across it.
+
+Faults
+------
+
+=====================  ========================================================  ===========================
+fault                  patch                                                     caught by
+=====================  ========================================================  ===========================
+pointer_off_by_one     P(n+1) = mod8(P(n) + c + 1) in the RTL                    the shaping loop through
+                                                                                 the RTL
+wide_unit_cell         unit 3 of the array 20% wider, schematic and layout       spec:unit_mismatch, 5.3 to
+                                                                                 6.1% in all 30 samples
+missing_guard_ring     the array's guard ring left out, well taps kept           the guard-ring check
+=====================  ========================================================  ===========================
