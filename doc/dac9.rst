@@ -63,8 +63,8 @@ Specification
 The figures are from ``signoff run signoff/dac9.toml`` (the ``tran`` bench on
 the schematic at the three sign-off corners, the ``mismatch`` bench on the
 extracted array). The tran bench loads each output with 2.5 kohm parallel
-100 fF and drives C 0.3 ns after the CLK edge, as from a register on the same
-clock.
+100 fF and changes C at the CLK edge, the hold limit of the block (the same
+figures came out to six digits with C changed 0.3 ns after the edge).
 
 ===============  ===================  ==========  ==========  ==========  ===========
 row              limit                tt          ss_hot      ff_cold     view
@@ -83,6 +83,33 @@ worse of the 0-to-8 and 8-to-0 steps (at tt 1.888 ns rising and 1.596 ns
 falling). In every period at every corner the eight switch states agree with
 the pointer model (``selection_errors = 0``), and the bench fails when they do
 not.
+
+Code timing
+-----------
+
+C is taken at the rising edge of CLK by the pointer registers and, through the
+decode, by the eight cell latches. C must be stable from its setup time before
+the edge until its hold time after it. ``python3 -m siacell.timing`` runs the
+stimulus of the tran bench (the paper's sequence, a mixed sequence and
+full-scale steps, 21 codes) with C moved towards the edge and counts the
+periods whose switch states differ from the pointer model. The times are
+measured at the pins, from the middle of the CLK edge to the start of the
+100 ps ramp of C, in steps of 1 ns for the setup and 0.1 ns for the hold.
+
+=======  ==================  ===================================  ================
+corner   setup of C          periods wrong at 1 ns less           hold of C
+=======  ==================  ===================================  ================
+tt       3 ns                1 of 21 at 2 ns                      0 ns
+ss_hot   4 ns                6 of 21 at 3 ns                      0 ns
+ff_cold  2 ns                6 of 21 at 1 ns                      0 ns
+=======  ==================  ===================================  ================
+
+The setup time is set by the decode from C to the enables. A code from a
+register on the same clock is settled long before that. The hold time is zero
+because the cell latches close within the clock tree's two inverters and their
+own, well before the decode passes a change of C on. The tran bench changes C
+at the hold limit, at the edge itself, and fails when a cell other than the
+model's is on in any period.
 
 Supply current
 --------------
@@ -123,3 +150,29 @@ wide_unit_cell         unit 3 of the array 20% wider, schematic and layout      
                                                                                  6.1% in all 30 samples
 missing_guard_ring     the array's guard ring left out, well taps kept           the guard-ring check
 =====================  ========================================================  ===========================
+
+Outside the sign-off corners
+----------------------------
+
+``python3 -m siacell.crossing tran`` and ``python3 -m siacell.crossing
+margins`` run the schematic at the crossings of the operating range that
+sign-off does not run (see the margins record for the tables).
+
+========  =========================  ==================================================
+case      result                     cause
+========  =========================  ==================================================
+ss_cold   37 of 42 periods select    the pointer's ``sky130_fd_sc_hd__dfstp_1``
+          other cells                registers never leave reset at 100 MHz, and the
+                                     decode takes up to 9.8 ns
+sf_cold   OUTP does not settle       as at ss_cold
+ff_hot    every row but supply:      leakage of the lvt pfets of 0.35 um in the latches,
+          137.1 uA                   drivers and clock tree
+========  =========================  ==================================================
+
+The hd cells pull up through pfet_01v8_hvt, whose threshold at -40 C and the
+slow corners is 1.03 to 1.08 V, as high as the 1.08 V supply, and the kit gives
+no Liberty for them below 1.28 V. No change to the cells of this block mends
+that. The pointer would have to be drawn from lvt devices like the cell
+latches. Both cases are open in ``signoff/pending``. At ff_hot the switches
+leave saturation (79.5 mV below VDSAT) while the sources keep 350 mV of margin,
+so the unit currents hold.

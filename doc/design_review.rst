@@ -31,8 +31,9 @@ First review
        crossing and mended or listed with its analysis. Only the three pointer
        registers stay in the logic macro, and the cells' own lvt latches take the
        enables.
-     - Not built yet: the crossing study (pending row
-       ``siacell:study:corner_crossings``) and ``tran`` at ss_hot.
+     - ``tran`` at ss_hot in sign-off, and ``python3 -m siacell.crossing tran
+       ss_cold sf_cold``, which confirms the case: the pointer registers never
+       leave reset there (pending row ``siacell:study:slow_cold_pointer``).
    * - 2
      - A separate cascode needs about 1.10 V at ss and -40 C. With the on switch
        holding its source at 0.80 V, no cascode bias keeps both the source and
@@ -40,10 +41,10 @@ First review
      - high
      - No separate cascode. The conducting switch acts as the cascode of the
        unit source (9.7 uA at the same corner).
-     - The unit characterisation bench prints the margin above saturation of
-       the source and the switch at the CI corners and at the crossings
-       (see the unit sizing record). The margins of the bias mirror and
-       ``unit_current`` in ``tran`` are not built yet.
+     - ``python3 -m siacell.crossing margins`` prints the margin of every unit
+       segment, switch and bias device at full scale at the sign-off corners
+       and the crossings (least 101 mV, the mirror at sf, 1.08 V, -40 C), and
+       ``unit_current`` in ``tran`` holds at 9.59 to 9.72 uA.
    * - 3
      - Fifteen hd registers and eight drivers drew 131 uA at tt and 137 uA at
        ff_cold, over the 120 uA of the specification.
@@ -51,8 +52,9 @@ First review
      - The budget is set at ff_cold as 495 fJ a period for logic, latches and
        drivers. No input register, no enable registers in the macro, one bias
        branch.
-     - Not built yet: ``supply_current`` on the schematic with the synthesised
-       netlist, and after extraction.
+     - ``supply_current`` in ``tran`` on the schematic with the synthesised
+       netlist at transistor level: 111.25 uA at tt and 114.71 uA at ff_cold.
+       After extraction: not built yet.
    * - 4
      - The extracted-shaping proof could not pass. At the nominal corner the
        extracted units are equal, so the mismatch is zero, and a slope window
@@ -61,8 +63,10 @@ First review
      - The proof runs on the Monte Carlo samples, with the running-sum bound in
        each sample and the slope window on the averaged spectrum. A spread
        under 0.01% fails with a message.
-     - Not built yet (pending rows ``siacell:proof:extracted_shaping`` and
-       ``dac9:spec:unit_mismatch``).
+     - ``python3 -m siacell.extracted`` on the 30 samples of the extracted
+       array, and ``tests/test_extracted.py`` (the 30 vectors in
+       ``tests/cases/extracted/``, a zero vector, a garbled report.json, the
+       off-by-one pointer breaking the bound in all 30 samples).
    * - 5
      - Measured against ideal levels, the update error failed on a static gain
        error of 6.9% at ss and -40 C (code 8 read 186 mV, not 200 mV, 0.55 LSB),
@@ -70,16 +74,17 @@ First review
      - medium
      - The error is taken against the settled level of the same code in the
        same run.
-     - Not built yet: tests of the ``tran`` post script (a 7% gain error gives
-       0 LSB, an update a period late fails).
+     - ``tests/test_tran.py``: a 7% gain error gives 0 LSB, an update a
+       period late gives 8 LSB.
    * - 6
      - A register on C added a period of loop delay. The user's first-order
        loop then had poles on the unit circle at fs/6 and clipped 12% of codes.
      - medium
      - C is taken at the edge at which the cells switch. There is no input
        register.
-     - Not built yet: the cocotb test that the cells follow the first edge,
-       and the loop through the RTL that clips no code after 16 samples.
+     - ``tests/test_pointer.py`` (the cells follow the first edge that takes
+       a code, on the RTL and the netlist) and ``tests/test_shaping.py`` (the
+       loop through the RTL clips no code after 16 samples).
    * - 7
      - The guard-ring check read the rings from the manifest. A removed ring
        left it nothing to test, and the fault was caught by LVS (floating well)
@@ -104,10 +109,9 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. Neither part that they concern
-(the ``tran`` bench and the pointer logic) exists yet, so neither case could be
-simulated. Both hold for the plan as written. Each has a pending row, and
-the rule below is part of the description of the part that it concerns.
+These cases were found by reading the plan, before the ``tran`` bench and the
+pointer logic were built. Both hold for the plan as written, and both rules
+below are now part of the bench and of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +133,12 @@ the rule below is part of the description of the part that it concerns.
      - In ``tran``, at every corner and crossing, the eight switch states of
        each period are compared with the Python pointer model, and any
        difference fails the bench.
-     - Not built yet (pending row ``siacell:review:pointer_in_tran``).
+     - The tran post script compares the switch states of every period with
+       the model and fails the run on a difference, at the three sign-off
+       corners and at the crossings run by ``python3 -m siacell.crossing
+       tran``. It found 37 wrong periods at ss, 1.08 V, -40 C, where the
+       pointer registers never leave reset (pending row
+       ``siacell:study:slow_cold_pointer``).
    * - 10
      - C has no hold time. The cell latches are clocked through a fast lvt tree
        and the pointer through hd buffers of about 0.6 ns each at ss_hot. If C
@@ -140,4 +149,6 @@ the rule below is part of the description of the part that it concerns.
      - Setup and hold of C at the block's pins are stated for every corner.
        ``tran`` changes C at the hold limit after the edge and checks which
        cells are selected.
-     - Not built yet (pending row ``siacell:review:code_hold_time``).
+     - ``python3 -m siacell.timing`` measured a hold of 0 ns and a setup of
+       3, 4 and 2 ns at tt, ss_hot and ff_cold, stated in the datasheet. The
+       tran bench changes C at the edge itself.

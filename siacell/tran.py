@@ -14,7 +14,7 @@ UNITS = 8
 PERIOD = 10.0           # ns
 FIRST_EDGE = 5.0        # ns, first rising edge of CLK
 RESET_EDGES = 2         # edges with RST_N low
-CODE_DELAY = 0.3        # ns after an edge, as from a register on the same clock
+CODE_DELAY = 0.0        # ns after an edge: C changes at the hold limit of the block
 SLEW = 0.1              # ns
 SAMPLE_BEFORE = 0.1     # ns before an edge, the end of a period
 LOAD_OHMS = 2500.0
@@ -59,12 +59,13 @@ def stop_time(periods):
     return periods[-1].edge + PERIOD
 
 
-def code_waves(periods):
-    """PWL points of C0 to C3 in ns and V (as fractions of the supply)."""
+def code_waves(periods, delay=CODE_DELAY):
+    """PWL points of C0 to C3 in ns and V (as fractions of the supply); C changes
+    delay ns after the edge before the one that takes it."""
     points = [[(0.0, 0.0)] for _ in range(4)]
     previous = 0
     for period in periods:
-        change = period.edge - PERIOD + CODE_DELAY
+        change = period.edge - PERIOD + delay
         for bit in range(4):
             old, new = previous >> bit & 1, period.code >> bit & 1
             if old != new:
@@ -73,12 +74,12 @@ def code_waves(periods):
     return points
 
 
-def deck(periods=None):
+def deck(periods=None, delay=CODE_DELAY, title="dac9 tran: reset, code 7, full-scale steps, the paper's sequence, a mixed sequence, code 4"):
     periods = periods or schedule()
     stop = stop_time(periods)
     reset = FIRST_EDGE + (RESET_EDGES - 1) * PERIOD + PERIOD / 2
     lines = [
-        "dac9 tran: reset, code 7, full-scale steps, the paper's sequence, a mixed sequence, code 4",
+        title,
         "* made by python3 -m siacell.tran deck; the post script reads the same schedule",
         "",
         "VDDA vdda 0 {vdd}",
@@ -87,7 +88,7 @@ def deck(periods=None):
         f"VCLK clk 0 pulse(0 {{vdd}} {FIRST_EDGE - SLEW / 2}n {SLEW}n {SLEW}n {PERIOD / 2 - SLEW}n {PERIOD}n)",
         f"VRST rst_n 0 pwl(0 0 {reset}n 0 {reset + SLEW}n {{vdd}})",
     ]
-    for bit, points in enumerate(code_waves(periods)):
+    for bit, points in enumerate(code_waves(periods, delay)):
         pwl = " ".join(f"{time:.3f}n {{{level}*vdd}}" if level else f"{time:.3f}n 0" for time, level in points)
         lines.append(f"VC{bit} c{bit} 0 pwl({pwl})")
     lines += [
@@ -185,6 +186,17 @@ def settle_time(wave, segment, level, tolerance):
     return crossing - start
 
 
+def selection_errors(wave, periods):
+    """Periods whose eight switch states differ from the model's selection."""
+    errors = []
+    for period in periods:
+        supply = wave.at("v(vddd)", end_of(period))
+        on = [wave.at(f"v(xdut.xcell{unit}.gp)", end_of(period)) < supply / 2 for unit in range(UNITS)]
+        if on != period.selected:
+            errors.append(period.index)
+    return errors
+
+
 def measure(wave, periods=None):
     periods = periods or schedule()
     by_segment = {}
@@ -198,14 +210,7 @@ def measure(wave, periods=None):
 
     figures = {"lsb_mv": lsb * 1e3, "zero_mv": low * 1e3, "full_mv": high * 1e3}
 
-    # selection of every period against the model
-    errors = 0
-    for period in periods:
-        supply = wave.at("v(vddd)", end_of(period))
-        on = [wave.at(f"v(xdut.xcell{unit}.gp)", end_of(period)) < supply / 2 for unit in range(UNITS)]
-        if on != period.selected:
-            errors += 1
-    figures["selection_errors"] = errors
+    figures["selection_errors"] = len(selection_errors(wave, periods))
 
     # unit currents: the code-8 level less the level with unit k off
     units = {}

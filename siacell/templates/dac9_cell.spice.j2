@@ -4,9 +4,9 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VSS sky130_fd_pr__nfet_01v8_lvt w={{ w }} l=
 {%- macro pmos(name, d, g, s, w=p_w, l=p_l) %}
 X{{ name }} {{ d }} {{ g }} {{ s }} VDDD sky130_fd_pr__pfet_01v8_lvt w={{ w }} l={{ l }}
 {%- endmacro %}
-{%- macro inv(name, a, y) %}
+{%- macro inv(name, a, y, pl=p_l) %}
 {{- nmos(name ~ "N", y, a, "VSS") }}
-{{- pmos(name ~ "P", y, a, "VDDD") }}
+{{- pmos(name ~ "P", y, a, "VDDD", p_w, pl) }}
 {%- endmacro %}
 {%- macro nand2(name, a, b, y) %}
 {{- nmos(name ~ "NA", y, a, name ~ "_m") }}
@@ -22,7 +22,7 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VDDD sky130_fd_pr__pfet_01v8_lvt w={{ w }} l
 {%- endmacro %}
 {%- macro tg(name, a, y, on, off) %}
 {{- nmos(name ~ "N", y, on, a, tg_n_w) }}
-{{- pmos(name ~ "P", y, off, a, tg_p_w) }}
+{{- pmos(name ~ "P", y, off, a, tg_p_w, clock_p_l) }}
 {%- endmacro %}
 * {{ name }}: switch pair, enable latch and driver of one unit cell of dac9
 .subckt {{ name }} D OUTP OUTN EN CLK RST_N VDDA VDDD VSS
@@ -32,8 +32,8 @@ XSP OUTP GP D VDDA sky130_fd_pr__pfet_01v8_lvt w={{ switch_w }} l={{ switch_l }}
 XSN OUTN GN D VDDA sky130_fd_pr__pfet_01v8_lvt w={{ switch_w }} l={{ switch_l }}
 
 * local clock and reset
-{{- inv("IC1", "CLK", "CLKB") }}
-{{- inv("IC2", "CLKB", "CLKP") }}
+{{- inv("IC1", "CLK", "CLKB", clock_p_l) }}
+{{- inv("IC2", "CLKB", "CLKP", clock_p_l) }}
 {{- inv("IR", "RST_N", "RST") }}
 
 * master, open while CLK is low
