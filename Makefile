@@ -1,12 +1,14 @@
 PYTHON ?= python3
 SOURCES := $(wildcard siacell/*.py siacell/templates/*.j2)
+GENERATORS := $(addprefix siacell/,__main__.py tech.py magic.py primitives.py array.py dac9.py gallery.py) \
+	$(wildcard siacell/templates/*.spice.j2)
 ARRAYS := dac9_array array_p_small
 CELLS := $(ARRAYS) row_p_small row_p_large row_n_small row_n_large
 
 all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice
 
 define cell_rule
-build/$(1)/$(1).gds: $(SOURCES)
+build/$(1)/$(1).gds: $(GENERATORS)
 	$(PYTHON) -m siacell $(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
