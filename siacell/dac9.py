@@ -2,10 +2,9 @@
 
 from pathlib import Path
 
-from jinja2 import Environment, PackageLoader, StrictUndefined
-
 from .array import CommonCentroidArray
 from .magic import build
+from .spice import templates
 
 ARRAY = {
     "name": "dac9_array",
@@ -17,10 +16,6 @@ ARRAY = {
 }
 
 FINGERS = 2
-
-templates = Environment(loader=PackageLoader("siacell", "templates"), undefined=StrictUndefined,
-                        keep_trailing_newline=True)
-
 
 def array_schematic(params=ARRAY):
     return templates.get_template("cc_array.spice.j2").render(

@@ -3,9 +3,9 @@
 from pathlib import Path
 
 from . import dac9
-from .dac9 import templates
 from .magic import build
 from .primitives import FetRow, row_cell
+from .spice import templates
 
 ROWS = {
     "row_p_small": dict(device="pfet_01v8_lvt", w=1.0, l=0.35, fingers=4, dummies=1),

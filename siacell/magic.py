@@ -1,12 +1,12 @@
 """Shapes in Magic's sky130A layer names, and the Tcl that draws them."""
 
 import json
-import os
 import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .spice import kit_file
 from .tech import GRID
 
 NM_GRID = round(GRID * 1000)
@@ -126,11 +126,7 @@ class Cell:
 
 
 def magicrc():
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise FileNotFoundError(f"no magic startup file at {path}")
-    return path
+    return kit_file("libs.tech", "magic", "sky130A.magicrc")
 
 
 def build(cell, manifest, outdir):

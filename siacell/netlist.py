@@ -1,21 +1,11 @@
 import argparse
-import math
-import os
 import re
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
+from .spice import CELL_LIBRARY as LIBRARY, NetlistError, cell_library, subcircuits
 
-from .pointer import Pointer
-
-ROOT = Path(__file__).resolve().parent.parent
-CHECK = ROOT / "build" / "dac9_logic" / "check"
-
-LIBRARY = "sky130_fd_sc_hd"
 SUBCKT = "dac9_logic"
 SUPPLIES = ("VDDD", "VSS")
 POWER = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSS", "VNB": "VSS"}
@@ -32,67 +22,6 @@ TOKEN = re.compile(r"""
 """, re.VERBOSE | re.DOTALL)
 BASES = {"b": 2, "o": 8, "d": 10, "h": 16}
 DECLARATIONS = ("input", "output", "inout", "wire")
-
-# check bench
-CODES = (4, 3, 2, 2, 5, 7, 0, 8, 1, 6, 3, 8, 5, 0, 2, 7, 4, 1, 8, 6)
-ENABLES = 8
-PERIOD = 10.0
-FIRST_EDGE = 5.0
-RESET_EDGES = 2
-RELEASE = 18.0
-CODE_DELAY = 1.0
-SAMPLE_LEAD = 0.5
-EDGE = 0.05
-STEP = 0.5
-MAX_STEP = 20
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-ENABLES_LINE = re.compile(r"enables_(\d+)\s*=((?:\s+\S+)*)\s*")
-
-# enables within 10 % of a rail count as logic levels
-LOW = 0.1
-HIGH = 0.9
-
-
-class NetlistError(ValueError):
-    pass
-
-
-class ParseError(ValueError):
-    pass
-
-
-def kit_root(kit):
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
-
-
-def kit_file(kit, *parts):
-    path = kit_root(kit).joinpath(*parts)
-    if not path.is_file():
-        raise FileNotFoundError(f"not found in the kit: {path}")
-    return path
-
-
-def cell_library(kit="sky130A"):
-    return kit_file(kit, "libs.ref", LIBRARY, "spice", f"{LIBRARY}.spice")
-
-
-def subcircuits(path):
-    """Pin order of every subcircuit in a SPICE file."""
-    pins = {}
-    header = None
-    for line in Path(path).read_text().splitlines():
-        if header is not None and line.startswith("+"):
-            header.extend(line[1:].split())
-            continue
-        header = None
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if len(words) < 2:
-                raise NetlistError(f"{path}: .subckt without a name")
-            if words[1] in pins:
-                raise NetlistError(f"{path}: subcircuit {words[1]} defined twice")
-            header = pins[words[1]] = words[2:]
-    return pins
 
 
 # verilog
@@ -490,133 +419,6 @@ def convert(verilog, spice, kit="sky130A", subckt=SUBCKT):
     Path(spice).parent.mkdir(parents=True, exist_ok=True)
     Path(spice).write_text("\n".join(lines) + "\n")
     return len(module.instances)
-
-
-# transistor-level check
-
-@dataclass
-class Check:
-    codes: list
-    expected: list
-    measured: list
-    vdd: float
-    seconds: float
-
-    def levels(self, voltages):
-        return "".join("1" if value > HIGH * self.vdd else "0" if value < LOW * self.vdd else "x"
-                       for value in voltages)
-
-    def differences(self):
-        found = []
-        for index, (code, want, voltages) in enumerate(zip(self.codes, self.expected,
-                                                           self.measured)):
-            got = self.levels(voltages)
-            if got != want:
-                found.append((index, code, want, got))
-        return found
-
-
-def word(enables):
-    return "".join("1" if enable else "0" for enable in reversed(enables))
-
-
-def expected_enables(codes):
-    pointer = Pointer(ENABLES)
-    return [word(pointer.step(code)) for code in codes]
-
-
-def ramps(changes, vdd):
-    """Piecewise-linear points (ns, V) of a logic signal from its changes (ns, level)."""
-    points = [(0.0, 0.0)]
-    for time, level in changes:
-        level = vdd if level else 0.0
-        if points[-1][1] != level:
-            points += [(time, points[-1][1]), (time + EDGE, level)]
-    return points
-
-
-def stimulus(codes, vdd):
-    """Clock, reset and code bits as piecewise-linear sources."""
-    if any(not 0 <= code <= 8 for code in codes):
-        raise ValueError(f"codes {codes} are not all within 0 to 8")
-    edges = [FIRST_EDGE + index * PERIOD for index in range(RESET_EDGES + len(codes))]
-    clock = [(edge + offset, level) for edge in edges
-             for offset, level in ((0.0, 1), (PERIOD / 2, 0))]
-    starts = [edge + CODE_DELAY for edge in edges[RESET_EDGES - 1:]]
-    sources = {"clk": ramps(clock, vdd), "rst_n": ramps([(RELEASE, 1)], vdd)}
-    for bit in range(4):
-        sources[f"c{bit}"] = ramps([(start, code >> bit & 1)
-                                    for start, code in zip(starts, codes)], vdd)
-    return sources
-
-
-def render(logic, codes, corner, vdd, temp, kit):
-    environment = jinja2.Environment(
-        loader=jinja2.PackageLoader("siacell", "templates"),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    first = FIRST_EDGE + RESET_EDGES * PERIOD - SAMPLE_LEAD
-    return environment.get_template("logic_check.sp.j2").render(
-        library=kit_file(kit, "libs.tech", "combined", "sky130.lib.spice"),
-        cells=cell_library(kit), logic=Path(logic).resolve(), subckt=SUBCKT,
-        corner=corner, vdd=vdd, temp=temp, codes=codes, sources=stimulus(codes, vdd),
-        step=STEP, stop=first + (len(codes) - 1) * PERIOD + STEP, max_step=MAX_STEP,
-        first=round(first / STEP), stride=round(PERIOD / STEP), enables=ENABLES,
-    )
-
-
-def parse_enables(text, count):
-    """Enable voltages of every sample, enable 7 first."""
-    found = {}
-    for line in text.splitlines():
-        if "enables_" not in line:
-            continue
-        match = ENABLES_LINE.fullmatch(line.strip())
-        if not match:
-            raise ParseError(f"unreadable line: {line.strip()!r}")
-        sample = int(match.group(1))
-        words = match.group(2).split()
-        if len(words) != ENABLES:
-            raise ParseError(f"sample {sample}: {len(words)} enables, expected {ENABLES}")
-        bad = [word for word in words if not NUMBER.fullmatch(word)]
-        if bad:
-            raise ParseError(f"sample {sample}: {bad[0]!r} is not a voltage")
-        values = [float(word) for word in words]
-        if not all(math.isfinite(value) for value in values):
-            raise ParseError(f"sample {sample}: {match.group(2).strip()} is not finite")
-        if sample in found:
-            raise ParseError(f"sample {sample} printed twice")
-        found[sample] = values
-    missing = [sample for sample in range(count) if sample not in found]
-    extra = sorted(set(found) - set(range(count)))
-    if missing or extra:
-        raise ParseError(f"samples missing {missing}, unknown {extra}")
-    return [found[sample] for sample in range(count)]
-
-
-def check(logic, codes=CODES, corner="tt", vdd=1.2, temp=27, kit="sky130A", folder=CHECK):
-    """Run the converted netlist in ngspice and compare its enables with the pointer model."""
-    codes = list(codes)
-    deck = render(logic, codes, corner, vdd, temp, kit)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # the kit asks for its own spinit as .spiceinit where ngspice runs
-    (folder / ".spiceinit").write_text(kit_file(kit, "libs.tech", "combined", "spinit").read_text())
-    (folder / "logic_check.sp").write_text(deck)
-    started = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "logic_check.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    seconds = time.monotonic() - started
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    failed = [line.strip() for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"timestep too small|simulation\(s\) aborted|^error", line.strip(), re.I)]
-    if result.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {result.returncode}"
-        raise RuntimeError(f"ngspice failed ({reason}), see {folder / 'ngspice.out'}")
-    measured = parse_enables(result.stdout, len(codes))
-    return Check(codes, expected_enables(codes), measured, vdd, seconds)
 
 
 def main(argv=None):

@@ -1,7 +1,8 @@
-import os
 import sys
 from pathlib import Path
 from xml.etree import ElementTree
+
+from .spice import CELL_LIBRARY, KIT, kit_file
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sim"
@@ -11,14 +12,9 @@ class SimulationError(RuntimeError):
     pass
 
 
-def kit_models(library="sky130_fd_sc_hd", kit="sky130A"):
+def kit_models(library=CELL_LIBRARY, kit=KIT):
     """Functional Verilog models of a standard-cell library, where they lie in the kit."""
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.ref" / library / "verilog"
-    models = [folder / "primitives.v", folder / f"{library}.v"]
-    missing = [str(path) for path in models if not path.is_file()]
-    if missing:
-        raise FileNotFoundError(f"kit models not found: {', '.join(missing)}")
-    return models
+    return [kit_file("libs.ref", library, "verilog", name, kit=kit) for name in ("primitives.v", f"{library}.v")]
 
 
 # the kit models need FUNCTIONAL for the branch without specify blocks and

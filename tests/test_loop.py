@@ -8,10 +8,15 @@ from siacell.loop import MeasurementError
 from siacell.pointer import Pointer, unrotated
 
 SEED = 1
+SIGMA = 0.01
 
 
 def spectrum(signal):
     return loop.welch(signal)
+
+
+def noise():
+    return SIGMA * np.random.default_rng(SEED).standard_normal(loop.SAMPLES)
 
 
 def test_slope_of_differenced_white_noise():
@@ -22,6 +27,31 @@ def test_slope_of_differenced_white_noise():
 def test_slope_of_white_noise():
     white = np.random.default_rng(SEED).standard_normal(loop.SAMPLES)
     assert loop.slope(*spectrum(white)) == pytest.approx(0.0, abs=1.0)
+
+
+def test_total_power_of_white_noise():
+    freqs, density = spectrum(noise())
+    assert freqs[1] - freqs[0] == pytest.approx(1 / loop.SEGMENT)
+    assert density.sum() * (freqs[1] - freqs[0]) == pytest.approx(SIGMA**2, rel=0.05)
+
+
+def test_in_band_power_of_white_noise():
+    freqs, density = spectrum(noise())
+    bins = round(loop.BAND[1] * loop.SEGMENT) - round(loop.BAND[0] * loop.SEGMENT) + 1
+    assert loop.band_bins(freqs, loop.BAND).sum() == bins
+
+    # one-sided, 2 sigma^2 per fs; the sum over the band scatters by about 5 % from seed to seed
+    expected = 2 * SIGMA**2 * bins / loop.SEGMENT
+    assert loop.in_band_power(freqs, density) == pytest.approx(expected, rel=0.1)
+
+
+# hann leakage reaches one bin either side of the tone, still inside the band
+@pytest.mark.parametrize("k", [5, 32, 63])
+def test_in_band_power_of_a_tone(k):
+    amplitude = 0.5
+    n = np.arange(loop.SAMPLES)
+    tone = amplitude * np.sin(2 * np.pi * k * n / loop.SEGMENT + 0.3)
+    assert loop.in_band_power(*spectrum(tone)) == pytest.approx(amplitude**2 / 2, rel=1e-3)
 
 
 @pytest.mark.parametrize("edge", ["low", "high"])

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from siacell import mismatch
-from siacell.mismatch import BenchError, parse_currents, rms_pct
+from benches import mismatch
+from benches.mismatch import BenchError, parse_currents, rms_pct
 
 
 def log(currents, extra=""):

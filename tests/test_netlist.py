@@ -2,8 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from siacell import netlist
-from siacell.netlist import NetlistError, ParseError
+from benches import logic
+from benches.logic import ParseError
+from siacell import netlist, spice
+from siacell.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "dac9_logic" / "dac9_pointer.v"
@@ -113,17 +115,17 @@ def test_missing_kit(tmp_path):
     with pytest.raises(FileNotFoundError, match="nokit"):
         convert_text(tmp_path, TINY, kit="nokit")
     with pytest.raises(FileNotFoundError, match="nokit"):
-        netlist.check(tmp_path / "tiny.spice", kit="nokit", folder=tmp_path)
+        logic.check(tmp_path / "tiny.spice", kit="nokit", folder=tmp_path)
 
 
 def test_deck(tmp_path):
-    deck = netlist.render(tmp_path / "logic.spice", netlist.CODES, "tt", 1.2, 27, "sky130A")
+    deck = logic.render(tmp_path / "logic.spice", logic.CODES, "tt", 1.2, 27, "sky130A")
     lines = deck.splitlines()
     assert lines[0].startswith("dac9 pointer logic")
     assert "set num_threads=1" in lines
     assert "tran 0.5n 215n 0 20p" in lines
-    assert f".lib {netlist.kit_root('sky130A')}/libs.tech/combined/sky130.lib.spice tt" in lines
-    assert f".include {netlist.cell_library()}" in lines
+    assert f".lib {spice.kit_root('sky130A')}/libs.tech/combined/sky130.lib.spice tt" in lines
+    assert f".include {spice.cell_library()}" in lines
     assert not any(" m=" in line for line in lines if line.lower().startswith("x"))
 
 
@@ -133,7 +135,7 @@ def printed(samples):
 
 def test_parse_enables():
     text = "Circuit: dac9\n" + printed([["1.2"] * 4 + ["3.1E-08"] * 4, ["0"] * 8])
-    assert netlist.parse_enables(text, 2) == [[1.2] * 4 + [3.1e-8] * 4, [0.0] * 8]
+    assert logic.parse_enables(text, 2) == [[1.2] * 4 + [3.1e-8] * 4, [0.0] * 8]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -146,22 +148,22 @@ def test_parse_enables():
 ])
 def test_garbled_enables(text, message):
     with pytest.raises(ParseError, match=message):
-        netlist.parse_enables(text, 2)
+        logic.parse_enables(text, 2)
 
 
 def test_differences():
     codes = [4, 3]
     measured = [[0.0] * 4 + [1.2] * 4, [0.0, 1.2, 0.6, 1.2] + [0.0] * 4]
-    check = netlist.Check(codes, netlist.expected_enables(codes), measured, 1.2, 0.0)
+    check = logic.Check(codes, logic.expected_enables(codes), measured, 1.2, 0.0)
     assert check.expected == ["00001111", "01110000"]
     assert check.differences() == [(1, 3, "01110000", "01x10000")]
 
 
 def test_transistor_level(tmp_path):
-    logic = tmp_path / "dac9_logic.spice"
-    netlist.convert(built_netlist(), logic)
-    check = netlist.check(logic, folder=tmp_path)
-    assert len(check.measured) == len(netlist.CODES)
+    converted = tmp_path / "dac9_logic.spice"
+    netlist.convert(built_netlist(), converted)
+    check = logic.check(converted, folder=tmp_path)
+    assert len(check.measured) == len(logic.CODES)
     assert check.differences() == [], (
-        f"enables differ from the model ({tmp_path / 'ngspice.out'}): "
+        f"enables differ from the model ({tmp_path / 'logic.log'}): "
         f"{check.differences()}")

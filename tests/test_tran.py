@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from siacell import tran
-from siacell.tran import LOAD_OHMS, PERIOD, UNITS, Waveform, WaveformError
+from benches import tran
+from benches.tran import LOAD_OHMS, PERIOD, UNITS, Waveform, WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT_AMPS = 20e-6
@@ -135,7 +135,7 @@ def test_bad_table(tmp_path, clean, kind):
 
 
 def test_command_line_without_table(tmp_path):
-    command = [sys.executable, "-m", "siacell.tran"]
+    command = [sys.executable, "-m", "benches.tran"]
     result = subprocess.run(command, cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
                             capture_output=True, text=True)
     assert result.returncode == 2, result.stdout + result.stderr

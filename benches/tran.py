@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .pointer import Pointer
+from siacell.pointer import Pointer
 
 UNITS = 8
 PERIOD = 10.0           # ns
