@@ -11,7 +11,6 @@ import numpy as np
 
 from . import loop
 from .loop import MeasurementError
-from .mismatch import BenchError, parse_currents, rms_pct
 from .pointer import Pointer
 
 ROOT = loop.ROOT
@@ -19,13 +18,16 @@ SIGNOFF = ROOT / "build" / "signoff" / "dac9"
 BUILD = ROOT / "build" / "extracted"
 
 ROW = "unit_mismatch"
+UNITS = 8
+CURRENT_ROWS = tuple(f"unit_ua_{unit}" for unit in range(UNITS))
+UNITS_OF = {ROW: "%", **{row: "uA" for row in CURRENT_ROWS}}
 NETLIST = "layout"
 CORNER = "tt"
 SAMPLES = 30
 WHERE = re.compile(r"^(\S+) sample (\d+)$")
 
-# values.csv keeps six significant digits
-RMS_TOLERANCE = 1e-4
+# values.csv keeps six significant digits of the rms, so it rounds by 5e-6 at most
+RMS_TOLERANCE = 1e-5
 
 # below 0.01 % the mismatch was most likely not applied, and any selection
 # would keep the running sum inside a ring span that small
@@ -37,6 +39,12 @@ MODEL_NOTE = ("pointer model (Pointer().step); tests/test_shaping.py shows the R
 
 def rotated():
     return Pointer().step
+
+
+def rms_pct(currents):
+    """rms over the units of I_k / mean - 1, in percent."""
+    values = np.asarray(currents, dtype=float)
+    return float(100 * np.sqrt(np.mean((values / values.mean() - 1) ** 2)))
 
 
 def normalised(vector):
@@ -75,7 +83,7 @@ def read_report(folder):
 
 
 def read_values(folder):
-    """Sample number to the rms in percent, from the unit_mismatch rows of values.csv."""
+    """Row to {sample: value} for unit_mismatch and the eight unit_ua rows of values.csv."""
     path = Path(folder) / "spec" / "values.csv"
     try:
         text = path.read_text()
@@ -86,55 +94,47 @@ def read_values(folder):
     if reader.fieldnames is None or not columns <= set(reader.fieldnames):
         raise MeasurementError(f"{path}: header is {reader.fieldnames}, expected the columns {sorted(columns)}")
 
-    values = {}
+    values = {row: {} for row in UNITS_OF}
     for line, row in enumerate(reader, start=2):
-        if row["row"] != ROW:
+        name = row["row"]
+        if name not in values:
             continue
         where = WHERE.match(row["where"] or "")
         if not where or where.group(1) != CORNER:
-            raise MeasurementError(f"{path}, line {line}: {ROW} at {row['where']!r}, not a {CORNER} sample")
+            raise MeasurementError(f"{path}, line {line}: {name} at {row['where']!r}, not a {CORNER} sample")
         if row["netlist"] != NETLIST:
-            raise MeasurementError(f"{path}, line {line}: {ROW} ran on the {row['netlist']!r} netlist, "
+            raise MeasurementError(f"{path}, line {line}: {name} ran on the {row['netlist']!r} netlist, "
                                    f"not the {NETLIST} one")
-        if row["unit"] != "%":
-            raise MeasurementError(f"{path}, line {line}: unit {row['unit']!r}, not %")
+        if row["unit"] != UNITS_OF[name]:
+            raise MeasurementError(f"{path}, line {line}: unit {row['unit']!r}, not {UNITS_OF[name]}")
         try:
             value = float(row["value"])
         except (TypeError, ValueError):
             raise MeasurementError(f"{path}, line {line}: {row['value']!r} is not a number") from None
         if not math.isfinite(value) or value <= 0:
-            raise MeasurementError(f"{path}, line {line}: {value} % is not an rms")
+            raise MeasurementError(f"{path}, line {line}: {value} {row['unit']} is not a positive figure")
         sample = int(where.group(2))
-        if sample in values:
-            raise MeasurementError(f"{path}, line {line}: sample {sample} is listed twice")
-        values[sample] = value
+        if sample in values[name]:
+            raise MeasurementError(f"{path}, line {line}: {name} sample {sample} is listed twice")
+        values[name][sample] = value
 
-    if sorted(values) != list(range(1, SAMPLES + 1)):
-        raise MeasurementError(f"{path}: {ROW} has samples {sorted(values)}, expected 1 to {SAMPLES}")
+    for name, samples in values.items():
+        if sorted(samples) != list(range(1, SAMPLES + 1)):
+            raise MeasurementError(f"{path}: {name} has samples {sorted(samples)}, expected 1 to {SAMPLES}")
     return values
-
-
-def read_currents(folder, sample):
-    path = Path(folder) / "spec" / "mismatch" / f"{CORNER}_sample_{sample}" / "run.log"
-    try:
-        return parse_currents(path.read_text())
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read the run log ({error.strerror})") from None
-    except BenchError as error:
-        raise MeasurementError(f"{path}: {error}") from None
 
 
 def read_signoff(folder):
     report = read_report(folder)
-    listed = read_values(folder)
-    worst = max(listed.values())
+    values = read_values(folder)
+    listed = [values[ROW][sample] for sample in range(1, SAMPLES + 1)]
+    worst = max(listed)
     if abs(report["figure"] / worst - 1) > RMS_TOLERANCE:
         raise MeasurementError(f"{folder}: report.json gives {report['figure']:g} % for {ROW} but values.csv "
                                f"peaks at {worst:g} %, so they come from different runs")
-    currents = [read_currents(folder, sample) for sample in range(1, SAMPLES + 1)]
+    currents = [[values[row][sample] for row in CURRENT_ROWS] for sample in range(1, SAMPLES + 1)]
     vectors = [(np.array(units) / np.mean(units) - 1).tolist() for units in currents]
-    return {"report": report, "currents": currents, "vectors": vectors,
-            "listed": [listed[sample] for sample in range(1, SAMPLES + 1)]}
+    return {"report": report, "currents": currents, "vectors": vectors, "listed": listed}
 
 
 # rules
@@ -166,7 +166,7 @@ def evaluate(vectors, listed=None, selection=rotated):
         if listed is not None:
             rules["rms as in values.csv"] = abs(rms / listed[index - 1] - 1) <= RMS_TOLERANCE
             if not rules["rms as in values.csv"]:
-                messages.append(f"rms {rms:.6g} % from the run log, {listed[index - 1]:g} % in values.csv")
+                messages.append(f"rms {rms:.6g} % from the unit currents, {listed[index - 1]:g} % in values.csv")
         rules["spread at least 0.01 %"] = spread >= MINIMUM_SPREAD
         if not rules["spread at least 0.01 %"]:
             messages.append(f"spread {100 * spread:.6g} % is below {100 * MINIMUM_SPREAD:g} %, "

@@ -6,7 +6,8 @@ import pytest
 
 from siacell import extracted
 from siacell.loop import MeasurementError
-from siacell.mismatch import rms_pct
+from siacell.extracted import rms_pct
+from siacell.pointer import unrotated
 
 VECTORS = json.loads((Path(__file__).parent / "cases" / "extracted" / "mismatch.json").read_text())
 UNIT_UA = 10.0
@@ -25,23 +26,27 @@ class OffByOne:
         return selected
 
 
-def write_signoff(folder, vectors, status="pass"):
-    """A dac9 signoff folder whose run logs hold the currents 10 uA x (1 + e_k)."""
+def write_signoff(folder, vectors, status="pass", rms_scale=None, digits=6):
+    """A dac9 signoff folder whose values.csv holds the currents 10 uA x (1 + e_k) and their rms.
+
+    rms_scale maps a sample number to a factor on the rms that values.csv lists for it."""
     rows = ["row,where,value,unit,netlist"]
+    listed = []
     for sample, vector in enumerate(vectors, start=1):
         currents = [UNIT_UA * (1 + value) for value in vector]
-        run = folder / "spec" / "mismatch" / f"tt_sample_{sample}"
-        run.mkdir(parents=True)
-        lines = [f"unit_ua_{unit} = {current:.10e}" for unit, current in enumerate(currents)]
-        (run / "run.log").write_text("No. of Data Rows : 1\n" + "\n".join(lines) + "\n")
-        rows.append(f"unit_mismatch,tt sample {sample},{rms_pct(currents):.6g},%,layout")
+        rms = rms_pct(currents) * (rms_scale or {}).get(sample, 1.0)
+        listed.append(float(f"{rms:.{digits}g}"))
+        rows.append(f"unit_mismatch,tt sample {sample},{rms:.{digits}g},%,layout")
+        rows += [f"unit_ua_{unit},tt sample {sample},{current:.11g},uA,layout"
+                 for unit, current in enumerate(currents)]
+    folder.joinpath("spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
-    worst = max(float(row.split(",")[2]) for row in rows[1:])
+    worst = max(listed)
     report = {
         "version": "1.6c",
         "figures": {"spec.unit_mismatch": worst},
         "checks": {"spec": {"status": "open", "items": [
-            {"name": "unit_current", "status": "fail", "text": "there is no [[bench]] named tran yet"},
+            {"name": "unit_current", "status": "fail", "text": "dac9 has no layout yet; met on the schematic"},
             {"name": "unit_mismatch", "status": status,
              "text": f"{worst:g} % (at most 1); 30 values"},
         ]}},
@@ -138,38 +143,96 @@ def test_unreadable_report(tmp_path, capsys, damage, says):
 
 @pytest.mark.parametrize("damage, says", [
     ("schematic", "schematic"),
-    ("29 samples", "expected 1 to 30"),
-    ("run log", "units missing"),
+    ("29 samples", "unit_mismatch has samples"),
+    ("current missing", "unit_ua_7 has samples"),
+    ("current garbled", "is not a number"),
+    ("current in mA", "not uA"),
+    ("current twice", "listed twice"),
 ])
-def test_unusable_values_or_logs(tmp_path, capsys, damage, says):
+def test_unusable_values(tmp_path, capsys, damage, says):
     folder = write_signoff(tmp_path / "signoff", VECTORS)
     values = folder / "spec" / "values.csv"
     lines = values.read_text().splitlines()
+    current = next(index for index, line in enumerate(lines) if line.startswith("unit_ua_7,tt sample 4,"))
     if damage == "schematic":
         lines[3] = lines[3].replace(",layout", ",schematic")
-        values.write_text("\n".join(lines) + "\n")
     elif damage == "29 samples":
-        values.write_text("\n".join(lines[:-1]) + "\n")
+        lines = [line for line in lines if not line.startswith("unit_mismatch,tt sample 30,")]
+    elif damage == "current missing":
+        del lines[current]
+    elif damage == "current garbled":
+        fields = lines[current].split(",")
+        lines[current] = ",".join(fields[:2] + ["1O.0"] + fields[3:])
+    elif damage == "current in mA":
+        lines[current] = lines[current].replace(",uA,", ",mA,")
     else:
-        log = folder / "spec" / "mismatch" / "tt_sample_7" / "run.log"
-        log.write_text("\n".join(log.read_text().splitlines()[:-1]) + "\n")
+        lines.append(lines[current])
+    values.write_text("\n".join(lines) + "\n")
     code, _, error = run(folder, tmp_path, capsys)
     assert code == 2
     assert says in error
 
 
-def test_values_csv_differs_from_run_log(tmp_path, capsys):
-    folder = write_signoff(tmp_path / "signoff", VECTORS)
-    values = folder / "spec" / "values.csv"
-    lines = values.read_text().splitlines()
-    row = lines[1].split(",")
-    row[2] = f"{float(row[2]) * 1.001:.6g}"
-    lines[1] = ",".join(row)
-    values.write_text("\n".join(lines) + "\n")
+@pytest.mark.parametrize("scale, passes", [(1 + 0.9e-5, True), (1 + 1.1e-5, False), (1 - 1.1e-5, False)])
+def test_listed_rms_just_past_the_tolerance(tmp_path, capsys, scale, passes):
+    folder = write_signoff(tmp_path / "signoff", VECTORS, rms_scale={5: scale}, digits=12)
+    code, printed, _ = run(folder, tmp_path, capsys)
+    assert code == (0 if passes else 1), printed
+    assert ("sample 5: rms" in printed) != passes
+
+
+def test_values_csv_differs_from_currents(tmp_path, capsys):
+    folder = write_signoff(tmp_path / "signoff", VECTORS, rms_scale={1: 1.001})
     code, printed, _ = run(folder, tmp_path, capsys)
     assert code == 1
     assert "sample 1: rms" in printed and "in values.csv" in printed
     assert printed.rstrip().endswith("siacell.extracted: FAIL")
+
+
+def test_report_from_another_run(tmp_path, capsys):
+    folder = write_signoff(tmp_path / "signoff", VECTORS)
+    report = json.loads((folder / "report.json").read_text())
+    report["figures"]["spec.unit_mismatch"] *= 1 + 1.1e-5
+    (folder / "report.json").write_text(json.dumps(report))
+    code, _, error = run(folder, tmp_path, capsys)
+    assert code == 2
+    assert "come from different runs" in error
+
+
+def unrotated_selection():
+    return unrotated
+
+
+def test_averaged_slope_outside_the_window():
+    # the unrotated selection breaks the running sum too, so the slope rule is read on its own
+    result = extracted.evaluate(VECTORS, selection=unrotated_selection)
+    assert result["averaged_slope"] < 0
+    assert not result["rules"]["averaged slope 17 to 23 dB/decade"]
+    assert "outside 17 to 23" in result["slope_message"]
+
+
+@pytest.mark.parametrize("slope, passes", [(16.99, False), (17.01, True), (22.99, True), (23.01, False)])
+def test_averaged_slope_window_edges(monkeypatch, slope, passes):
+    monkeypatch.setattr(extracted.loop, "slope", lambda freqs, density: slope)
+    result = extracted.evaluate(VECTORS)
+    assert result["averaged_slope"] == slope
+    assert result["rules"]["averaged slope 17 to 23 dB/decade"] == passes
+    assert result["pass"] == passes
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_widest_and_worst_sample_either_order(first, second):
+    # sample first + 1 is scaled 12 times, sample second + 1 eight times, so it is the widest and the worst
+    vectors = list(VECTORS)
+    vectors[first] = (12 * np.array(VECTORS[0])).tolist()
+    vectors[second] = (8 * np.array(VECTORS[0])).tolist()
+    result = extracted.evaluate(vectors)
+    wide = result["samples"][first]
+    assert result["widest_sample"] == first + 1
+    assert result["widest_running_span"] == pytest.approx(wide["running_span"])
+    assert result["widest_running_span"] == pytest.approx(1.5 * result["samples"][second]["running_span"])
+    assert result["worst_rms_sample"] == first + 1
+    assert result["worst_rms_pct"] == pytest.approx(12 * rms_pct([1 + e for e in VECTORS[0]]), rel=1e-9)
 
 
 def test_failed_signoff_row(tmp_path, capsys):
