@@ -7,7 +7,9 @@ CELLS := $(ARRAYS) row_p_small row_p_large row_n_small row_n_large
 
 INSTALLED := build/.installed
 
-all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice
+BENCH_DECKS := $(addprefix build/dac9/,margins.sp probe.sp flip_flop.sp timing.sp leakage.sp)
+
+all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice $(BENCH_DECKS)
 
 # the packages that pyproject.toml names; siacell itself runs from this folder, so a
 # copy of the project never repoints an installed siacell at itself
@@ -40,6 +42,15 @@ build/dac9/dac9.spice: $(SOURCES) | $(INSTALLED)
 build/dac9/tran.sp: $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m benches.tran deck $@
 
+build/dac9/margins.sp build/dac9/flip_flop.sp build/dac9/timing.sp: build/dac9/%.sp: $(SOURCES) | $(INSTALLED)
+	$(PYTHON) -m benches.$* deck $@
+
+build/dac9/probe.sp: $(SOURCES) build/dac9_logic/dac9_logic.spice | $(INSTALLED)
+	$(PYTHON) -m benches.probe deck $@
+
+build/dac9/leakage.sp: $(SOURCES) build/dac9/dac9.spice | $(INSTALLED)
+	$(PYTHON) -m benches.leakage deck $@
+
 test: all
 	signoff run signoff/dac9.toml
 	$(PYTHON) -m siacell.extracted
@@ -51,8 +62,20 @@ checks: all
 	$(foreach cell,$(CELLS),$(PYTHON) -m siacell.checks.guard_ring build/$(cell)/$(cell).gds build/$(cell)/$(cell).manifest.json &&) true
 	$(foreach cell,$(ARRAYS),$(PYTHON) -m siacell.checks.centroid build/$(cell)/$(cell).manifest.json &&) true
 
-characterise:
-	$(PYTHON) -m siacell.characterise --samples 200
+UNIT_SIZES := 10x5x4 12x6x4 8x4x4 12x6x1
+UNIT_JOBS ?= 3
+
+build/unit_sizing/unit_char_%.sp: benches/unit_char.py benches/unit_char.sp.j2 | $(INSTALLED)
+	$(PYTHON) -m benches.unit_char deck $* $@
+
+build/unit_sizing/unit_cell_%.spice: benches/unit_char.py benches/unit_char_cell.sp.j2 | $(INSTALLED)
+	$(PYTHON) -m benches.unit_char cell $* $@
+
+characterise: $(foreach size,$(UNIT_SIZES),build/unit_sizing/unit_char_$(size).sp build/unit_sizing/unit_cell_$(size).spice)
+	$(foreach size,$(UNIT_SIZES),signoff sim signoff/unit_sizing.toml unit_char -D size=$(size) \
+		--out build/unit_sizing/$(size) -j $(UNIT_JOBS) &&) true
+	signoff sim signoff/unit_sizing.toml unit_bins --out build/unit_sizing/bins -j $(UNIT_JOBS)
+	$(PYTHON) -m benches.unit_char_summary build/unit_sizing
 
 clean:
 	rm -rf build

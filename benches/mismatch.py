@@ -1,10 +1,10 @@
 """Post script of the mismatch bench: the rms spread of the eight unit currents of one sample."""
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
+
+from benches import command
 
 UNITS = 8
 LINE = re.compile(r"^\s*unit_ua_(\d+)\s*=\s*(\S+)\s*$")
@@ -48,19 +48,13 @@ def rms_pct(currents):
     return 100 * math.sqrt(sum((value / mean - 1) ** 2 for value in currents) / len(currents))
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("mismatch: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    log = Path(folder) / "run.log"
-    try:
-        currents = parse_currents(log.read_text())
-    except (OSError, BenchError) as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        return 2
-    print(f"unit_rms_pct = {rms_pct(currents):.6g}")
+def post(folder):
+    print(f"unit_rms_pct = {rms_pct(parse_currents((folder / 'run.log').read_text())):.6g}")
     return 0
+
+
+def main(argv=None):
+    return command("mismatch", post, argv=argv, errors=(OSError, BenchError))
 
 
 if __name__ == "__main__":

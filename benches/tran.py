@@ -1,13 +1,12 @@
 """The tran bench of dac9: its stimulus, its deck and its post script."""
 
-import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from benches import command
 from siacell.pointer import Pointer
 
 UNITS = 8
@@ -74,14 +73,24 @@ def code_waves(periods, delay=CODE_DELAY):
     return points
 
 
-def deck(periods=None, delay=CODE_DELAY, title="dac9 tran: reset, code 7, full-scale steps, the paper's sequence, a mixed sequence, code 4"):
+TITLE = "dac9 tran: reset, code 7, full-scale steps, the paper's sequence, a mixed sequence, code 4"
+
+
+def ns(time):
+    return f"{time:.3f}n"
+
+
+def deck(periods=None, delay=CODE_DELAY, title=TITLE, bench="tran", code_time=ns, params=(), outputs=()):
+    """The deck of a schedule. Other benches of the same stimulus name themselves, give the
+    time of each change of C as an expression (code_time), and add .param and wrdata lines."""
     periods = periods or schedule()
     stop = stop_time(periods)
     reset = FIRST_EDGE + (RESET_EDGES - 1) * PERIOD + PERIOD / 2
     lines = [
         title,
-        "* made by python3 -m siacell.tran deck; the post script reads the same schedule",
+        f"* made by python3 -m benches.{bench} deck; the post script reads the same schedule",
         "",
+        *params,
         "VDDA vdda 0 {vdd}",
         "VDDD vddd 0 {vdd}",
         "IREF 0 iref 2.5u",
@@ -89,7 +98,9 @@ def deck(periods=None, delay=CODE_DELAY, title="dac9 tran: reset, code 7, full-s
         f"VRST rst_n 0 pwl(0 0 {reset}n 0 {reset + SLEW}n {{vdd}})",
     ]
     for bit, points in enumerate(code_waves(periods, delay)):
-        pwl = " ".join(f"{time:.3f}n {{{level}*vdd}}" if level else f"{time:.3f}n 0" for time, level in points)
+        # the first point is the state at 0, before any change
+        times = [ns(points[0][0])] + [code_time(time) for time, _ in points[1:]]
+        pwl = " ".join(f"{time} {{{level}*vdd}}" if level else f"{time} 0" for time, (_, level) in zip(times, points))
         lines.append(f"VC{bit} c{bit} 0 pwl({pwl})")
     lines += [
         "",
@@ -106,6 +117,7 @@ def deck(periods=None, delay=CODE_DELAY, title="dac9 tran: reset, code 7, full-s
         "set wr_vecnames",
         "wrdata tran.txt v(outp) v(outn) i(VDDA) i(VDDD) v(vddd) "
         + " ".join(f"v(xdut.xcell{unit}.gp)" for unit in range(UNITS)),
+        *outputs,
         ".endc",
         ".end",
     ]
@@ -253,19 +265,8 @@ def report(figures):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["deck"]:
-        out = Path(argv[1]) if len(argv) > 1 else Path("build/dac9/tran.sp")
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(deck())
-        return 0
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(Waveform(Path(folder) / "tran.txt"))
-    except WaveformError as error:
-        print(f"tran: {error}", file=sys.stderr)
-        return 2
+def post(folder):
+    figures = measure(Waveform(folder / "tran.txt"))
     print(report(figures))
     if figures["selection_errors"]:
         # a pointer that stops or skips still gives the right output count, so only this shows it
@@ -273,6 +274,10 @@ def main(argv=None):
               file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return command("tran", post, lambda out: deck(), argv, (WaveformError,))
 
 
 if __name__ == "__main__":

@@ -7,11 +7,6 @@ Modulators". Eight unit current cells of 10 uA are steered between OUTP and
 OUTN. A pointer treats the cells as a ring and turns on the next c cells for a
 code c, so that the mismatch of the cells is shaped by (1 - z^-1).
 
-This issue of the datasheet holds the figures of the schematic of the block
-and of the extracted array. The top-level layout is not drawn yet, so the
-figures of the extracted block, its area and the co-simulation are still
-open in ``signoff/pending``.
-
 Design
 ------
 
@@ -62,9 +57,9 @@ Specification
 
 The figures are from ``signoff run signoff/dac9.toml`` (the ``tran`` bench on
 the schematic at the three sign-off corners, the ``mismatch`` bench on the
-extracted array). The tran bench loads each output with 2.5 kohm parallel
-100 fF and changes C at the CLK edge, the hold limit of the block (the same
-figures came out to six digits with C changed 0.3 ns after the edge).
+extracted array), as it leaves them in ``build/signoff/dac9/spec/values.csv``.
+The tran bench loads each output with 2.5 kohm parallel 100 fF and changes C at
+the CLK edge, the hold limit of the block.
 
 ===============  ===================  ==========  ==========  ==========  ===========
 row              limit                tt          ss_hot      ff_cold     view
@@ -80,29 +75,47 @@ area             20,000 um2 at most                                       not dr
 unit_current is the lowest of the eight units. On the schematic the units
 differ only through the output voltage, by 0.4 nA. The settling figure is the
 worse of the 0-to-8 and 8-to-0 steps (at tt 1.888 ns rising and 1.596 ns
-falling). In every period at every corner the eight switch states agree with
-the pointer model (``selection_errors = 0``), and the bench fails when they do
-not.
+falling).
+
+The configuration adds rows of its own. ``selection_errors`` is binding: in
+every period of the tran sequence the eight switch states must agree with the
+pointer model, so a stopped or skipping pointer fails by name. They agree at
+every corner (0 of 42 periods), and the tran post script also fails the run on
+a difference. ``vdda_current`` and ``vddd_current`` are stretch rows with the
+two parts of ``supply_current`` (see Supply current), and ``unit_ua_0`` to
+``unit_ua_7`` are stretch rows that list the eight unit currents of every
+Monte Carlo sample for the extracted shaping proof.
 
 Code timing
 -----------
 
 C is taken at the rising edge of CLK by the pointer registers and, through the
 decode, by the eight cell latches. C must be stable from its setup time before
-the edge until its hold time after it. ``python3 -m siacell.timing`` runs the
-stimulus of the tran bench (the paper's sequence, a mixed sequence and
-full-scale steps, 21 codes) with C moved towards the edge and counts the
-periods whose switch states differ from the pointer model. The times are
-measured at the pins, from the middle of the CLK edge to the start of the
-100 ps ramp of C, in steps of 1 ns for the setup and 0.1 ns for the hold.
+the edge until its hold time after it. The bench ``timing`` of
+``signoff/dac9_crossings.toml`` runs the stimulus of the tran bench (the
+paper's sequence, a mixed sequence and full-scale steps, 21 codes) with every
+change of C moved to ``code_delay`` ns after the edge before the one that
+takes it, and counts the periods whose switch states differ from the pointer
+model. A code_delay of d gives the old code a hold of d and the new code a
+setup of 10 - d ns. The times are measured at the pins, from the middle of the
+CLK edge to the start of the 100 ps ramp of C.
 
-=======  ==================  ===================================  ================
-corner   setup of C          periods wrong at 1 ns less           hold of C
-=======  ==================  ===================================  ================
-tt       3 ns                1 of 21 at 2 ns                      0 ns
-ss_hot   4 ns                6 of 21 at 3 ns                      0 ns
-ff_cold  2 ns                6 of 21 at 1 ns                      0 ns
-=======  ==================  ===================================  ================
+.. code-block:: sh
+
+   signoff sim signoff/dac9_crossings.toml timing -j 3 --out build/crossing/timing \
+       --corner tt,ss_hot,ff_cold --at code_delay=0,0.1,6,7,8,9
+
+The table gives the shortest setup and hold of that run at which no period
+was wrong, in steps of 1 ns for the setup and 0.1 ns for the hold.
+
+=======  ==========  ===============  =========
+corner   setup of C  periods wrong    hold of C
+                     at 1 ns less
+=======  ==========  ===============  =========
+tt       3 ns        1 of 21 at 2 ns  0 ns
+ss_hot   4 ns        6 of 21 at 3 ns  0 ns
+ff_cold  2 ns        6 of 21 at 1 ns  0 ns
+=======  ==========  ===============  =========
 
 The setup time is set by the decode from C to the enables. A code from a
 register on the same clock is settled long before that. The hold time is zero
@@ -127,13 +140,11 @@ drivers, clock
 total                108.5 uA    112.5 uA    111.25 uA                114.71 uA
 ===================  ==========  ==========  =======================  ======================
 
-The VDDD current is above the plan's share by 5.7 uA at tt, mostly because the
-synthesised pointer has 52 cells where the plan assumed about 30. The first
-drawing of the latches and drivers, with pfets of 0.84 um, drew 39.4 uA from
-VDDD at tt (118.95 uA in all, ``signoff sim signoff/dac9.toml tran --corner tt``
-with those sizes), so their pfets were cut to 0.42 um and the
-clock tree's to half, which gave the figures above with settling still under
-3 ns at every corner.
+The VDDD current is above the plan's share by 5.7 uA at tt. It is almost all
+switching current: with the clock stopped VDDD draws 0.12 uA at tt and 0.07 uA
+at ff_cold (the leakage bench, see Outside the sign-off corners). How the
+switching current divides between the pointer, the latches and drivers and the
+clock tree is not measured.
 
 The unit current is 9.6 uA rather than 10 uA, because the pfet diode of the
 bias sits at its VSG (0.70 V at tt) while a unit sees about 0.55 V across it.
@@ -146,33 +157,52 @@ fault                  patch                                                    
 =====================  ========================================================  ===========================
 pointer_off_by_one     P(n+1) = mod8(P(n) + c + 1) in the RTL                    the shaping loop through
                                                                                  the RTL
-wide_unit_cell         unit 3 of the array 20% wider, schematic and layout       spec:unit_mismatch, 5.3 to
-                                                                                 6.1% in all 30 samples
+wide_unit_cell         unit 3 of the array drawn with 6/5 um fingers in place    spec:unit_mismatch, 5.30 to
+                       of 5/5 (20% wider) by the array generator and template    6.16% in all 30 samples
 missing_guard_ring     the array's guard ring left out, well taps kept           the guard-ring check
 =====================  ========================================================  ===========================
+
+``signoff run signoff/dac9.toml -v`` prints each fault with what caught it.
+The wide unit gives less than the 6.45 % rms of a current 20 % high, because
+the extracted 5/5 and 6/5 um fingers share one model bin whose current per um
+falls with width, so a 6/5 finger carries 1.174 times a 5/5 one (5.64 % rms).
+"Unit current source sizing", section "Model bins and the wide_unit_cell
+fault", gives the bench and its runs.
 
 Outside the sign-off corners
 ----------------------------
 
-``python3 -m siacell.crossing tran`` and ``python3 -m siacell.crossing
-margins`` run the schematic at the crossings of the operating range that
-sign-off does not run (see the margins record for the tables).
+The crossings of the operating range that CI does not run are corners of
+``signoff/dac9_crossings.toml``, which includes the locked limits, and run
+through ``signoff sim``. The commands and tables are in "dac9 crossings and
+margins", sections "Commands" and "tran at every corner". Four crossings break
+a row of the specification, and every other crossing holds the rows of the
+tran bench.
 
-========  =========================  ==================================================
-case      result                     cause
-========  =========================  ==================================================
-ss_cold   37 of 42 periods select    the pointer's ``sky130_fd_sc_hd__dfstp_1``
-          other cells                registers never leave reset at 100 MHz, and the
-                                     decode takes up to 9.8 ns
-sf_cold   OUTP does not settle       as at ss_cold
-ff_hot    every row but supply:      leakage of the lvt pfets of 0.35 um in the latches,
-          137.1 uA                   drivers and clock tree
-========  =========================  ==================================================
+=======  ========================  ==========================================================
+corner   result                    cause
+=======  ========================  ==========================================================
+ss_cold  36 of 42 periods select   the pointer's ``sky130_fd_sc_hd__dfstp_1`` registers never
+         other cells               leave reset at 100 MHz, and the decode takes up to 9.9 ns
+sf_cold  OUTP does not settle      as at ss_cold
+ff_hot   supply current 137.07 uA  leakage of the cells' lvt pfets of 0.42/0.35 um: 20.89 of
+                                   the 22.71 uA that VDDD draws with nothing switching
+fs_hot   supply current 148.86 uA  as at ff_hot: 32.21 of 35.10 uA
+=======  ========================  ==========================================================
 
 The hd cells pull up through pfet_01v8_hvt, whose threshold at -40 C and the
-slow corners is 1.03 to 1.08 V, as high as the 1.08 V supply, and the kit gives
-no Liberty for them below 1.28 V. No change to the cells of this block mends
-that. The pointer would have to be drawn from lvt devices like the cell
-latches. Both cases are open in ``signoff/pending``. At ff_hot the switches
-leave saturation (79.5 mV below VDSAT) while the sources keep 350 mV of margin,
-so the unit currents hold.
+slow pfet corners is 1.03 to 1.08 V, as high as the 1.08 V supply, and the kit
+gives no Liberty for them below 1.28 V. No change to the cells of this block
+mends that. The pointer would have to be drawn from lvt devices like the cell
+latches.
+
+At ff_hot the leakage bench of the same configuration splits the VDDD current
+of the code-4 periods into 22.71 uA that flows with the clock stopped and
+32.51 uA of switching, which is within 1.2 uA of that at tt. The eight cells
+leak 20.89 uA, the pointer macro 0.93 uA and the clock tree 0.89 uA. Each lvt
+pfet of 0.42/0.35 um that is held off in a cell leaks 0.480 uA there. The
+supply current less the static VDDD current is 114.4 uA. fs_hot, whose pfets
+are faster still, leaks 35.10 uA. The four cases are open in
+``signoff/pending``. At ff_hot and fs_hot the switches leave saturation (79.5
+and 137.3 mV below VDSAT) while the sources keep at least 350 mV of margin, so
+the unit currents hold.

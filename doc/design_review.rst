@@ -2,9 +2,9 @@ Design review of dac9
 =====================
 
 The plan of dac9 was reviewed twice before any of it was built. The first
-review (three readers, each hunting one kind of failure: normal operation,
-limits and mode changes, and budgets) worked its cases with hand calculations
-and short ngspice runs on schematics. The second review read the plan and the
+review hunted three kinds of failure (normal operation, limits and mode
+changes, and budgets) and worked its cases with hand calculations and short
+ngspice runs on schematics. The second review read the plan and the
 specification only, and simulated nothing. Every finding below is carried by
 the plan. The last column names the test or run that covers the finding in
 this repository, or says that it is not built yet.
@@ -31,9 +31,10 @@ First review
        crossing and mended or listed with its analysis. Only the three pointer
        registers stay in the logic macro, and the cells' own lvt latches take the
        enables.
-     - ``tran`` at ss_hot in sign-off, and ``python3 -m siacell.crossing tran
-       ss_cold sf_cold``, which confirms the case: the pointer registers never
-       leave reset there (pending row ``siacell:study:slow_cold_pointer``).
+     - ``tran`` at ss_hot in sign-off, and ``signoff sim
+       signoff/dac9_crossings.toml tran --corner ss_cold,sf_cold``, which
+       confirms the case: the pointer registers never leave reset there
+       (pending row ``siacell:study:slow_cold_pointer``).
    * - 2
      - A separate cascode needs about 1.10 V at ss and -40 C. With the on switch
        holding its source at 0.80 V, no cascode bias keeps both the source and
@@ -41,10 +42,11 @@ First review
      - high
      - No separate cascode. The conducting switch acts as the cascode of the
        unit source (9.7 uA at the same corner).
-     - ``python3 -m siacell.crossing margins`` prints the margin of every unit
-       segment, switch and bias device at full scale at the sign-off corners
-       and the crossings (least 101 mV, the mirror at sf, 1.08 V, -40 C), and
-       ``unit_current`` in ``tran`` holds at 9.59 to 9.72 uA.
+     - The bench ``margins`` of ``signoff/dac9_crossings.toml``, run through
+       ``signoff sim`` at the sign-off corners and the crossings, prints the
+       margin of every unit segment, switch and bias device at full scale. The
+       least of the current sources and bias is 101.3 mV (the mirror at sf,
+       1.08 V, -40 C). ``unit_current`` in ``tran`` holds at 9.59 to 9.72 uA.
    * - 3
      - Fifteen hd registers and eight drivers drew 131 uA at tt and 137 uA at
        ff_cold, over the 120 uA of the specification.
@@ -95,16 +97,16 @@ First review
      - ``tests/test_guard_ring.py`` (closed ring, missing side, side without
        contacts, transistor outside the ring, manifest without a ring, wrong
        tap kind, missing and unreadable inputs) and the fault
-       ``missing_guard_ring`` of ``signoff/dac9.toml``, caught by the check
-       while LVS of the patched array matches.
+       ``missing_guard_ring`` of ``signoff/dac9.toml``, caught by the check.
+       LVS of the patched array matches (patch applied to a copy, ``make``,
+       ``signoff run signoff/dac9.toml --only lvs``).
    * - 8
      - The CI estimate of 41 minutes held for 8 cores. On 2 cores it came to 64
        to 131 minutes, with about 8 s of model loading in each ngspice run.
      - medium
      - The budget is counted in CPU minutes, under 60 of the 120 that two cores
        give in an hour, with one ``tran`` run a corner and three CI corners.
-     - ``.ci/run`` prints the time of each step and the total, and is timed
-       pinned to two cores before a change lands.
+     - ``.ci/run`` prints the time of each step and the total.
 
 Second review
 -------------
@@ -135,10 +137,11 @@ below are now part of the bench and of the datasheet.
        difference fails the bench.
      - The tran post script compares the switch states of every period with
        the model and fails the run on a difference, at the three sign-off
-       corners and at the crossings run by ``python3 -m siacell.crossing
-       tran``. It found 37 wrong periods at ss, 1.08 V, -40 C, where the
-       pointer registers never leave reset (pending row
-       ``siacell:study:slow_cold_pointer``).
+       corners and at the crossings (``signoff sim
+       signoff/dac9_crossings.toml tran``). It found 36 wrong periods of 42 at
+       ss, 1.08 V, -40 C, where the pointer registers never leave reset
+       (pending row ``siacell:study:slow_cold_pointer``). The own binding row
+       ``selection_errors`` of ``signoff/dac9.toml`` names the failure.
    * - 10
      - C has no hold time. The cell latches are clocked through a fast lvt tree
        and the pointer through hd buffers of about 0.6 ns each at ss_hot. If C
@@ -149,6 +152,7 @@ below are now part of the bench and of the datasheet.
      - Setup and hold of C at the block's pins are stated for every corner.
        ``tran`` changes C at the hold limit after the edge and checks which
        cells are selected.
-     - ``python3 -m siacell.timing`` measured a hold of 0 ns and a setup of
-       3, 4 and 2 ns at tt, ss_hot and ff_cold, stated in the datasheet. The
-       tran bench changes C at the edge itself.
+     - The bench ``timing`` of ``signoff/dac9_crossings.toml`` (``signoff sim
+       ... timing --at code_delay=0,0.1,6,7,8,9``) measured a hold of 0 ns and
+       a setup of 3, 4 and 2 ns at tt, ss_hot and ff_cold, stated in the
+       datasheet. The tran bench changes C at the edge itself.

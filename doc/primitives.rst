@@ -111,14 +111,7 @@ parameter       meaning                                         refused when
 ``units``       unit count                                      under 2
 ``segments``    segments per unit                               odd or under 2 (mirror pattern)
 ``pattern``     rows of unit numbers, optional                  unequal counts, unknown units
-``widths``      finger width of single units, optional          unknown units, as ``w``
 ==============  ==============================================  ===============================
-
-A unit given its own finger width keeps the bottom edge of its row. Where two
-fingers of different width share a strip, the wider one keeps 0.25 um of
-diffusion past its gate (poly.7) and the step in the diffusion then lies
-0.09 um from the narrower gate (poly.4). The strip is contacted over the
-narrower width, and the heads of the row sit above its widest finger.
 
 The centroid check (``python3 -m siacell.checks.centroid MANIFEST``) takes the
 area-weighted centroid of the gates of every unit from the manifest and

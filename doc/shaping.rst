@@ -153,11 +153,9 @@ The figures and the plot were produced by:
    python3 -m siacell.loop --rtl
 
 The command without ``--rtl`` (the pointer model) prints the same figures,
-because the RTL selects the same cells in every sample. It prints every figure, writes ``build/loop/figures.json`` and
-``build/loop/spectra.png`` and exits with 1 when a rule fails. On this machine
-the rotated loop takes 0.35 to 0.47 s of CPU time with the model and about
-5.5 s through the RTL (the simulator included), and the unrotated loop 0.10
-to 0.17 s. Each run records its own in ``figures.json``.
+because the RTL selects the same cells in every sample. It prints every figure,
+writes ``build/loop/figures.json`` and ``build/loop/spectra.png`` and exits
+with 1 when a rule fails. Each run records its CPU time in ``figures.json``.
 
 ==============================  ============  ============
 figure                          rotated       unrotated
@@ -182,16 +180,13 @@ The unrotated error falls with frequency instead of lying flat as in the
 fourth-order modulator of the paper. The first-order loop moves mostly between
 two adjacent codes, so the unrotated error is the prefix sum of the mismatch
 interpolated at the input, which is a distortion of the slow sine, plus a
-first-order shaped part. In a one-off 16,384-point Hann FFT of the same error,
-not part of the command, 99.96 % of the in-band power lies at harmonics of the
-13-period input.
+first-order shaped part.
 
 The rotated error is set by the pointer sequence and is not random, so its
-slope depends on the input. A one-off sweep of the input,
-not part of the command (7 to 31 periods, amplitudes 2 to 3.5 LSB, 32 inputs),
-gave rotated slopes from 16.9 to 23.5 dB per decade, three of them outside
-17 to 23. The unrotated slope stayed between -38.5 and -22.2 dB per decade,
-the rotated in-band error was 18.6 to 38.7 dB lower, and no code was clipped.
+slope depends on the input. The command runs one input, so its slope rule is
+judged on a single spectrum. The plan judges the slope on the spectrum
+averaged over an ensemble of 16 or more inputs, which is not built yet and is
+listed in ``signoff/pending``.
 
 The figure shows both densities, the fitted band (grey) and the fitted lines
 (dashed). The copy in this directory was made by:
@@ -209,9 +204,9 @@ Fault
 The fault ``pointer_off_by_one`` of ``signoff/dac9.toml`` patches the RTL to
 P(n+1) = mod8(P(n) + c + 1) and runs ``python3 -m siacell.loop --rtl``. The
 pointer then skips a cell at every sample, the running sum leaves the ring
-span, and the command fails the first rule. The test of the measurement with
-the same off-by-one pointer in Python gives a running-sum span of 0.564 LSB
-against the ring span of 0.006325 LSB.
+span, and the command fails the first rule. ``tests/test_loop.py`` runs the
+same off-by-one pointer in Python and requires the running sum to leave the
+ring span.
 
 Extracted array
 ---------------
@@ -219,29 +214,28 @@ Extracted array
 The loop is also closed around the unit currents of the extracted
 ``dac9_array``. The bench ``mismatch`` of ``signoff/dac9.toml`` runs the layout
 netlist of the array for 30 fixed-seed Monte Carlo samples at tt and prints the
-eight unit currents of each sample. The command reads that run from
-``build/signoff/dac9`` (``--signoff`` names another folder):
+eight unit currents of each sample. The rows ``unit_ua_0`` to ``unit_ua_7`` of
+that configuration are stretch rows on these figures, so signoff lists every
+sample's currents in ``spec/values.csv`` beside the rms of the row
+``unit_mismatch``. The command reads what signoff leaves for datasheets in
+``build/signoff/dac9`` (``--signoff`` names another folder), and nothing from
+the folders of the single runs:
 
-=====================================  ===========================================
-file                                   taken from it
-=====================================  ===========================================
-``report.json``                        status of the item ``unit_mismatch`` of the
-                                       check ``spec``, and the figure
-                                       ``spec.unit_mismatch``
-``spec/values.csv``                    the rms (%) of the ``unit_mismatch`` rows
-                                       ``tt sample 1`` to ``tt sample 30``, each on
-                                       the ``layout`` netlist
-``spec/mismatch/tt_sample_N/run.log``  ``unit_ua_0`` to ``unit_ua_7`` of sample N
-=====================================  ===========================================
+=====================  ==========================================================
+file                   taken from it
+=====================  ==========================================================
+``report.json``        status of the item ``unit_mismatch`` of the check
+                       ``spec``, and the figure ``spec.unit_mismatch``
+``spec/values.csv``    the rows ``unit_mismatch`` (%) and ``unit_ua_0`` to
+                       ``unit_ua_7`` (uA), each at ``tt sample 1`` to
+                       ``tt sample 30`` on the ``layout`` netlist
+=====================  ==========================================================
 
-The report keeps one figure per row and not the currents, so the currents are
-read from the run logs with ``parse_currents`` of ``siacell/mismatch.py``. The
-report and ``values.csv`` show that the row ran on 30 samples of the layout
-netlist, and the largest value in ``values.csv`` must equal the report's figure
-to 1e-4 relative, so that both come from the same run. A missing or unreadable
-file, a report without the item ``unit_mismatch`` or with that item neither
-passed nor failed, a ``values.csv`` that does not hold exactly samples 1 to 30
-at tt on the layout netlist, and a run log without exactly the eight currents
+The largest rms in ``values.csv`` must equal the report's figure to 1e-5
+relative, so that both come from the same run. A missing or unreadable file, a
+report without the item ``unit_mismatch`` or with that item neither passed nor
+failed, and a ``values.csv`` in which any of the nine rows does not hold exactly
+samples 1 to 30 at tt on the layout netlist, in its unit, with positive numbers,
 stop the command with a message and exit code 2.
 
 For each sample the mismatch is e_k = I_k / mean - 1, the mean being taken over
@@ -250,17 +244,17 @@ and the vector sums to zero. The loop of the sections above then runs with the
 weights 1 + e_k and the rotated selection. The rotation is the pointer model
 (``Pointer().step``) and not the RTL, because ``tests/test_shaping.py`` shows the
 RTL selecting the same cells as the model in every one of the 16,384 samples,
-and 30 runs through the RTL would add about 2.5 minutes to CI. The command
-prints the same reason. The error spectra of the 30 rotated runs are averaged
-(the mean of the 30 Welch densities) and the slope of that mean is fitted over
-the band of the loop.
+and 30 runs through the RTL would take much longer in CI. The command prints the
+same reason. The error spectra of the 30 rotated runs are averaged (the mean of
+the 30 Welch densities) and the slope of that mean is fitted over the band of
+the loop.
 
 The run passes when all of these rules hold:
 
 =============================================  ==================================
 rule                                           limit
 =============================================  ==================================
-rms of e_k, against ``values.csv``             within 1e-4 relative, every sample
+rms of e_k, against ``values.csv``             within 1e-5 relative, every sample
 spread of e_k (max - min)                      at least 0.01 %, every sample
 span of the rotated running sum                ring span of the sample's vector
                                                + 1e-9 LSB, every sample
@@ -268,12 +262,12 @@ slope of the averaged spectrum                 17 to 23 dB per decade
 status of the signoff item ``unit_mismatch``   pass
 =============================================  ==================================
 
-The spread rule catches a run in which the Monte Carlo mismatch never reached
-the currents. With a spread that small the ring span is close to zero and the
-running-sum rule would pass without showing anything. The slope is judged only
-on the average, because a single rotated error sequence is deterministic and
-its slope scatters. In a one-off run of the 30 samples, not part of the
-command, the single slopes lay between 17.7 and 22.6 dB per decade.
+``values.csv`` gives the rms to six significant digits, which rounds it by at
+most 5e-6 relative, and the currents to eleven. The spread rule catches a run
+in which the Monte Carlo mismatch never reached the currents. With a spread
+that small the ring span is close to zero and the running-sum rule would pass
+without showing anything. The slope is judged only on the average, because a
+single rotated error sequence is deterministic and its slope scatters.
 
 The command prints, for each sample, the rms, the spread, the running-sum span,
 the ring span and PASS or FAIL, then the failed rules with their figures, the
@@ -303,20 +297,27 @@ largest running-sum span (sample 20)           0.018700 LSB
 ring span of sample 20                         0.018700 LSB
 =============================================  ==========================
 
-Every rule passes. In each sample the running sum reaches both ends of the
-ring's prefix sums, so its span equals the ring span, exceeding it by at most
-6.8e-12 LSB of float error. The rms recomputed from the run logs agrees with
-``values.csv`` to 1.5e-6 relative, the rounding of its six digits. The command
-took 4.0 to 6.1 s of CPU time in six runs on this machine (the 30 loops with
-the model, imports not counted), and records its own in ``figures.json``.
+Every rule passes. In each sample the running-sum span equals the ring span to
+the printed digits, so the running sum reaches both ends of the ring's prefix
+sums.
 
 ``tests/cases/extracted/mismatch.json`` holds the 30 vectors of this run,
 written by ``python3 -m siacell.extracted --vectors
 tests/cases/extracted/mismatch.json``. ``tests/test_extracted.py`` builds a
-signoff folder from them (currents of 10 uA x (1 + e_k), so it needs no signoff
-run) and checks that the 30 vectors pass, that a zero vector and a vector with
-a spread of 0.00999 % fail on the spread while one of 0.01001 % passes, that
-a missing or garbled report exits with 2, that a ``values.csv`` whose rms is
-0.1 % off the run log fails, and that the off-by-one pointer P(n+1) = mod8(P(n)
-+ c + 1) takes the running sum past ten times the ring span in every one of the
-30 samples.
+signoff folder from them (currents of 10 uA x (1 + e_k) in ``values.csv``, so
+it needs no signoff run) and checks that:
+
+* the 30 vectors pass, and a zero vector and a vector with a spread of
+  0.00999 % fail on the spread while one of 0.01001 % passes
+* a listed rms 1.1e-5 off the currents fails in either direction and one
+  0.9e-5 off passes, and a report whose figure is 1.1e-5 off ``values.csv``
+  stops the command
+* a missing or garbled report, a row on the schematic netlist, a missing
+  sample, a missing, doubled or garbled current and a current in the wrong
+  unit stop the command
+* the slope rule fails on the unrotated selection and at 16.99 and 23.01 dB
+  per decade, and passes at 17.01 and 22.99
+* the widest running sum and the worst rms are found whichever of two unequal
+  samples comes first
+* the off-by-one pointer P(n+1) = mod8(P(n) + c + 1) takes the running sum past
+  ten times the ring span in every one of the 30 samples

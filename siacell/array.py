@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .magic import Cell, ParameterError, Rect, nm
+from .magic import Cell, ParameterError, Rect
 from .primitives import (CONTACT, GuardRing, FetRow, HEAD_GAP, LI_END, STRAP, VIA, check_pattern,
                          centroids, mirror_pattern, via1)
 
@@ -28,7 +28,6 @@ class CommonCentroidArray:
     supply: str = "VDDA"
     gate: str = "VBP"
     drain: str = "D{unit}"
-    widths: dict = None         # finger width of single units, where it differs from w
 
     def __post_init__(self):
         if self.pattern is None:
@@ -40,11 +39,6 @@ class CommonCentroidArray:
         if self.row.pitch < 2 * LINE_CLEAR:
             raise ParameterError(
                 f"l = {self.l} um: the gates are too short to carry the drain lines of the array")
-        self.widths = {int(unit): width for unit, width in (self.widths or {}).items()}
-        for unit, width in self.widths.items():
-            if not 0 <= unit < self.units:
-                raise ParameterError(f"widths: unit {unit} is not one of the {self.units} units")
-            FetRow(self.device, width, self.l, fingers=2, dummies=0)
         self.columns = len(self.pattern[0]) + 2
         self.rows = len(self.pattern) + 2
         self.ring_primitive = GuardRing(self.ring)
@@ -65,33 +59,27 @@ class CommonCentroidArray:
             raise ParameterError(f"pattern: column {column - 1} holds {len(units)} units, two at most")
         return units
 
-    def unit_w(self, unit):
-        return self.widths.get(unit, self.w) if unit is not None else self.w
-
     def draw(self):
         cell = Cell(self.name)
         row = self.row
-        tallest = max(nm(self.unit_w(unit)) for unit in [None, *range(self.units)])
-        row_pitch = tallest + ROW_GAP
+        row_pitch = row.w_nm + ROW_GAP
         width = row.width()
         devices = []
 
         # rows of segments
         for r in range(self.rows):
             y0 = r * row_pitch
-            heads, widths = [], []
+            heads = []
             for column in range(self.columns):
-                unit = self.unit_at(r, column)
-                heads += 2 * ["top" if unit is not None else "bottom"]
-                widths += 2 * [nm(self.unit_w(unit))]
-            pcs = row.draw(cell, 0, y0, heads, widths, tallest)
+                heads += 2 * ["top" if self.unit_at(r, column) is not None else "bottom"]
+            pcs = row.draw(cell, 0, y0, heads)
 
             for column in range(self.columns):
                 unit = self.unit_at(r, column)
                 first, second = pcs[2 * column], pcs[2 * column + 1]
                 drain_x = row.sd_centre(0, 2 * column + 1)
-                strip = row.strip_m1(drain_x, y0, row.strip_height(2 * column + 1, widths))
-                gates = [row.gate(0, y0, 2 * column + finger, widths[2 * column]) for finger in (0, 1)]
+                strip = row.strip_m1(drain_x, y0)
+                gates = [row.gate(0, y0, 2 * column + finger) for finger in (0, 1)]
                 if unit is None:
                     # dummy: gate tied to its drain in li1, drain to the supply bus below
                     cell.paint("li", Rect(first.x1 - LI_END, first.y1, second.x2 + LI_END, first.y2))
@@ -99,23 +87,23 @@ class CommonCentroidArray:
                     cell.paint("m1", Rect(strip.x1, y0 - ROW_GAP + BUS_LOW, strip.x2, strip.y2))
                 else:
                     line = self.line_x(column, unit)
-                    ym = y0 + min(widths) // 2
+                    ym = y0 + row.w_nm // 2
                     cell.paint("m1", Rect(min(strip.x1, line), ym - STRAP // 2, max(strip.x2, line), ym + STRAP // 2))
                     via1(cell, line, ym)
                 devices.append({
                     "name": f"u{unit}r{r}c{column}" if unit is not None else f"dummy_r{r}c{column}",
                     "primitive": "array", "device": self.device,
                     "unit": unit, "role": "unit" if unit is not None else "dummy",
-                    "w": self.unit_w(unit), "l": self.l, "fingers": 2, "row": r, "column": column,
+                    "w": self.w, "l": self.l, "fingers": 2, "row": r, "column": column,
                     "gates": [g.um() for g in gates],
                 })
 
             # sources to the buses above and below
             for column in range(self.columns + 1):
                 xc = row.sd_centre(0, 2 * column)
-                strip = row.strip_m1(xc, y0, row.strip_height(2 * column, widths))
+                strip = row.strip_m1(xc, y0)
                 cell.paint("m1", Rect(strip.x1, y0 - ROW_GAP + BUS_LOW, strip.x2,
-                                      y0 + tallest + BUS_LOW + STRAP))
+                                      y0 + row.w_nm + BUS_LOW + STRAP))
 
         # supply buses, ring to ring
         inner = Rect(-RING_CLEAR - 2 * STRAP, -ROW_GAP + BUS_LOW - RING_CLEAR,
@@ -138,14 +126,14 @@ class CommonCentroidArray:
         gate_x = -RING_CLEAR // 2 - STRAP
         for r in range(1, self.rows - 1):
             y0 = r * row_pitch
-            strap_y = y0 + tallest + HEAD_GAP
+            strap_y = y0 + row.w_nm + HEAD_GAP
             last = row.gate(0, y0, 2 * self.columns - 3)
             strap = Rect(gate_x - VIA // 2, strap_y, last.x2, strap_y + CONTACT)
             cell.paint("li", strap)
             cell.paint("mcon", Rect(gate_x - CONTACT // 2, strap_y, gate_x + CONTACT // 2, strap_y + CONTACT))
             via1(cell, gate_x, strap_y + CONTACT // 2)
         gate_low = outer.y1 - 2 * STRAP
-        gate_high = (self.rows - 2) * row_pitch + tallest + HEAD_GAP + CONTACT // 2 + VIA
+        gate_high = (self.rows - 2) * row_pitch + row.w_nm + HEAD_GAP + CONTACT // 2 + VIA
         cell.paint("m2", Rect(gate_x - STRAP // 2, gate_low, gate_x + STRAP // 2, gate_high))
         cell.port(self.gate, "m2", Rect(gate_x - STRAP // 2, gate_low, gate_x + STRAP // 2, gate_low + STRAP))
 
@@ -176,8 +164,7 @@ class CommonCentroidArray:
             "grid_um": 0.005,
             "generator": "siacell.array.CommonCentroidArray",
             "parameters": {"device": self.device, "w": self.w, "l": self.l, "units": self.units,
-                           "segments": self.segments, "pattern": self.pattern, "ring": self.ring,
-                           "widths": self.widths},
+                           "segments": self.segments, "pattern": self.pattern, "ring": self.ring},
             "primitives": [{"name": "array", "kind": "cc_array", "ring": "ring", "bbox": box.um()}],
             "devices": devices,
             "rings": [{"name": "ring", "kind": self.ring, "net": self.supply,

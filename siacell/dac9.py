@@ -19,8 +19,7 @@ FINGERS = 2
 
 def array_schematic(params=ARRAY):
     return templates.get_template("cc_array.spice.j2").render(
-        dict(params, fingers=FINGERS, supply="VDDA", gate="VBP",
-             widths={int(unit): width for unit, width in (params.get("widths") or {}).items()}))
+        dict(params, fingers=FINGERS, supply="VDDA", gate="VBP"))
 
 
 def build_array(outdir, params=ARRAY):

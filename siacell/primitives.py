@@ -13,7 +13,6 @@ LI_END = 80             # li1 past licon at the strip ends, li.5
 M1_SIDE = 30            # met1 past mcon, m1.4
 M1_END = 60             # met1 past mcon at the strip ends, m1.5
 ENDCAP = 130            # poly past diff, poly.8
-DIFF_PAST_GATE = 250    # diff past a gate, poly.7
 HEAD_GAP = 250          # diff to poly licon, licon.14 with margin
 HEAD_POLY = 80          # poly past poly licon, licon.8a
 HEAD_LENGTH = HEAD_GAP + CONTACT + HEAD_POLY
@@ -75,35 +74,20 @@ class FetRow:
     def sd_centre(self, x0, index):
         return x0 + self.sd // 2 + index * self.pitch
 
-    def gate(self, x0, y0, index, width=None):
+    def gate(self, x0, y0, index):
         x1 = x0 + self.sd + index * self.pitch
-        return Rect(x1, y0, x1 + self.l_nm, y0 + (width or self.w_nm))
+        return Rect(x1, y0, x1 + self.l_nm, y0 + self.w_nm)
 
-    def strip_height(self, index, widths):
-        """A strip is contacted over the narrower of the fingers beside it."""
-        beside = [widths[finger] for finger in (index - 1, index) if 0 <= finger < self.total]
-        return min(beside)
-
-    def draw(self, cell, x0, y0, heads, widths=None, top=None):
+    def draw(self, cell, x0, y0, heads):
         """Diffusion, gates and contacted strips; heads[i] is 'top' or 'bottom'.
 
-        widths gives each finger's width in nm (default w); heads at the top
-        sit above top, the tallest finger by default. Returns the pc
-        rectangles of the heads, one per finger.
-        """
+        Returns the pc rectangles of the heads, one per finger."""
         diff, contact, fet = self.kind
-        widths = widths or [self.w_nm] * self.total
-        top = y0 + (top or max(widths))
+        top = y0 + self.w_nm
+        cell.paint(diff, Rect(x0, y0, x0 + self.width(), top))
         pcs = []
         for index in range(self.total):
-            gate = self.gate(x0, y0, index, widths[index])
-            # a finger taller than its neighbour keeps poly.7 of diff past its gate, and the
-            # step then keeps poly.4 to the neighbour's gate
-            left = self.sd if index == 0 or widths[index - 1] >= widths[index] else DIFF_PAST_GATE
-            right = self.sd if index == self.total - 1 or widths[index + 1] >= widths[index] else DIFF_PAST_GATE
-            cell.paint(diff, Rect(gate.x1 - left, y0, gate.x2 + right, gate.y2))
-        for index in range(self.total):
-            gate = self.gate(x0, y0, index, widths[index])
+            gate = self.gate(x0, y0, index)
             centre = (gate.x1 + gate.x2) // 2
             half = self.head_width // 2
             if heads[index] == "top":
@@ -119,22 +103,22 @@ class FetRow:
             cell.paint(fet, gate)
             pcs.append(pc)
         for index in range(self.total + 1):
-            self.contact_strip(cell, self.sd_centre(x0, index), y0, self.strip_height(index, widths))
+            self.contact_strip(cell, self.sd_centre(x0, index), y0)
         return pcs
 
-    def contact_strip(self, cell, xc, y0, height=None):
+    def contact_strip(self, cell, xc, y0):
         diff, contact, fet = self.kind
         half = CONTACT // 2
-        cut = Rect(xc - half, y0 + CONTACT_INSET, xc + half, y0 + (height or self.w_nm) - CONTACT_INSET)
+        cut = Rect(xc - half, y0 + CONTACT_INSET, xc + half, y0 + self.w_nm - CONTACT_INSET)
         cell.paint("li", Rect(cut.x1, cut.y1 - LI_END, cut.x2, cut.y2 + LI_END))
         cell.paint(contact, cut)
         cell.paint("mcon", cut)
-        cell.paint("m1", self.strip_m1(xc, y0, height))
+        cell.paint("m1", self.strip_m1(xc, y0))
 
-    def strip_m1(self, xc, y0, height=None):
+    def strip_m1(self, xc, y0):
         half = CONTACT // 2
         return Rect(xc - half - M1_SIDE, y0 + CONTACT_INSET - M1_END,
-                    xc + half + M1_SIDE, y0 + (height or self.w_nm) - CONTACT_INSET + M1_END)
+                    xc + half + M1_SIDE, y0 + self.w_nm - CONTACT_INSET + M1_END)
 
 
 def via1(cell, xc, yc):

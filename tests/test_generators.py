@@ -91,21 +91,3 @@ def test_manifest_names_every_segment():
     units = [d for d in devices if d["role"] == "unit"]
     assert len(units) == 32 and len(devices) == 10 * 6
     assert generator.manifest["primitives"][0]["ring"] == "ring"
-
-
-def test_wider_unit_in_schematic_and_manifest():
-    params = array(widths={3: 6.0})
-    text = dac9.array_schematic(params)
-    assert text.count(" w=12 l=5") == 4 and text.count(" w=10 l=5") == 28
-    generator = CommonCentroidArray(**params)
-    generator.draw()
-    wide = [d for d in generator.manifest["devices"] if d["unit"] == 3]
-    assert {d["w"] for d in wide} == {6.0}
-    assert all(g[3] - g[1] == pytest.approx(6.0) for d in wide for g in d["gates"])
-
-
-def test_widths_refused():
-    with pytest.raises(ParameterError, match="^widths: unit 8"):
-        CommonCentroidArray(**array(widths={8: 6.0}))
-    with pytest.raises(ParameterError, match="^w = 6.001 um is off"):
-        CommonCentroidArray(**array(widths={3: 6.001}))

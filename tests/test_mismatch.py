@@ -48,7 +48,7 @@ def test_missing_and_doubled_current():
 
 def test_post_script(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert mismatch.main() == 2
+    assert mismatch.main([]) == 2
     (tmp_path / "run.log").write_text("ngspice said something\n" + log([10.0] * 7 + [10.8]))
-    assert mismatch.main() == 0
+    assert mismatch.main([]) == 0
     assert capsys.readouterr().out == "unit_rms_pct = 2.61956\n"

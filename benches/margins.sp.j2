@@ -1,7 +1,7 @@
 dac9 margins: reset, then code 8 for three periods, saturation margin of the current path at the end
 {%- macro ns(value) %}{{ "%.10g" | format(value) }}n{% endmacro %}
 {%- macro voltage(node) %}{% if node == "0" %}0{% else %}v({{ node }})[last]{% endif %}{% endmacro %}
-* made by python3 -m siacell.crossing margins; the post script reads margins.txt
+* made by python3 -m benches.margins deck; the post script reads margins.txt
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}

@@ -4,10 +4,12 @@ Siacell draws SKY130 analog layout primitives for delta-sigma converters: matche
 
 ## Commands
 
-    make         # every netlist and layout, from source into build/
+    make         # every netlist, layout and bench deck, from source into build/
     make test    # signoff run on each configuration, then the tests
 
-`make test` is what CI runs (`.ci/run`, which also installs the Python packages and prints `signoff/pending`).
+Both first install the Python packages that `pyproject.toml` names (`make install`), with the `python3` on the path; siacell itself runs from this folder. `make test` is what CI runs (`.ci/run`, which also installs `make` and `patch` and prints `signoff/pending`).
+
+Studies that CI does not run go through `signoff sim` on configurations of their own: `signoff/dac9_crossings.toml` for the corners outside CI, and `make characterise` for the unit sizing study (`signoff/unit_sizing.toml`).
 
 ## Sign-off
 
@@ -36,11 +38,11 @@ Magic, netgen, KLayout, ngspice, Yosys, Icarus Verilog and `signoff` come with t
 
 | path | contents |
 |---|---|
-| `siacell/` | technology constants, Magic Tcl writer, primitives, array generator, own checks |
-| `siacell/templates/` | Jinja2 SPICE templates of cells and benches |
+| `siacell/` | technology constants, kit paths and the ngspice call (`spice.py`), Magic Tcl writer, primitives, array generator, behavioural loop, own checks |
+| `siacell/templates/` | Jinja2 SPICE templates of the cells |
 | `rtl/` | Verilog of the dac9 pointer |
 | `flow/` | Yosys script of the pointer |
-| `benches/` | bench decks that signoff runs |
-| `signoff/` | sign-off configurations, copies of the locked limits, `pending` |
-| `tests/` | pytest tests, `tests/cases/`, `tests/fixtures/`, `tests/faults/` (deliberate test bugs) |
-| `doc/` | primitive reference, pointer, mismatch shaping, unit sizing record, design review |
+| `benches/` | bench decks and their post scripts, one module a bench (`python3 -m benches.NAME`) |
+| `signoff/` | sign-off and study configurations, copies of the locked limits, `pending` |
+| `tests/` | pytest tests, `tests/cases/` (inputs written here), `tests/faults/` (deliberate test bugs) |
+| `doc/` | dac9 datasheet, margins and crossings, primitive reference, pointer, mismatch shaping, unit sizing record, design review |
