@@ -99,3 +99,12 @@ def test_command_names_the_worst_unit(tmp_path, capsys, shift_a, shift_b, line):
     path.write_text(json.dumps(manifest(mirrored(shift_a * GRID, shift_b * GRID))))
     assert centroid.main([str(path)]) == 0
     assert capsys.readouterr().out.splitlines() == [line]
+
+
+def test_unit_device_without_a_unit(tmp_path, capsys):
+    data = manifest(mirrored())
+    data["devices"][0]["unit"] = None
+    path = tmp_path / "array.json"
+    path.write_text(json.dumps(data))
+    assert centroid.main([str(path)]) == 2
+    assert "not a number" in capsys.readouterr().err

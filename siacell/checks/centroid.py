@@ -30,6 +30,8 @@ def centroids(manifest):
         sums = {}
         box = [float("inf"), float("inf"), -float("inf"), -float("inf")]
         for device in devices:
+            if isinstance(device["unit"], bool) or not isinstance(device["unit"], int):
+                raise InputError(f"unit device {device['name']} has unit {device['unit']!r}, not a number")
             for x1, y1, x2, y2 in device["gates"]:
                 area = (x2 - x1) * (y2 - y1)
                 if area <= 0:
