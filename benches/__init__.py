@@ -1,8 +1,20 @@
 """Bench decks and their post scripts, one module a bench."""
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
+
+# a number as ngspice and the post scripts print it
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+def number(what, word, error=ValueError):
+    """The value of a plain finite number, or error with what names it."""
+    if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
+        raise error(f"{what}: {word!r} is not a number")
+    return float(word)
 
 
 def command(name, post, deck=None, argv=None, errors=()):

@@ -1,12 +1,10 @@
 """The flip-flop bench of dac9: one register cell of the pointer alone, at the clock of the block
 and at a tenth of it, with the threshold and drive of the devices that the cell is built from."""
 
-import math
-import re
 import sys
 from pathlib import Path
 
-from benches import command, tran
+from benches import command, number, tran
 from siacell.spice import CELL_LIBRARY, templates
 
 CELL = f"{CELL_LIBRARY}__dfstp_1"
@@ -19,15 +17,10 @@ STOP = 600.0            # ns
 MASTER_NODE = "a_476_47#"
 COLUMNS = ["time", "v(clk)", "v(d)", "v(q)", "v(clks)", "v(ds)", "v(qs)", "v(vddd)",
            f"v(xfast.{MASTER_NODE})"]
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 class ParseError(ValueError):
     pass
-
-
-class Waveform(tran.Waveform):
-    COLUMNS = COLUMNS
 
 
 def deck():
@@ -48,12 +41,7 @@ def parse_devices(text):
         words = line.split()
         if len(words) != 3 or words[0] not in DEVICES or words[0] in found:
             raise ParseError(f"{DEVICES_FILE}: unparsed line {line.strip()!r}")
-        values = []
-        for word in words[1:]:
-            if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
-                raise ParseError(f"{DEVICES_FILE}: {word!r} is not a number")
-            values.append(float(word))
-        found[words[0]] = tuple(values)
+        found[words[0]] = tuple(number(DEVICES_FILE, word, ParseError) for word in words[1:])
     if sorted(found) != sorted(DEVICES):
         raise ParseError(f"{DEVICES_FILE}: devices {sorted(found)}, expected {list(DEVICES)}")
     return found
@@ -76,7 +64,7 @@ def register_errors(wave, data, output, length, first, stop):
 def post(folder):
     folder = Path(folder)
     try:
-        wave = Waveform(folder / FILE)
+        wave = tran.Waveform(folder / FILE, COLUMNS)
         devices = parse_devices((folder / DEVICES_FILE).read_text())
     except (tran.WaveformError, ParseError) as error:
         print(f"flip_flop: {error}", file=sys.stderr)

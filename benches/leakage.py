@@ -1,14 +1,13 @@
 """The leakage bench of dac9: the supply current of each part while the code is held and the
 clock runs, and again with the clock stopped, so that leakage and switching are told apart."""
 
-import math
 import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches import command, tran
+from benches import command, number, tran
 from siacell.spice import ROOT, templates
 
 SCHEMATIC = ROOT / "build" / "dac9" / "dac9.spice"
@@ -29,7 +28,6 @@ SETTLED_FRACTION = 0.02
 SETTLED_UA = 0.005
 IREF = "2.5u"
 CAPACITANCE = "100f"
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 class LeakageError(ValueError):
@@ -165,16 +163,6 @@ def columns():
     return ["time", "v(clk)"] + [f"i({source.lower()})" for _, source in supplies()]
 
 
-class Waveform(tran.Waveform):
-    COLUMNS = columns()
-
-
-def number(what, word):
-    if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
-        raise LeakageError(f"{what}: {word!r} is not a number")
-    return float(word)
-
-
 def parse_pullups(text, expected):
     """{path: current in uA} of the devices file, every expected device exactly once."""
     known = {device.path: device for device in expected}
@@ -182,14 +170,14 @@ def parse_pullups(text, expected):
     for line in text.splitlines():
         words = line.split()
         if len(words) == 2 and words[0] == "time_ns" and stop is None:
-            stop = number("time_ns", words[1])
+            stop = number("time_ns", words[1], LeakageError)
         elif len(words) == 4 and words[0] == "pullup":
             device = known.get(words[2])
             if device is None or device.block != words[1]:
                 raise LeakageError(f"unknown device {words[1]} {words[2]}")
             if words[2] in found:
                 raise LeakageError(f"{words[2]} printed twice")
-            found[words[2]] = number(words[2], words[3])
+            found[words[2]] = number(words[2], words[3], LeakageError)
         else:
             raise LeakageError(f"{DEVICES_FILE}: unparsed line {line.strip()!r}")
     if stop is None:
@@ -240,7 +228,7 @@ def post(folder, schematic=SCHEMATIC):
     times = timeline()
     try:
         expected = devices(read_subcircuits(Path(schematic).read_text()))
-        wave = Waveform(folder / FILE)
+        wave = tran.Waveform(folder / FILE, columns())
         for hold, level in (("low", 0), ("high", 1)):
             middle = sum(times[hold]) / 2
             if (wave.at("v(clk)", middle) > wave.at("v(clk)", times["stop"]) / 2) != bool(level):

@@ -6,6 +6,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches import NUMBER
 from siacell.pointer import Pointer
 from siacell.spice import KIT, ROOT, cell_library, model_library, ngspice, templates
 
@@ -23,7 +24,6 @@ SAMPLE_LEAD = 0.5       # ns before the edge
 EDGE_NS = 0.05
 STEP_NS = 0.5
 MAX_STEP_PS = 20
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 ENABLES_LINE = re.compile(r"enables_(\d+)\s*=((?:\s+\S+)*)\s*")
 
 # enables within 10 % of a rail count as logic levels

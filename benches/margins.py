@@ -1,12 +1,10 @@
 """The margins bench of dac9: saturation margin of every device in the current path at full scale."""
 
-import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches import command, tran
+from benches import command, number, tran
 from siacell import dac9
 from siacell.spice import templates
 
@@ -17,7 +15,6 @@ CAPACITANCE = "100f"
 HELD_PERIODS = 3
 TIME_TOLERANCE_NS = 1e-3
 SINGLE_LINES = ("time_ns", "supply", "outp")
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 class ParseError(ValueError):
@@ -65,15 +62,6 @@ def deck():
         stop=stop(), max_step=tran.MAX_STEP, devices=devices(), units=dac9.ARRAY["units"])
 
 
-def number(what, word):
-    if not NUMBER.fullmatch(word):
-        raise ParseError(f"{what}: {word!r} is not a number")
-    value = float(word)
-    if not math.isfinite(value):
-        raise ParseError(f"{what}: {word!r} is not finite")
-    return value
-
-
 @dataclass
 class Margins:
     time_ns: float
@@ -98,19 +86,19 @@ def parse(text, known=None, units=None):
         if not words:
             continue
         if words[0] in SINGLE_LINES and len(words) == 2 and words[0] not in single:
-            single[words[0]] = number(words[0], words[1])
+            single[words[0]] = number(words[0], words[1], ParseError)
         elif words[0] == "margin" and len(words) == 6:
             group, name = words[1], words[2]
             if groups.get(name) != group:
                 raise ParseError(f"unknown device {group} {name}")
             if name in found:
                 raise ParseError(f"{name} printed twice")
-            found[name] = (group, *(number(name, word) for word in words[3:]))
+            found[name] = (group, *(number(name, word, ParseError) for word in words[3:]))
         elif words[0] in per_unit and len(words) == 3 and words[1].isdigit():
             values, unit = per_unit[words[0]], int(words[1])
             if unit >= units or unit in values:
                 raise ParseError(f"{words[0]} of unit {unit} unknown or printed twice")
-            values[unit] = number(f"{words[0]} {unit}", words[2])
+            values[unit] = number(f"{words[0]} {unit}", words[2], ParseError)
         else:
             raise ParseError(f"unparsed line: {line.strip()!r}")
 

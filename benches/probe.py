@@ -143,8 +143,7 @@ def table(steps):
 def post(folder, logic=LOGIC, library=None):
     try:
         bits = register_bits(logic, library)
-        names = ["time"] + columns(bits)
-        wave = type("Probe", (tran.Waveform,), {"COLUMNS": names})(Path(folder) / FILE)
+        wave = tran.Waveform(Path(folder) / FILE, ["time"] + columns(bits))
         steps = trace(wave, bits)
     except (ProbeError, tran.WaveformError) as error:
         print(f"probe: {error}", file=sys.stderr)

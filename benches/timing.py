@@ -1,12 +1,11 @@
 """The code-timing bench of dac9: the tran stimulus with C moved towards the clock edges by the
 parameter code_delay, and the periods whose selection differs from the pointer model."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
-from benches import command, tran
+from benches import command, number, tran
 
 SEGMENTS = [
     ("paper", [4, 3, 2, 2, 5]),
@@ -36,12 +35,8 @@ def deck():
 
 def delay(environment):
     """code_delay in ns as signoff sets it, 0 (the deck's default) where it is not set."""
-    word = environment.get(f"SIGNOFF_{PARAMETER.upper()}", "0")
-    try:
-        value = float(word)
-    except ValueError:
-        raise TimingError(f"{PARAMETER} = {word!r} is not a number") from None
-    if not (math.isfinite(value) and 0 <= value < tran.PERIOD - tran.SLEW):
+    value = number(PARAMETER, environment.get(f"SIGNOFF_{PARAMETER.upper()}", "0"), TimingError)
+    if not 0 <= value < tran.PERIOD - tran.SLEW:
         raise TimingError(f"{PARAMETER} = {value:g} ns is outside 0 to "
                           f"{tran.PERIOD - tran.SLEW:g} ns")
     return value

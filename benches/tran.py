@@ -128,7 +128,9 @@ class Waveform:
     COLUMNS = ["time", "v(outp)", "v(outn)", "i(vdda)", "i(vddd)", "v(vddd)"] + [
         f"v(xdut.xcell{unit}.gp)" for unit in range(UNITS)]
 
-    def __init__(self, path):
+    def __init__(self, path, columns=None):
+        """A wrdata table that holds at least columns, the tran bench's by default."""
+        columns = columns or self.COLUMNS
         path = Path(path)
         try:
             text = path.read_text()
@@ -138,7 +140,7 @@ class Waveform:
         if not lines:
             raise WaveformError(f"{path} is empty")
         header = [name.lower() for name in lines[0].split()]
-        missing = [name for name in self.COLUMNS if name not in header]
+        missing = [name for name in columns if name not in header]
         if missing:
             raise WaveformError(f"{path} lacks the columns {', '.join(missing)}")
         try:
@@ -149,7 +151,7 @@ class Waveform:
             raise WaveformError(f"{path}: ragged or short table")
         if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, header.index("time")]) <= 0):
             raise WaveformError(f"{path}: non-finite values or time not increasing")
-        self.columns = {name: data[:, header.index(name)] for name in self.COLUMNS}
+        self.columns = {name: data[:, header.index(name)] for name in columns}
         self.time = self.columns["time"] * 1e9
 
     def at(self, name, time):

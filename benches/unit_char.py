@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import number
 from siacell.spice import kit_file, templates
 
 CELLS = 200
@@ -20,7 +21,6 @@ SIZES = {
 PLAN = "10x5x4"
 MISMATCH_PARAMETER = "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt"
 CELL_LINE = re.compile(r"^cell\s+(\S+)\s+ua\s*=\s*(\S+)\s+delvto_mv\s*=\s*(\S+)\s*$")
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 class BenchError(ValueError):
@@ -51,12 +51,6 @@ def deck(tag, cells=CELLS):
         parameters, cells=cells, diode_w=parameters["width"] * parameters["segments"] / 4)
 
 
-def number(name, word):
-    if not NUMBER.fullmatch(word):
-        raise BenchError(f"{name}: {word!r} is not a number")
-    return float(word)
-
-
 def parse_cells(text, cells=CELLS):
     """Current (uA) and mean threshold shift (mV) of every cell, in cell order."""
     found = {}
@@ -72,8 +66,8 @@ def parse_cells(text, cells=CELLS):
         cell = int(index)
         if cell in found:
             raise BenchError(f"cell {cell} is printed twice")
-        current = number(f"cell {cell} current", match.group(2))
-        shift = number(f"cell {cell} delvto", match.group(3))
+        current = number(f"cell {cell} current", match.group(2), BenchError)
+        shift = number(f"cell {cell} delvto", match.group(3), BenchError)
         if current <= 0:
             raise BenchError(f"cell {cell}: {current} uA is not a unit current")
         found[cell] = (current, shift)

@@ -2,14 +2,10 @@ import sys
 from pathlib import Path
 from xml.etree import ElementTree
 
-from .spice import CELL_LIBRARY, KIT, kit_file
+from .spice import CELL_LIBRARY, KIT, SimulationError, kit_file
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sim"
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def kit_models(library=CELL_LIBRARY, kit=KIT):

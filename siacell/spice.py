@@ -11,7 +11,6 @@ import jinja2
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130A"
 CELL_LIBRARY = "sky130_fd_sc_hd"
-TIMEOUT = 3600          # s per ngspice run
 
 # ngspice prints some errors after the progress line without a line break
 FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|error:|error on line|"
@@ -75,11 +74,12 @@ def failure(output):
     return match.group().strip() if match else None
 
 
-def ngspice(deck, folder, name="deck.sp", kit=KIT, timeout=TIMEOUT):
+def ngspice(deck, folder, name="deck.sp", kit=KIT):
     """Run a deck in batch in its own folder and return what ngspice printed.
 
-    With a kit, its spinit goes beside the deck as .spiceinit, as the kit asks.
-    A non-zero exit, a time-out or any failure line raises SimulationError."""
+    With a kit, its spinit goes beside the deck as .spiceinit, as the kit asks. The deck
+    bounds its own run by its step count. A non-zero exit or any failure line raises
+    SimulationError."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
@@ -88,12 +88,8 @@ def ngspice(deck, folder, name="deck.sp", kit=KIT, timeout=TIMEOUT):
         (folder / ".spiceinit").write_text(kit_file("libs.tech", "combined", "spinit", kit=kit).read_text())
     (folder / name).write_text(deck)
     log = folder / f"{Path(name).stem}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as error:
-        log.write_text(f"{error.stdout or ''}{error.stderr or ''}")
-        raise SimulationError(f"ngspice killed after {timeout} s, see {log}") from None
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
     log.write_text(output)
     reason = failure(output) or (None if result.returncode == 0 else f"exit status {result.returncode}")

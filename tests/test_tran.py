@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from benches import tran
+from siacell.spice import ngspice
 from benches.tran import LOAD_OHMS, PERIOD, UNITS, Waveform, WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -175,10 +176,7 @@ wrdata tran.txt v(outp) v(outn) i(VDDA) i(VDDD) v(vddd) {gates}
 def test_supply_against_cvf(tmp_path):
     cells = "\n".join(f"xcell{unit} supply cell" for unit in range(UNITS))
     gates = " ".join(f"v(xdut.xcell{unit}.gp)" for unit in range(UNITS))
-    (tmp_path / "supply.sp").write_text(SUPPLY_DECK.format(cells=cells, gates=gates))
-    result = subprocess.run(["ngspice", "-b", "supply.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
+    ngspice(SUPPLY_DECK.format(cells=cells, gates=gates), tmp_path, "supply.sp", kit=None)
     wave = Waveform(tmp_path / "tran.txt")
     expected = 100e-15 * 1.2 * 100e6
     assert -wave.mean("i(vddd)", 20.0, 20.0 + 10 * PERIOD) == pytest.approx(expected, rel=0.02)
