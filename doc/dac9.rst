@@ -142,9 +142,22 @@ total                108.5 uA    112.5 uA    111.25 uA                114.71 uA
 
 The VDDD current is above the plan's share by 5.7 uA at tt. It is almost all
 switching current: with the clock stopped VDDD draws 0.12 uA at tt and 0.07 uA
-at ff_cold (the leakage bench, see Outside the sign-off corners). How the
-switching current divides between the pointer, the latches and drivers and the
-clock tree is not measured.
+at ff_cold. The leakage bench feeds each part from a VDDD source of its own
+(``signoff sim signoff/dac9_crossings.toml leakage --schematic --corner
+tt,ff_cold``), and its code-4 periods split the switching current as follows.
+
+===============================  ==========  ===========  ===========
+part                             plan, tt    tt           ff_cold
+===============================  ==========  ===========  ===========
+pointer                          8 uA        12.68 uA     14.14 uA
+cell latches and drivers                     16.35 uA     18.33 uA
+clock tree                                   2.28 uA      2.60 uA
+latches, drivers and clock tree  18 uA       18.63 uA     20.93 uA
+VDDD switching                   26 uA       31.31 uA     35.06 uA
+===============================  ==========  ===========  ===========
+
+The pointer, synthesised to 52 cells where the plan assumed about 30, takes
+most of the excess.
 
 The unit current is 9.6 uA rather than 10 uA, because the pfet diode of the
 bias sits at its VSG (0.70 V at tt) while a unit sees about 0.55 V across it.
