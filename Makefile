@@ -5,11 +5,20 @@ GENERATORS := $(addprefix siacell/,__main__.py tech.py magic.py spice.py primiti
 ARRAYS := dac9_array array_p_small
 CELLS := $(ARRAYS) row_p_small row_p_large row_n_small row_n_large
 
+# the fixed parameter sets of signoff/drawn_cells.toml
+DRAWN_CASES := tests/cases/drawn/cells.toml
+DRAWN := $(shell $(PYTHON) -c 'import tomllib; cases = tomllib.load(open("$(DRAWN_CASES)", "rb")); \
+	print(*(case["name"] for kind in ("row", "array") for case in cases.get(kind, [])))')
+ifeq ($(DRAWN),)
+$(error no cells read from $(DRAWN_CASES))
+endif
+DRAWN_ARRAYS := $(filter drawn_array_%,$(DRAWN))
+
 INSTALLED := build/.installed
 
 BENCH_DECKS := $(addprefix build/dac9/,margins.sp probe.sp flip_flop.sp timing.sp leakage.sp)
 
-all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice $(BENCH_DECKS)
+all: $(foreach cell,$(CELLS) $(DRAWN),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice $(BENCH_DECKS) build/drawn/drive.sp
 
 # the packages that pyproject.toml names; siacell itself runs from this folder, so a
 # copy of the project never repoints an installed siacell at itself
@@ -27,6 +36,12 @@ build/$(1)/$(1).gds: $(GENERATORS) | $(INSTALLED)
 	$(PYTHON) -m siacell $(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+define case_rule
+build/$(1)/$(1).gds: $(GENERATORS) $(DRAWN_CASES) | $(INSTALLED)
+	$(PYTHON) -m siacell $(1) --cases $(DRAWN_CASES)
+endef
+$(foreach cell,$(DRAWN),$(eval $(call case_rule,$(cell))))
 
 build/dac9_logic/dac9_pointer.v: rtl/dac9_pointer.v flow/synth.tcl | $(INSTALLED)
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
@@ -51,16 +66,20 @@ build/dac9/probe.sp: $(SOURCES) build/dac9_logic/dac9_logic.spice | $(INSTALLED)
 build/dac9/leakage.sp: $(SOURCES) build/dac9/dac9.spice | $(INSTALLED)
 	$(PYTHON) -m benches.leakage deck $@
 
+build/drawn/drive.sp: $(SOURCES) $(DRAWN_CASES) | $(INSTALLED)
+	$(PYTHON) -m benches.drive deck $@
+
 test: all
 	signoff run signoff/dac9.toml
 	$(PYTHON) -m siacell.extracted
 	signoff run signoff/primitives.toml
+	signoff run signoff/drawn_cells.toml
 	$(MAKE) checks
 	$(PYTHON) -m pytest -q
 
 checks: all
-	$(foreach cell,$(CELLS),$(PYTHON) -m siacell.checks.guard_ring build/$(cell)/$(cell).gds build/$(cell)/$(cell).manifest.json &&) true
-	$(foreach cell,$(ARRAYS),$(PYTHON) -m siacell.checks.centroid build/$(cell)/$(cell).manifest.json &&) true
+	$(foreach cell,$(CELLS) $(DRAWN),$(PYTHON) -m siacell.checks.guard_ring build/$(cell)/$(cell).gds build/$(cell)/$(cell).manifest.json &&) true
+	$(foreach cell,$(ARRAYS) $(DRAWN_ARRAYS),$(PYTHON) -m siacell.checks.centroid build/$(cell)/$(cell).manifest.json &&) true
 
 UNIT_SIZES := 10x5x4 12x6x4 8x4x4 12x6x1
 UNIT_JOBS ?= 3

@@ -15,12 +15,16 @@ A parameter that cannot be drawn raises ``ParameterError`` before anything is
 written. The message starts with the parameter, for example
 ``l = 0.345 um is under the 0.35 um of pfet_01v8_lvt``.
 
-========================  ========  ========
-device                    L min     W min
-========================  ========  ========
-``pfet_01v8_lvt``         0.35 um   0.42 um
-``nfet_01v8_lvt``         0.15 um   0.42 um
-========================  ========  ========
+========================  ========  ========  ========  ========
+device                    L min     L max     W min     W max
+========================  ========  ========  ========  ========
+``pfet_01v8_lvt``         0.35 um   100 um    0.42 um   100 um
+``nfet_01v8_lvt``         0.15 um   8 um      0.42 um   100 um
+========================  ========  ========  ========  ========
+
+The limits are the outer edges of the model bins in the kit's typical model
+files of the two devices. Every W and L on the 5 nm grid between them can be
+drawn.
 
 FET row
 -------
@@ -29,21 +33,33 @@ A FET row is one diffusion strip crossed by vertical gates. Neighbouring
 fingers share the source or drain strip between them. Each strip is 0.34 um
 wide (wider where a poly head wider than the gate needs poly.2 to its
 neighbour) and carries a column of licon, li1, mcon and met1 over the whole
-width of the finger. Each gate ends in a poly head with a poly contact, at the
-top or the bottom of the row.
+width of the finger. Strip widths are rounded up to a multiple of 10 nm, so
+that the strip centres stay on the grid for a gate length that is an odd
+multiple of 5 nm. Each gate ends in a poly head with a poly contact, at the
+top or the bottom of the row. The head is 0.33 um wide or as wide as the gate.
+A head wider than the gate overhangs it on both sides, and where the overhang
+is an odd number of grid steps, the right side gets the extra 5 nm.
 
 ==============  =============================================  ================
 parameter       meaning                                        refused when
 ==============  =============================================  ================
 ``device``      ``pfet_01v8_lvt`` or ``nfet_01v8_lvt``         another name
-``w``           width of one finger, um                        under W min, off grid
-``l``           gate length, um                                under L min, off grid
-``fingers``     active fingers                                 under 1; odd with dummies
-``dummies``     dummy fingers at each end                      negative
+``w``           width of one finger, um                        outside W min to W max,
+                                                               off grid, not a number
+``l``           gate length, um                                outside L min to L max,
+                                                               off grid, not a number
+``fingers``     active fingers                                 under 1, odd with dummies,
+                                                               not a whole number
+``dummies``     dummy fingers at each end                      negative, not a whole number
 ==============  =============================================  ================
 
 As a cell of its own (``row_cell``) the row has its strips alternate between
-source and drain, starting and ending with a source. The dummy fingers have
+source and drain, starting with a source. A row with an even number of fingers
+ends on a source strip. A row with an odd number of fingers is drawn only
+without dummies, and ends on a drain strip. With dummies it is refused
+(``fingers = 3: a row with dummies needs an even number``), because the dummy
+next to the last drain strip would be a device between drain and source. The
+dummy fingers have
 their heads at the bottom, tied in li1 to the source strips beside them. The
 active heads are at the top, joined by an li1 strap that ends in a met1 pad at
 the left. Sources run down to a met1 bus below the row and drains up to one
@@ -98,16 +114,17 @@ Sources join met1 buses between the rows, which join the guard ring. The
 active gates are strapped in li1 along the top of each row to a met2 gate line
 at the left. Each column carries one met2 drain line for each unit that it
 holds, midway between the drain strip and a source strip, and every segment
-drops a via to its unit's line. The lines leave the array through the top,
+drops a via to its unit's line. A line and its via pad need a gate pitch of
+0.83 um, so for L under 0.49 um the source and drain strips are widened to
+0.83 um - L, rounded up to 10 nm (0.48 um at L = 0.35 um), and every pfet
+length of the kit can be drawn. The lines leave the array through the top,
 where a met1 track joins the lines of each unit.
 
 ==============  ==============================================  ===============================
 parameter       meaning                                         refused when
 ==============  ==============================================  ===============================
 ``device``      ``pfet_01v8_lvt`` (the ring is an n-tap ring)   an nfet
-``w``, ``l``    finger size; a segment is two fingers           as the row; gates too short
-                                                                for the drain lines (L + 0.34
-                                                                um under 0.83 um)
+``w``, ``l``    finger size; a segment is two fingers           as the row
 ``units``       unit count                                      under 2
 ``segments``    segments per unit                               odd or under 2 (mirror pattern)
 ``pattern``     rows of unit numbers, optional                  unequal counts, unknown units
@@ -148,6 +165,69 @@ cell               parameters                                  area um2   LVS   
 The matched pair, the cascoded mirror cell and the nfet array are listed in
 the configuration but not drawn yet, and the primitives have no
 characterisation bench yet. Each of these is a row of ``signoff/pending``.
+
+Drawn cases
+-----------
+
+A fixed list of parameter sets is drawn on every build and judged by
+``signoff run signoff/drawn_cells.toml`` at DRC, LVS, extraction and a drive
+bench, and ``make checks`` runs the guard-ring check on every one and the
+centroid check on the arrays. The list holds both device kinds, odd and even
+fingers, rows with and without dummies, the smallest legal sizes, the longest
+nfet, widths and lengths on odd multiples of 5 nm, the pfet arrays at the
+shortest gate, and the failing cases of a review that drew generator
+parameters at random. Any cell of the list is built with ``python3 -m siacell
+NAME --cases tests/cases/drawn/cells.toml``. The file
+``tests/cases/drawn/refused.toml`` lists parameter sets outside the kit's
+range or the generators' reach. ``tests/test_generators.py`` requires each of
+them to be refused with its message, which names the parameter, and no file
+to be written.
+
+The drive bench holds the drain of every row and of every array unit at vdd/2
+with every finger fully on (nfet gate at vdd, pfet gate at 0), on the netlist
+that Magic extracts with wire resistance (``parasitics = "rc"``). Beside each
+cell it places the same fingers as kit devices with no wiring. The row
+``drive_current`` prints the cell's current and gates nothing. The row
+``wiring_loss`` is 100 (1 - I_cell / I_fingers) and must be at least 0 at
+every corner, because wiring can only take current away.
+``tests/test_drive.py`` runs the deck on schematics, where the loss is 0, and
+on a schematic whose fingers are 1% narrower than the references, where it is
+0.98%.
+
+The figures below are from ``signoff run signoff/drawn_cells.toml`` on this
+commit. Currents and losses are at tt; an array gives the range over its
+units. The last column is the range of the loss over the three corners.
+
+=======================  ====  ===================  =======  =====  ======  ==========  =========  ==========
+cell                     kind  W/L um, fingers      area     LVS    wiring  current     loss tt    loss, all
+                                                    um2      dev    fF      uA, tt      %          corners %
+=======================  ====  ===================  =======  =====  ======  ==========  =========  ==========
+``drawn_row_p_1f``       pfet  3.37/7.04, 1         110.3    1      21.6    6.8         0.19       0.13-0.30
+``drawn_row_n_5f``       nfet  2.01/0.15, 5         56.2     5      3.9     1887.5      8.59       6.45-10.79
+``drawn_row_n_3f``       nfet  10/0.15, 3           98.0     3      7.8     5947.5      10.08      7.75-12.40
+``drawn_row_p_l895``     pfet  0.855/0.895, 1       39.3     1      7.9     14.6        1.92       1.33-2.96
+``drawn_row_n_l1675``    nfet  9.48/1.675, 8, 1 d   374.3    8      23.8    2776.3      2.42       1.47-3.49
+``drawn_row_n_l155``     nfet  0.42/0.155, 2, 1 d   41.4     2      1.9     140.0       5.41       3.47-7.34
+``drawn_row_p_l355``     pfet  0.425/0.355, 6, 2 d  72.1     6      15.7    115.0       7.14       4.75-10.46
+``drawn_row_p_min``      pfet  0.42/0.35, 1         33.3     1      6.6     19.7        4.80       3.14-7.08
+``drawn_row_n_min``      nfet  0.42/0.15, 1         31.4     1      1.0     70.9        5.74       3.79-7.66
+``drawn_row_n_l8``       nfet  1/8, 2, 1 d          252.4    2      16.4    14.5        0.21       0.13-0.37
+``drawn_array_p_w1005``  pfet  1.005/1, 2 x 2       302.0    4      46.3    60.8        1.92       1.35-2.95
+``drawn_array_p_l1005``  pfet  1/1.005, 4 x 2       428.5    8      68.9    59.7-60.2   1.97-2.72  1.39-4.19
+``drawn_array_p_min``    pfet  0.42/0.35, 2 x 2     199.9    4      34.2    77.0        6.72       4.46-9.87
+``drawn_array_p_l355``   pfet  0.425/0.355, 3 x 4   304.3    12     57.9    150.2-153.9 6.85-9.04  4.56-13.11
+=======================  ====  ===================  =======  =====  ======  ==========  =========  ==========
+
+Rows without "d" have no dummies. Arrays are units x segments. The loss is
+largest where a short, fully-on gate carries a large current per contact, and
+it is a stress condition. A unit of dac9 carries 9.6 uA (tran at tt, in the
+dac9 datasheet), about 600 times less than ``drawn_row_n_3f``.
+
+The fault ``odd_row_source_end`` of ``signoff/drawn_cells.toml`` puts back
+the fault that the review found: the last strip of an odd row without dummies
+goes to the source bus. DRC and the guard-ring check pass such a row, and LVS
+of ``drawn_row_n_3f`` fails it ("nfet_01v8_lvt: 2 in the layout, 1 in the
+schematic").
 
 dac9_array
 ----------

@@ -7,16 +7,35 @@ from .magic import ParameterError
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m siacell", description="build layouts and netlists")
-    parser.add_argument("cell", choices=["dac9_array", *gallery.ROWS, *gallery.ARRAYS])
+    parser.add_argument("cell", nargs="?", help="a gallery cell, dac9_array, or a cell of --cases")
+    parser.add_argument("--cases", metavar="FILE", help="TOML file of named [[row]] and [[array]] parameter sets")
+    parser.add_argument("--list", action="store_true", help="print the cell names of --cases and stop")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
+    cells = ["dac9_array", *gallery.ROWS, *gallery.ARRAYS]
     try:
-        if args.cell == "dac9_array":
-            count = dac9.build_array(f"{args.out}/{args.cell}")
+        cases = gallery.load_cases(args.cases) if args.cases else {}
+    except gallery.CaseError as error:
+        print(f"siacell: {error}", file=sys.stderr)
+        return 2
+    if args.list:
+        print(*cases)
+        return 0
+    if args.cell is None:
+        parser.error("a cell is needed")
+    if args.cell not in cells and args.cell not in cases:
+        parser.error(f"cell {args.cell!r} is neither a gallery cell nor in the cases")
+
+    outdir = f"{args.out}/{args.cell}"
+    try:
+        if args.cell in cases:
+            count = gallery.build_case(cases, args.cell, outdir)
+        elif args.cell == "dac9_array":
+            count = dac9.build_array(outdir)
         elif args.cell in gallery.ARRAYS:
-            count = gallery.build_array(args.cell, f"{args.out}/{args.cell}")
+            count = gallery.build_array(args.cell, outdir)
         else:
-            count = gallery.build_row(args.cell, f"{args.out}/{args.cell}")
+            count = gallery.build_row(args.cell, outdir)
     except ParameterError as error:
         print(f"siacell: {error}", file=sys.stderr)
         return 2

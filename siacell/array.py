@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .magic import Cell, ParameterError, Rect
+from .magic import NM_GRID, Cell, ParameterError, Rect
 from .primitives import (CONTACT, GuardRing, FetRow, HEAD_GAP, LI_END, STRAP, VIA, check_pattern,
                          centroids, mirror_pattern, via1)
 
@@ -33,12 +33,11 @@ class CommonCentroidArray:
         if self.pattern is None:
             self.pattern = mirror_pattern(self.units, self.segments)
         check_pattern(self.pattern, self.units, self.segments)
-        self.row = FetRow(self.device, self.w, self.l, fingers=2 * (len(self.pattern[0]) + 2), dummies=0)
+        # short gates get wider strips, so that a drain line fits between two strips
+        self.row = FetRow(self.device, self.w, self.l, fingers=2 * (len(self.pattern[0]) + 2), dummies=0,
+                          pitch_min=2 * LINE_CLEAR)
         if self.row.kind[0] != "pdiff" or self.ring != "ntap":
             raise ParameterError(f"device = {self.device}: the array is drawn for pfets in an ntap ring")
-        if self.row.pitch < 2 * LINE_CLEAR:
-            raise ParameterError(
-                f"l = {self.l} um: the gates are too short to carry the drain lines of the array")
         self.columns = len(self.pattern[0]) + 2
         self.rows = len(self.pattern) + 2
         self.ring_primitive = GuardRing(self.ring)
@@ -87,7 +86,7 @@ class CommonCentroidArray:
                     cell.paint("m1", Rect(strip.x1, y0 - ROW_GAP + BUS_LOW, strip.x2, strip.y2))
                 else:
                     line = self.line_x(column, unit)
-                    ym = y0 + row.w_nm // 2
+                    ym = y0 + row.w_nm // (2 * NM_GRID) * NM_GRID
                     cell.paint("m1", Rect(min(strip.x1, line), ym - STRAP // 2, max(strip.x2, line), ym + STRAP // 2))
                     via1(cell, line, ym)
                 devices.append({

@@ -1,9 +1,10 @@
 """The primitive gallery: each primitive at two sizes and in both device kinds."""
 
+import tomllib
 from pathlib import Path
 
 from . import dac9
-from .magic import build
+from .magic import ParameterError, build
 from .primitives import FetRow, row_cell
 from .spice import templates
 
@@ -18,18 +19,68 @@ ARRAYS = {
     "array_p_small": dict(device="pfet_01v8_lvt", w=1.0, l=0.5, units=4, segments=2),
 }
 
+CASE_KEYS = {
+    "row": {"device", "w", "l", "fingers", "dummies"},
+    "array": {"device", "w", "l", "units", "segments"},
+}
 
-def build_array(name, outdir):
-    return dac9.build_array(outdir, dict(ARRAYS[name], name=name))
+
+class CaseError(ValueError):
+    """A case file that cannot be read as parameter sets."""
 
 
-def build_row(name, outdir):
-    params = ROWS[name]
+def load_cases(path):
+    """Named parameter sets of a case file: [[row]] and [[array]] tables with a name each."""
+    path = Path(path)
+    try:
+        tables = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise CaseError(f"{path}: cannot read the cases ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CaseError(f"{path}: not TOML ({error})") from None
+    unknown = set(tables) - set(CASE_KEYS)
+    if unknown:
+        raise CaseError(f"{path}: unknown tables {', '.join(sorted(unknown))}")
+    cases = {}
+    for kind, keys in CASE_KEYS.items():
+        for index, entry in enumerate(tables.get(kind, [])):
+            name = entry.get("name")
+            where = f"{path}: {kind} {index + 1}"
+            if not isinstance(name, str) or not name.isidentifier():
+                raise CaseError(f"{where}: name {name!r} is not a cell name")
+            if name in cases or name in ROWS or name in ARRAYS or name == dac9.ARRAY["name"]:
+                raise CaseError(f"{where}: name {name} is taken")
+            params = {key: value for key, value in entry.items() if key != "name"}
+            if set(params) - keys:
+                raise CaseError(f"{where}: unknown keys {', '.join(sorted(set(params) - keys))}")
+            if not {"device", "w", "l"} <= set(params):
+                raise CaseError(f"{where}: device, w and l are needed")
+            cases[name] = (kind, params)
+    if not cases:
+        raise CaseError(f"{path}: no cases")
+    return cases
+
+
+def build_array(name, outdir, params=None):
+    params = ARRAYS[name] if params is None else params
+    return dac9.build_array(outdir, dict(params, name=name))
+
+
+def build_row(name, outdir, params=None):
+    params = ROWS[name] if params is None else params
     row = FetRow(**params)
     cell, manifest = row_cell(name, row)
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     count = build(cell, manifest, outdir)
-    schematic = templates.get_template("fet_row.spice.j2").render(dict(params, name=name))
+    schematic = templates.get_template("fet_row.spice.j2").render(
+        dict(params, name=name, dummies=row.dummies))
     (outdir / f"{name}.spice").write_text(schematic)
     return count
+
+
+def build_case(cases, name, outdir):
+    if name not in cases:
+        raise ParameterError(f"cell = {name!r}: not in the cases")
+    kind, params = cases[name]
+    return (build_row if kind == "row" else build_array)(name, outdir, params)

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .magic import ParameterError, Rect, nm
+from .magic import NM_GRID, ParameterError, Rect, nm
 from .tech import DEVICES, RULES
 
 # drawn sizes, nm
@@ -44,24 +44,36 @@ class FetRow:
     l: float
     fingers: int
     dummies: int = 1
+    pitch_min: int = 0          # nm, gate to gate
 
     def __post_init__(self):
         limits = _device(self.device)
-        if self.l < limits["l_min"]:
-            raise ParameterError(f"l = {self.l} um is under the {limits['l_min']} um of {self.device}")
-        if self.w < limits["w_min"]:
-            raise ParameterError(f"w = {self.w} um is under the {limits['w_min']} um of {self.device}")
+        for name, value in (("l", self.l), ("w", self.w)):
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise ParameterError(f"{name} = {value!r} is not a number")
+            if value < limits[f"{name}_min"]:
+                raise ParameterError(f"{name} = {value} um is under the {limits[f'{name}_min']} um of {self.device}")
+            if value > limits[f"{name}_max"]:
+                raise ParameterError(f"{name} = {value} um is over the {limits[f'{name}_max']} um of {self.device}")
         self.w_nm = nm(self.w, "w")
         self.l_nm = nm(self.l, "l")
+        for name, value in (("fingers", self.fingers), ("dummies", self.dummies)):
+            if not isinstance(value, int) or isinstance(value, bool):
+                raise ParameterError(f"{name} = {value!r} is not a whole number")
         if self.fingers < 1:
             raise ParameterError(f"fingers = {self.fingers}: at least one finger")
         if self.dummies < 0:
             raise ParameterError(f"dummies = {self.dummies}: not negative")
         self.kind = KINDS[limits["polarity"]]
+
+        # a head wider than the gate hangs over both sides, the odd grid step to the right
         head = max(self.l_nm, CONTACT + 2 * HEAD_POLY)
-        # a poly head wider than the gate must keep poly.2 to its neighbour
-        self.sd = max(SD_MIN, nm(RULES["poly.2"]) + head - self.l_nm)
         self.head_width = head
+        self.head_left = (head - self.l_nm) // (2 * NM_GRID) * NM_GRID
+
+        # strips are a whole number of double grid steps wide, so their centres stay on the grid
+        sd = max(SD_MIN, nm(RULES["poly.2"]) + head - self.l_nm, self.pitch_min - self.l_nm)
+        self.sd = -(-sd // (2 * NM_GRID)) * 2 * NM_GRID
         self.pitch = self.l_nm + self.sd
 
     @property
@@ -88,15 +100,15 @@ class FetRow:
         pcs = []
         for index in range(self.total):
             gate = self.gate(x0, y0, index)
-            centre = (gate.x1 + gate.x2) // 2
-            half = self.head_width // 2
+            left = gate.x1 - self.head_left
+            right = left + self.head_width
             if heads[index] == "top":
                 cell.paint("poly", Rect(gate.x1, y0 - ENDCAP, gate.x2, top + HEAD_GAP))
-                head = Rect(centre - half, top + HEAD_GAP - HEAD_POLY, centre + half, top + HEAD_LENGTH)
+                head = Rect(left, top + HEAD_GAP - HEAD_POLY, right, top + HEAD_LENGTH)
                 pc = Rect(head.x1 + HEAD_POLY, top + HEAD_GAP, head.x2 - HEAD_POLY, top + HEAD_GAP + CONTACT)
             else:
                 cell.paint("poly", Rect(gate.x1, y0 - HEAD_GAP, gate.x2, gate.y2 + ENDCAP))
-                head = Rect(centre - half, y0 - HEAD_LENGTH, centre + half, y0 - HEAD_GAP + HEAD_POLY)
+                head = Rect(left, y0 - HEAD_LENGTH, right, y0 - HEAD_GAP + HEAD_POLY)
                 pc = Rect(head.x1 + HEAD_POLY, y0 - HEAD_GAP - CONTACT, head.x2 - HEAD_POLY, y0 - HEAD_GAP)
             cell.paint("poly", head)
             cell.paint("pc", pc)
@@ -127,6 +139,10 @@ def via1(cell, xc, yc):
     cell.paint("m1", Rect(xc - half - VIA_M1_END, yc - half, xc + half + VIA_M1_END, yc + half))
     cell.paint("m2", Rect(xc - half, yc - half - VIA_M1_END, xc + half, yc + half + VIA_M1_END))
     cell.paint("via1", Rect(xc - half, yc - half, xc + half, yc + half))
+
+
+def _middle(low, high):
+    return (low + high) // (2 * NM_GRID) * NM_GRID
 
 
 @dataclass
@@ -160,8 +176,8 @@ class GuardRing:
         # contact rows stop short of the corners so that the cut grids never meet
         half = CONTACT // 2
         margin = wide + 200
-        x_mid = [(outer.x1 + inner.x1) // 2, (inner.x2 + outer.x2) // 2]
-        y_mid = [(outer.y1 + inner.y1) // 2, (inner.y2 + outer.y2) // 2]
+        x_mid = [_middle(outer.x1, inner.x1), _middle(inner.x2, outer.x2)]
+        y_mid = [_middle(outer.y1, inner.y1), _middle(inner.y2, outer.y2)]
         rows = [Rect(outer.x1 + margin, y - half, outer.x2 - margin, y + half) for y in y_mid]
         rows += [Rect(x - half, outer.y1 + margin, x + half, outer.y2 - margin) for x in x_mid]
         for row in rows:
@@ -174,6 +190,9 @@ class GuardRing:
 
 def mirror_pattern(units, segments):
     """Rows of every unit, reversed in alternate pairs of rows: all centroids coincide."""
+    for name, value in (("units", units), ("segments", segments)):
+        if not isinstance(value, int) or isinstance(value, bool):
+            raise ParameterError(f"{name} = {value!r} is not a whole number")
     if units < 2:
         raise ParameterError(f"units = {units}: an array needs two units or more")
     if segments < 2 or segments % 2:
@@ -213,6 +232,7 @@ def row_cell(name, row, ring_width=0.5):
     """A FET row as a cell of its own: ports D, G, S and B, dummies tied to S, in its guard ring."""
     from .magic import Cell
 
+    # an odd row ends on a drain strip, which a dummy beside it would tie to the source
     if row.dummies and row.fingers % 2:
         raise ParameterError(f"fingers = {row.fingers}: a row with dummies needs an even number")
     cell = Cell(name)
@@ -227,7 +247,7 @@ def row_cell(name, row, ring_width=0.5):
     for index in range(total + 1):
         xc = row.sd_centre(0, index)
         strip = row.strip_m1(xc, 0)
-        drain = row.dummies < index < total - row.dummies and (index - row.dummies) % 2
+        drain = row.dummies < index <= total - row.dummies and (index - row.dummies) % 2
         if drain:
             cell.paint("m1", Rect(strip.x1, strip.y1, strip.x2, drain_bus.y2))
         else:

@@ -31,10 +31,10 @@ LAYERS = {
     "met3_label": (70, 5),
 }
 
-# device limits
+# device limits: the outer edges of the model bins in the kit's tt model files
 DEVICES = {
-    "pfet_01v8_lvt": {"polarity": "p", "l_min": 0.35, "w_min": 0.42},
-    "nfet_01v8_lvt": {"polarity": "n", "l_min": 0.15, "w_min": 0.42},
+    "pfet_01v8_lvt": {"polarity": "p", "l_min": 0.35, "l_max": 100.0, "w_min": 0.42, "w_max": 100.0},
+    "nfet_01v8_lvt": {"polarity": "n", "l_min": 0.15, "l_max": 8.0, "w_min": 0.42, "w_max": 100.0},
 }
 
 # periphery rules, um

@@ -1,9 +1,15 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
-from siacell import dac9
+from siacell import dac9, gallery
+from siacell.__main__ import main
 from siacell.array import CommonCentroidArray
 from siacell.magic import ParameterError, Rect, nm
-from siacell.primitives import FetRow, GuardRing, centroids, check_pattern, mirror_pattern
+from siacell.primitives import FetRow, GuardRing, centroids, check_pattern, mirror_pattern, row_cell
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def array(**changes):
@@ -91,3 +97,103 @@ def test_manifest_names_every_segment():
     units = [d for d in devices if d["role"] == "unit"]
     assert len(units) == 32 and len(devices) == 10 * 6
     assert generator.manifest["primitives"][0]["ring"] == "ring"
+
+
+CASES = ROOT / "tests" / "cases" / "drawn"
+
+
+def refused_cases():
+    tables = tomllib.loads((CASES / "refused.toml").read_text())
+    return [(kind, entry) for kind in ("row", "array") for entry in tables[kind]]
+
+
+def test_drawn_cases_are_the_signoff_cells():
+    cases = gallery.load_cases(CASES / "cells.toml")
+    config = tomllib.loads((ROOT / "signoff" / "drawn_cells.toml").read_text())
+    assert config["library"]["cells"] == list(cases)
+    assert len(cases) >= 12
+
+
+def test_drawn_cases_cover_the_review():
+    cases = gallery.load_cases(CASES / "cells.toml")
+    kinds = {(kind, params["device"]) for kind, params in cases.values()}
+    assert {("row", "pfet_01v8_lvt"), ("row", "nfet_01v8_lvt"), ("array", "pfet_01v8_lvt")} <= kinds
+    rows = [params for kind, params in cases.values() if kind == "row"]
+    assert any(row["fingers"] % 2 and row["dummies"] == 0 for row in rows)
+    assert any(row["fingers"] % 2 == 0 and row["dummies"] > 0 for row in rows)
+    assert any(round(params["l"] * 1000) % 10 == 5 for kind, params in cases.values() if kind == "array")
+    assert any(round(params["w"] * 1000) % 10 == 5 for kind, params in cases.values() if kind == "array")
+    assert any(round(row["l"] * 1000) % 10 == 5 for row in rows)
+
+
+@pytest.mark.parametrize("name", list(gallery.load_cases(CASES / "cells.toml")))
+def test_drawn_case_on_grid(name):
+    # every shape is a Rect, which refuses a coordinate off the 5 nm grid
+    kind, params = gallery.load_cases(CASES / "cells.toml")[name]
+    if kind == "row":
+        row_cell(name, FetRow(**params))
+    else:
+        CommonCentroidArray(name=name, **params).draw()
+
+
+@pytest.mark.parametrize("kind, entry", refused_cases(), ids=lambda value: None)
+def test_refused_parameters_write_nothing(tmp_path, kind, entry):
+    params = {key: value for key, value in entry.items() if key != "refused"}
+    out = tmp_path / "refused"
+    with pytest.raises(ParameterError) as error:
+        gallery.build_case({"refused": (kind, params)}, "refused", out)
+    assert str(error.value).startswith(entry["refused"])
+    assert not out.exists()
+
+
+def test_command_refuses_with_the_parameter(tmp_path, capsys):
+    cases = tmp_path / "cases.toml"
+    cases.write_text('[[row]]\nname = "short"\ndevice = "nfet_01v8_lvt"\nw = 1.0\nl = 8.005\nfingers = 2\n')
+    assert main(["short", "--cases", str(cases), "--out", str(tmp_path / "build")]) == 2
+    assert capsys.readouterr().err.startswith("siacell: l = 8.005 um is over the 8.0 um")
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("[[row]\n", "not TOML"),
+    ('[[row]]\nname = "a"\ndevice = "nfet_01v8_lvt"\nw = 1.0\nl = 0.15\nfinger = 2\n', "unknown keys finger"),
+    ('[[row]]\ndevice = "nfet_01v8_lvt"\nw = 1.0\nl = 0.15\n', "name None"),
+    ('[[row]]\nname = "a"\ndevice = "nfet_01v8_lvt"\nw = 1.0\nl = 0.15\n' * 2, "name a is taken"),
+    ('[[row]]\nname = "row_p_small"\ndevice = "nfet_01v8_lvt"\nw = 1.0\nl = 0.15\n', "name row_p_small is taken"),
+    ('[[row]]\nname = "a"\ndevice = "nfet_01v8_lvt"\nw = 1.0\n', "device, w and l"),
+    ('[[resistor]]\nname = "a"\n', "unknown tables resistor"),
+    ("", "no cases"),
+])
+def test_garbled_case_file(tmp_path, text, message):
+    path = tmp_path / "cases.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(gallery.CaseError, match=message):
+        gallery.load_cases(path)
+
+
+def test_odd_row_ends_on_a_drain():
+    row = FetRow("nfet_01v8_lvt", 2.01, 0.15, 5, dummies=0)
+    cell, _ = row_cell("odd", row)
+    drain_bus = next(label.rect for label in cell.labels if label.text == "D")
+    source_bus = next(label.rect for label in cell.labels if label.text == "S")
+    to_drain = [rect for layer, rect in cell.shapes if layer == "m1" and rect.y2 == drain_bus.y2 and rect.width < 1000]
+    to_source = [rect for layer, rect in cell.shapes if layer == "m1" and rect.y1 == source_bus.y1 and rect.width < 1000]
+    assert [rect.x1 for rect in to_drain] == [row.strip_m1(row.sd_centre(0, index), 0).x1 for index in (1, 3, 5)]
+    assert [rect.x1 for rect in to_source] == [row.strip_m1(row.sd_centre(0, index), 0).x1 for index in (0, 2, 4)]
+
+
+@pytest.mark.parametrize("l, left, width, strip", [(0.15, 90, 330, 390), (0.155, 85, 330, 390),
+                                                    (0.895, 0, 895, 340), (0.33, 0, 330, 340)])
+def test_heads_and_strips_on_the_grid(l, left, width, strip):
+    row = FetRow("nfet_01v8_lvt", 1.0, l, 2)
+    assert (row.head_left, row.head_width, row.sd) == (left, width, strip)
+    # heads of neighbours keep poly.2
+    assert row.pitch - row.head_width >= 210
+
+
+def test_short_array_gates_get_wide_strips():
+    for l, strip in [(0.35, 480), (0.355, 480), (0.49, 340), (0.5, 340)]:
+        generator = CommonCentroidArray(**array(l=l, w=1.0))
+        assert generator.row.sd == strip and generator.row.pitch >= 830
