@@ -139,25 +139,30 @@ def read_signoff(folder):
 
 # rules
 
-def evaluate(vectors, listed=None, selection=rotated):
+def evaluate(vectors, listed=None, selection=rotated, inputs=None):
     """The rules on the mismatch vectors (LSB) of the 30 samples.
 
     listed holds the rms (%) that signoff gave each sample, or None.
-    selection makes a fresh rotated selection for each sample."""
+    selection makes a fresh rotated selection for each sample. Sample k runs
+    input k of inputs, by default the loop's ensemble."""
     if not isinstance(vectors, (list, tuple)) or len(vectors) != SAMPLES:
         count = len(vectors) if isinstance(vectors, (list, tuple)) else type(vectors).__name__
         raise MeasurementError(f"expected {SAMPLES} mismatch vectors, got {count}")
     if listed is not None and len(listed) != SAMPLES:
         raise MeasurementError(f"expected {SAMPLES} listed rms values, got {len(listed)}")
     vectors = [loop.check_mismatch(vector, f"sample {index}") for index, vector in enumerate(vectors, start=1)]
+    if inputs is None:
+        inputs, _ = loop.load_ensemble()
+    if len(inputs) < SAMPLES:
+        raise MeasurementError(f"{len(inputs)} inputs for {SAMPLES} samples")
 
     samples, densities = [], []
-    for index, vector in enumerate(vectors, start=1):
+    for index, (vector, source) in enumerate(zip(vectors, inputs), start=1):
         errors = normalised(vector)
         rms = rms_pct((1.0 + vector).tolist())
         spread = float(errors.max() - errors.min())
         span = loop.ring_span(vector)
-        modulator = loop.simulate(selection(), vector)
+        modulator = loop.simulate(selection(), vector, source=source)
         running = loop.running_sum(modulator.errors)
         freqs, density = loop.welch(modulator.errors)
         densities.append(density)
@@ -175,8 +180,12 @@ def evaluate(vectors, listed=None, selection=rotated):
         if not rules["running sum within the ring span"]:
             messages.append(f"running-sum span {running.max() - running.min():.6g} LSB "
                             f"exceeds the ring span {span:.6g} LSB")
+        rules[f"no clipped code after sample {loop.SETTLE}"] = modulator.clipped == 0
+        if modulator.clipped:
+            messages.append(f"{modulator.clipped} clipped codes, so the input overloads the quantizer")
         samples.append({
             "sample": index,
+            "input": source._asdict(),
             "mismatch": vector.tolist(),
             "rms_pct": rms,
             "listed_rms_pct": None if listed is None else listed[index - 1],
@@ -228,6 +237,7 @@ def show(result, report=None):
     print(f"rotated selection: {MODEL_NOTE}")
     print(f"loop: {loop.SAMPLES} samples per Monte Carlo sample, spectra averaged over {SAMPLES}, "
           f"band {loop.BAND[0]:.6g} to {loop.BAND[1]:.6g} fs")
+    print("inputs: Monte Carlo sample k runs input k of the loop's ensemble")
     print(f"{'sample':>6}{'rms (%)':>11}{'spread (%)':>12}{'running span (LSB)':>20}{'ring span (LSB)':>17}  result")
     for sample in result["samples"]:
         print(f"{sample['sample']:>6}{sample['rms_pct']:>11.6f}{sample['spread_pct']:>12.6f}"

@@ -5,6 +5,7 @@ import resource
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -12,6 +13,8 @@ from .pointer import Pointer, unrotated
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "loop"
+RTL = ROOT / "rtl" / "dac9_pointer.v"
+ENSEMBLE = ROOT / "tests" / "cases" / "shaping" / "ensemble.json"
 
 PAPER = "A Noise-Shaping Algorithm of Multi-bit DAC Nonlinearities in Complex Bandpass Delta-Sigma AD Modulators"
 
@@ -22,10 +25,23 @@ CELLS = 8
 SAMPLES = 16384
 SETTLE = 16
 
-# input in LSB: CENTRE + AMPLITUDE sin(2 pi CYCLES n / SAMPLES)
+# input in LSB: CENTRE + A sin(2 pi cycles n / SAMPLES + phase), A = FULL_SCALE 10^(dBFS / 20)
 CENTRE = 4.0
+FULL_SCALE = 4.0
+
+# first input, chosen after the sweep below
 AMPLITUDE = 3.0
 CYCLES = 13
+
+# ensemble draws
+DRAW_DBFS = (-20.0, -3.0)
+DRAW_CYCLES = (4.0, 128.0)
+DRAW_PHASE = (0.0, 2 * math.pi)
+MINIMUM_INPUTS = 16
+
+# reconstruction of the sweep that chose the first input
+SWEEP_AMPLITUDES = (2.0, 2.5, 3.0, 3.5)
+SWEEP_CYCLES = (7, 11, 13, 17, 19, 23, 29, 31)
 
 # welch: 15 hann segments of 2048 samples, half overlap
 SEGMENTS = 15
@@ -40,9 +56,31 @@ SLOPE_UNROTATED = 5.0
 # leaves an error of about 2e-12 LSB, so the span check allows 1e-9 LSB
 ROUNDOFF = 1e-9
 
+BOUND_RULE = "rotated running sum within the ring span, every input"
+
 
 class MeasurementError(ValueError):
     pass
+
+
+class Input(NamedTuple):
+    dbfs: float
+    cycles: float
+    phase: float = 0.0
+
+    @classmethod
+    def of_amplitude(cls, amplitude, cycles, phase=0.0):
+        return cls(20 * math.log10(amplitude / FULL_SCALE), cycles, phase)
+
+    @property
+    def amplitude(self):
+        return FULL_SCALE * 10 ** (self.dbfs / 20)
+
+    def __str__(self):
+        return f"{self.dbfs:.2f} dBFS, {self.cycles:.3f} cycles, phase {self.phase:.3f}"
+
+
+FIRST = Input.of_amplitude(AMPLITUDE, CYCLES)
 
 
 def check_mismatch(values, source="mismatch"):
@@ -58,17 +96,20 @@ def check_mismatch(values, source="mismatch"):
     return np.array(values, dtype=float)
 
 
-def load_mismatch(path):
+def read_json(path, what):
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
-        raise MeasurementError(f"{path}: cannot read the mismatch vector ({error.strerror})") from None
+        raise MeasurementError(f"{path}: cannot read the {what} ({error.strerror})") from None
     try:
-        values = json.loads(text)
+        return json.loads(text)
     except json.JSONDecodeError as error:
         raise MeasurementError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
-    return check_mismatch(values, str(path))
+
+
+def load_mismatch(path):
+    return check_mismatch(read_json(path, "mismatch vector"), str(path))
 
 
 def centred(mismatch):
@@ -78,10 +119,88 @@ def centred(mismatch):
     return values - mean, mean
 
 
-def stimulus(samples=SAMPLES):
-    n = np.arange(samples)
-    return CENTRE + AMPLITUDE * np.sin(2 * np.pi * CYCLES * n / SAMPLES)
+# inputs
 
+def finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def check_input(entry, where):
+    """An Input from a case file entry, which must lie inside the drawn ranges."""
+    if not isinstance(entry, dict):
+        raise MeasurementError(f"{where}: expected an object with dbfs, cycles and phase, got {entry!r}")
+    extra = set(entry) - {"dbfs", "cycles", "phase", "recorded_slope"}
+    if extra:
+        raise MeasurementError(f"{where}: unknown keys {sorted(extra)}")
+    for key in ("dbfs", "cycles", "phase"):
+        if key not in entry:
+            raise MeasurementError(f"{where}: no {key}")
+        if not finite(entry[key]):
+            raise MeasurementError(f"{where}: {key} is {entry[key]!r}, not a finite number")
+    if "recorded_slope" in entry and not finite(entry["recorded_slope"]):
+        raise MeasurementError(f"{where}: recorded_slope is {entry['recorded_slope']!r}, not a finite number")
+    for key, (low, high), unit in (("dbfs", DRAW_DBFS, " dBFS"), ("cycles", DRAW_CYCLES, " cycles"),
+                                   ("phase", DRAW_PHASE, " rad")):
+        if not low <= entry[key] <= high:
+            raise MeasurementError(f"{where}: {key} {entry[key]:g}{unit} lies outside {low:g} to {high:g}{unit}")
+    return Input(float(entry["dbfs"]), float(entry["cycles"]), float(entry["phase"]))
+
+
+def load_inputs(path, minimum=1):
+    """The inputs of a case file, the file's own keys, and the slopes it records (None where it records none)."""
+    data = read_json(path, "case file")
+    if not isinstance(data, dict) or not isinstance(data.get("inputs"), list):
+        raise MeasurementError(f"{path}: expected an object with a list of inputs")
+    entries = data["inputs"]
+    if len(entries) < minimum:
+        raise MeasurementError(f"{path}: {len(entries)} inputs, fewer than {minimum}")
+    inputs = [check_input(entry, f"{path}, input {index}") for index, entry in enumerate(entries, start=1)]
+    recorded = [entry.get("recorded_slope") for entry in entries]
+    return inputs, {key: value for key, value in data.items() if key != "inputs"}, recorded
+
+
+def load_ensemble(path=ENSEMBLE):
+    inputs, header, _ = load_inputs(path, MINIMUM_INPUTS)
+    for index, source in enumerate(inputs, start=1):
+        if source in inputs[:index - 1]:
+            raise MeasurementError(f"{path}, input {index}: repeats input {inputs.index(source) + 1}")
+    return inputs, header
+
+
+def draw(seed, count):
+    """count inputs, dBFS, cycles and phase uniform over the drawn ranges, from a fixed seed."""
+    generator = np.random.default_rng(seed)
+    dbfs = generator.uniform(*DRAW_DBFS, count)
+    cycles = generator.uniform(*DRAW_CYCLES, count)
+    phase = generator.uniform(*DRAW_PHASE, count)
+    return [Input(float(d), float(c), float(p)) for d, c, p in zip(dbfs, cycles, phase)]
+
+
+def write_ensemble(path, seed, count):
+    if count < MINIMUM_INPUTS:
+        raise MeasurementError(f"an ensemble needs at least {MINIMUM_INPUTS} inputs, not {count}")
+    data = {
+        "generator": f"python3 -m siacell.loop --draw {path} --seed {seed} --count {count}",
+        "seed": seed,
+        "dbfs": list(DRAW_DBFS),
+        "cycles": list(DRAW_CYCLES),
+        "phase": list(DRAW_PHASE),
+        "inputs": [value._asdict() for value in draw(seed, count)],
+    }
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+
+def sweep():
+    return [Input.of_amplitude(amplitude, cycles) for amplitude in SWEEP_AMPLITUDES for cycles in SWEEP_CYCLES]
+
+
+def stimulus(source=FIRST, samples=SAMPLES):
+    n = np.arange(samples)
+    return CENTRE + source.amplitude * np.sin(2 * np.pi * source.cycles * n / SAMPLES + source.phase)
+
+
+# loop
 
 class Modulator:
     """First-order loop stepped one sample at a time, so that a testbench can
@@ -133,43 +252,56 @@ def cpu_seconds():
     return time.process_time() + children.ru_utime + children.ru_stime
 
 
-def simulate(select, mismatch=DAC1_MISMATCH, samples=SAMPLES):
-    modulator = Modulator(mismatch, stimulus(samples))
+def simulate(select, mismatch=DAC1_MISMATCH, samples=SAMPLES, source=FIRST):
+    modulator = Modulator(mismatch, stimulus(source, samples))
     for _ in range(samples):
         modulator.feed(select(modulator.code()))
     return modulator
 
 
-def rtl_loop(mismatch=DAC1_MISMATCH, rtl=ROOT / "rtl" / "dac9_pointer.v"):
-    """The loop with each sample's cells chosen by the pointer RTL on Icarus, through cocotb.
+def rtl_loops(inputs, mismatch=DAC1_MISMATCH, rtl=RTL):
+    """The loop of every input with each sample's cells chosen by the pointer RTL on
+    Icarus, in one cocotb run that resets the pointer before each input.
 
-    The run's selections are replayed through a fresh modulator, which must
-    arrive at the same codes."""
+    The selections of each input are replayed through a fresh modulator, which
+    must arrive at the same codes."""
     from . import sim
 
     mismatch = check_mismatch(mismatch)
+    if not Path(rtl).is_file():
+        raise MeasurementError(f"{rtl}: no such RTL file")
     result_path = sim.BUILD / "loop_rtl.json"
     result_path.parent.mkdir(parents=True, exist_ok=True)
     result_path.unlink(missing_ok=True)
     sim.run("loop_rtl", [rtl], "dac9_pointer", "siacell.cocotb_loop",
             extra_env={"LOOP_RESULT": str(result_path), "LOOP_MISMATCH": json.dumps(mismatch.tolist()),
+                       "LOOP_INPUTS": json.dumps([list(source) for source in inputs]),
                        "PYTHONPATH": str(ROOT)})
     try:
-        result = json.loads(result_path.read_text())
-        selections, codes = result["selections"], result["codes"]
-    except (OSError, ValueError, KeyError) as error:
+        runs = json.loads(result_path.read_text())["runs"]
+        runs = [(run["selections"], run["codes"]) for run in runs]
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise MeasurementError(f"no result from the RTL loop ({error})") from None
-    modulator = Modulator(mismatch, stimulus())
-    for index, selection in enumerate(selections):
-        code = modulator.code()
-        if code != codes[index]:
-            raise MeasurementError(f"sample {index}: the RTL run took code {codes[index]}, the replay {code}")
-        modulator.feed([bool(selection >> k & 1) for k in range(CELLS)])
-    if len(selections) != SAMPLES:
-        raise MeasurementError(f"the RTL loop ran {len(selections)} samples, not {SAMPLES}")
-    modulator.selections = selections
-    return modulator
+    if len(runs) != len(inputs):
+        raise MeasurementError(f"the RTL loop ran {len(runs)} inputs, not {len(inputs)}")
 
+    modulators = []
+    for index, (source, (selections, codes)) in enumerate(zip(inputs, runs), start=1):
+        if len(selections) != SAMPLES or len(codes) != SAMPLES:
+            raise MeasurementError(f"input {index}: the RTL loop ran {len(selections)} samples, not {SAMPLES}")
+        modulator = Modulator(mismatch, stimulus(source))
+        for sample, selection in enumerate(selections):
+            code = modulator.code()
+            if code != codes[sample]:
+                raise MeasurementError(
+                    f"input {index}, sample {sample}: the RTL run took code {codes[sample]}, the replay {code}")
+            modulator.feed([bool(selection >> k & 1) for k in range(CELLS)])
+        modulator.selections = selections
+        modulators.append(modulator)
+    return modulators
+
+
+# measurement
 
 def ring_span(mismatch):
     """Largest span of the prefix sums around the ring, over every starting cell.
@@ -215,6 +347,17 @@ def welch(signal, segments=SEGMENTS):
     return np.arange(segment // 2 + 1) / segment, density
 
 
+def averaged(spectra):
+    """Mean of Welch densities taken on one frequency grid."""
+    if not spectra:
+        raise MeasurementError("no spectra to average")
+    freqs = np.asarray(spectra[0][0], dtype=float)
+    for index, (other, density) in enumerate(spectra, start=1):
+        if np.shape(other) != freqs.shape or np.any(np.asarray(other) != freqs) or np.shape(density) != freqs.shape:
+            raise MeasurementError(f"spectrum {index} lies on another frequency grid")
+    return freqs, np.mean([density for _, density in spectra], axis=0)
+
+
 def band_bins(freqs, band):
     low, high = band
     if not low < high:
@@ -255,6 +398,18 @@ def quieter(rotated, unrotated):
     return rotated < unrotated
 
 
+def ratio_db(rotated, unrotated):
+    quieter(rotated, unrotated)
+    if rotated == 0 or unrotated == 0:
+        return None
+    return 10 * math.log10(rotated / unrotated)
+
+
+def inside_window(slopes, window=SLOPE_ROTATED):
+    low, high = window
+    return sum(1 for value in slopes if low <= value <= high)
+
+
 def measure(modulator):
     errors = modulator.errors
     running = running_sum(errors)
@@ -273,30 +428,108 @@ def measure(modulator):
     }
 
 
-def judge(rotated, unrotated, span):
-    low, high = SLOPE_ROTATED
+def run_inputs(inputs, mismatch=DAC1_MISMATCH, rtl=False, rotated=Pointer):
+    """Rotated and unrotated measurement of every input, and the CPU seconds of each side.
+
+    rotated makes a fresh selection for each input. A clipped code is an input error,
+    because the quantizer overload then sets the error, not the selection."""
+    start = cpu_seconds()
+    if rtl:
+        modulators = rtl_loops(inputs, mismatch)
+    else:
+        modulators = [simulate(rotated().step, mismatch, source=source) for source in inputs]
+    seconds = {"rotated": cpu_seconds() - start}
+    start = cpu_seconds()
+    straight = [simulate(unrotated, mismatch, source=source) for source in inputs]
+    seconds["unrotated"] = cpu_seconds() - start
+
+    records = []
+    for index, (source, turned, fixed) in enumerate(zip(inputs, modulators, straight), start=1):
+        for name, modulator in (("rotated", turned), ("unrotated", fixed)):
+            if modulator.clipped:
+                raise MeasurementError(f"input {index} ({source}): {modulator.clipped} clipped codes after "
+                                       f"sample {SETTLE} in the {name} loop, so the input overloads the quantizer")
+        records.append({"input": source, "rotated": measure(turned), "unrotated": measure(fixed),
+                        "modulator": turned})
+    return records, seconds
+
+
+def broken_bound(records, span):
+    """Numbers (from 1) of the inputs whose rotated running sum leaves the ring span."""
+    return [index for index, record in enumerate(records, start=1)
+            if not within_span(record["rotated"]["running"], span)]
+
+
+def widest(records):
+    """Number (from 1) of the input with the widest rotated running sum, the first of equals."""
+    spans = [record["rotated"]["running_span"] for record in records]
+    return spans.index(max(spans)) + 1
+
+
+def singles(records):
+    slopes = [record["rotated"]["slope"] for record in records]
     return {
-        "rotated running sum within the ring span": within_span(rotated["running"], span),
-        f"rotated slope {low:g} to {high:g} dB/decade": low <= rotated["slope"] <= high,
-        f"unrotated slope below {SLOPE_UNROTATED:g} dB/decade": unrotated["slope"] < SLOPE_UNROTATED,
-        "rotated in-band error below unrotated": quieter(rotated["in_band"], unrotated["in_band"]),
-        f"no clipped code after {SETTLE} samples": rotated["clipped"] == 0 and unrotated["clipped"] == 0,
+        "lowest_slope": min(slopes),
+        "highest_slope": max(slopes),
+        "inside": inside_window(slopes),
+        "count": len(slopes),
+        "quieter": sum(1 for record in records
+                       if quieter(record["rotated"]["in_band"], record["unrotated"]["in_band"])),
     }
 
 
-def plot(results, path):
+def summarise(records, span, average=True):
+    """Figures of the single inputs, the inputs that break the bound and, with average,
+    the slopes and in-band error of the averaged densities."""
+    summary = {"ring_span": span, "broken": broken_bound(records, span), "widest": widest(records),
+               **singles(records)}
+    summary["widest_span"] = records[summary["widest"] - 1]["rotated"]["running_span"]
+    if not average:
+        return summary
+    for name in ("rotated", "unrotated"):
+        freqs, density = averaged([record[name]["spectrum"] for record in records])
+        summary[f"{name}_slope"] = slope(freqs, density)
+        summary[f"{name}_in_band"] = in_band_power(freqs, density)
+        summary[f"{name}_spectrum"] = (freqs, density)
+    summary["ratio_db"] = ratio_db(summary["rotated_in_band"], summary["unrotated_in_band"])
+    return summary
+
+
+def judge(summary):
+    low, high = SLOPE_ROTATED
+    return {
+        BOUND_RULE: not summary["broken"],
+        f"averaged rotated slope {low:g} to {high:g} dB/decade": low <= summary["rotated_slope"] <= high,
+        f"averaged unrotated slope below {SLOPE_UNROTATED:g} dB/decade": summary["unrotated_slope"] < SLOPE_UNROTATED,
+        "ensemble rotated in-band error below unrotated": quieter(summary["rotated_in_band"],
+                                                                  summary["unrotated_in_band"]),
+    }
+
+
+def judge_cases(records, span):
+    return {BOUND_RULE: not broken_bound(records, span)}
+
+
+# report
+
+def plot(records, summary, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(7, 4.2))
+    for index, record in enumerate(records):
+        freqs, density = record["rotated"]["spectrum"]
+        axes.semilogx(freqs[1:], 10 * np.log10(density[1:]), color="0.55", lw=0.3, alpha=0.3,
+                      label="rotated, single inputs" if index == 0 else None)
     for name, colour in (("rotated", "tab:blue"), ("unrotated", "tab:red")):
-        freqs, density = results[name]["spectrum"]
-        axes.semilogx(freqs[1:], 10 * np.log10(density[1:]), color=colour, lw=0.8,
-                      label=f"{name}, {results[name]['slope']:.1f} dB/decade")
+        freqs, density = summary[f"{name}_spectrum"]
+        axes.semilogx(freqs[1:], 10 * np.log10(density[1:]), color=colour, lw=1.0, zorder=3,
+                      label=f"{name}, mean of {len(records)}, {summary[f'{name}_slope']:.1f} dB/decade")
         inside = band_bins(freqs, BAND)
         fit = np.polyfit(np.log10(freqs[inside]), 10 * np.log10(density[inside]), 1)
-        axes.semilogx(freqs[inside], np.polyval(fit, np.log10(freqs[inside])), color="black", lw=1.2, ls="--")
+        axes.semilogx(freqs[inside], np.polyval(fit, np.log10(freqs[inside])), color="black", lw=1.2, ls="--",
+                      zorder=4)
     axes.axvspan(*BAND, color="0.9", zorder=0, label="fitted band")
     axes.set_xlabel("frequency (fs)")
     axes.set_ylabel("DAC error density (dB LSB$^2$/fs)")
@@ -308,77 +541,171 @@ def plot(results, path):
     plt.close(figure)
 
 
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def power_text(value):
+    return "n/a" if value is None else f"{value:.2f}"
+
+
+def show_inputs(records, span, recorded=None):
+    recorded = recorded or [None] * len(records)
+    listed = any(value is not None for value in recorded)
+    print(f"{'input':>5}{'dBFS':>8}{'A (LSB)':>9}{'cycles':>9}{'phase':>7}{'span (LSB)':>12}{'bound':>8}"
+          f"{'slope rot':>11}" + (f"{'recorded':>10}" if listed else "") +
+          f"{'slope unrot':>13}{'in-band rot':>13}{'in-band unrot':>15}{'rot - unrot':>13}")
+    for index, (record, value) in enumerate(zip(records, recorded), start=1):
+        source, turned, fixed = record["input"], record["rotated"], record["unrotated"]
+        held = within_span(turned["running"], span)
+        text = f"{index:>5}{source.dbfs:>8.2f}{source.amplitude:>9.4f}{source.cycles:>9.3f}{source.phase:>7.3f}"
+        text += f"{turned['running_span']:>12.6f}{'held' if held else 'broken':>8}{turned['slope']:>11.2f}"
+        if listed:
+            text += f"{'' if value is None else f'{value:.2f}':>10}"
+        text += f"{fixed['slope']:>13.2f}{turned['in_band']:>13.3e}{fixed['in_band']:>15.3e}"
+        text += f"{power_text(ratio_db(turned['in_band'], fixed['in_band'])):>13}"
+        print(text)
+    print("slopes in dB/decade over the band, in-band error in LSB^2, rot - unrot in dB")
+
+
+def show_singles(summary):
+    low, high = SLOPE_ROTATED
+    count = summary["count"]
+    print(f"single rotated slopes: {summary['lowest_slope']:.2f} to {summary['highest_slope']:.2f} dB/decade, "
+          f"{summary['inside']} of {count} inside {low:g} to {high:g} ({100 * summary['inside'] / count:.0f} %), "
+          "a figure that gates nothing")
+    print(f"single inputs with the rotated in-band error below the unrotated: {summary['quieter']} of {count}, "
+          "a figure that gates nothing")
+
+
+def show_header(rtl, source, mismatch, mean, span):
+    print(f"rotated selection: {'pointer RTL, cocotb on Icarus' if rtl else 'pointer model'}")
+    print(f"mismatch: {source}")
+    print(f"  e (LSB): {', '.join(f'{value:g}' for value in mismatch)}")
+    print(f"  sum {mismatch.sum():.6g} LSB, mean {mean:.6g} LSB removed from every cell")
+    print(f"input: {CENTRE:g} + A sin(2 pi C n / {SAMPLES} + phase) LSB, A = {FULL_SCALE:g} x 10^(dBFS/20) LSB, "
+          f"{SAMPLES} samples")
+    print(f"spectrum: Welch, {SEGMENTS} Hann segments of {SEGMENT}, half overlap")
+    print(f"band: {BAND[0]:.6g} to {BAND[1]:.6g} fs (bins {round(BAND[0] * SEGMENT)} to {round(BAND[1] * SEGMENT)})")
+    print(f"ring span: {span:.6g} LSB")
+
+
+def show_rules(rules):
+    for rule, passed in rules.items():
+        print(f"{'PASS' if passed else 'FAIL'}  {rule}")
+
+
+def input_figures(records, recorded=None):
+    recorded = recorded or [None] * len(records)
+    rows = []
+    for record, value in zip(records, recorded):
+        row = {**record["input"]._asdict(), "amplitude": record["input"].amplitude}
+        if value is not None:
+            row["recorded_slope"] = value
+        for name in ("rotated", "unrotated"):
+            row[name] = {key: item for key, item in record[name].items() if key not in ("spectrum", "running")}
+        rows.append(row)
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m siacell.loop",
                                      description="first-order loop with the rotated and the unrotated dac9")
     parser.add_argument("--mismatch", metavar="FILE", help="JSON list of the 8 cell mismatches in LSB")
     parser.add_argument("--rtl", action="store_true",
                         help="choose the rotated cells with the pointer RTL (cocotb on Icarus), not the model")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--ensemble", metavar="FILE", default=str(ENSEMBLE),
+                      help="case file of the ensemble (default tests/cases/shaping/ensemble.json)")
+    mode.add_argument("--cases", metavar="FILE", help="run the inputs of a case file one by one")
+    mode.add_argument("--sweep", action="store_true", help="run the reconstructed sweep of the first input")
+    mode.add_argument("--draw", metavar="FILE", help="draw an ensemble from --seed and write it to FILE")
+    parser.add_argument("--seed", type=int, help="seed of --draw")
+    parser.add_argument("--count", type=int, default=32, help="inputs of --draw")
     parser.add_argument("--out", default=str(BUILD))
     args = parser.parse_args(argv)
 
+    from .spice import SimulationError
+
+    if (args.seed is None) == bool(args.draw):
+        parser.error("--draw and --seed go together")
+    if args.draw:
+        try:
+            write_ensemble(args.draw, args.seed, args.count)
+        except MeasurementError as error:
+            print(f"siacell.loop: {error}", file=sys.stderr)
+            return 2
+        print(f"wrote {args.draw}, {args.count} inputs from seed {args.seed}")
+        return 0
+
+    recorded, header = None, {}
     try:
         if args.mismatch:
             mismatch, source = load_mismatch(args.mismatch), args.mismatch
         else:
             mismatch, source = check_mismatch(DAC1_MISMATCH), f'DAC1, section 4 of "{PAPER}"'
-        values, mean = centred(mismatch)
+        if args.cases:
+            inputs, header, recorded = load_inputs(args.cases)
+            name, described = Path(args.cases).stem, f"{len(inputs)} cases from {args.cases}"
+        elif args.sweep:
+            inputs, name = sweep(), "sweep"
+            described = (f"{len(inputs)} inputs of the reconstructed sweep, amplitudes "
+                         f"{', '.join(f'{value:g}' for value in SWEEP_AMPLITUDES)} LSB, cycles "
+                         f"{', '.join(str(value) for value in SWEEP_CYCLES)}, phase 0")
+        else:
+            inputs, header = load_ensemble(args.ensemble)
+            name, described = "figures", f"ensemble of {len(inputs)} from {shown(args.ensemble)}"
+        _, mean = centred(mismatch)
         span = ring_span(mismatch)
-
-        results, seconds = {}, {}
-        for name, select in (("rotated", Pointer().step), ("unrotated", unrotated)):
-            start = cpu_seconds()
-            if name == "rotated" and args.rtl:
-                modulator = rtl_loop(mismatch)
-            else:
-                modulator = simulate(select, mismatch)
-            seconds[name] = cpu_seconds() - start
-            results[name] = measure(modulator)
-        rules = judge(results["rotated"], results["unrotated"], span)
-    except MeasurementError as error:
+        records, seconds = run_inputs(inputs, mismatch, rtl=args.rtl)
+        ensemble = not (args.cases or args.sweep)
+        summary = summarise(records, span, average=ensemble)
+        rules = judge(summary) if ensemble else judge_cases(records, span)
+    except (MeasurementError, SimulationError) as error:
         print(f"siacell.loop: {error}", file=sys.stderr)
         return 2
 
-    print(f"rotated selection: {'pointer RTL, cocotb on Icarus' if args.rtl else 'pointer model'}")
-    print(f"mismatch: {source}")
-    print(f"  e (LSB): {', '.join(f'{value:g}' for value in mismatch)}")
-    print(f"  sum {mismatch.sum():.6g} LSB, mean {mean:.6g} LSB removed from every cell")
-    print(f"input: {CENTRE:g} + {AMPLITUDE:g} sin(2 pi {CYCLES} n / {SAMPLES}) LSB, {SAMPLES} samples")
-    print(f"spectrum: Welch, {SEGMENTS} Hann segments of {SEGMENT}, half overlap")
-    print(f"band: {BAND[0]:.6g} to {BAND[1]:.6g} fs (bins {round(BAND[0] * SEGMENT)} to {round(BAND[1] * SEGMENT)})")
-    print(f"ring span: {span:.6g} LSB")
-    rows = (
-        ("running sum max (LSB)", "running_max", ".6g"),
-        ("running sum min (LSB)", "running_min", ".6g"),
-        ("running sum span (LSB)", "running_span", ".6g"),
-        ("slope (dB/decade)", "slope", ".2f"),
-        ("in-band error (LSB^2)", "in_band", ".4g"),
-        ("in-band error (dB LSB^2)", "in_band_db", ".2f"),
-        ("clipped codes", "clipped", "d"),
-    )
-    print(f"{'':26}{'rotated':>14}{'unrotated':>14}")
-    for label, key, form in rows:
-        print(f"{label:26}{results['rotated'][key]:>14{form}}{results['unrotated'][key]:>14{form}}")
-    print(f"{'cpu time (s)':26}{seconds['rotated']:>14.3f}{seconds['unrotated']:>14.3f}")
-    for rule, passed in rules.items():
-        print(f"{'PASS' if passed else 'FAIL'}  {rule}")
+    show_header(args.rtl, source, mismatch, mean, span)
+    print(f"inputs: {described}")
+    if "generator" in header:
+        print(f"  written by {header['generator']}")
+    show_inputs(records, span, recorded)
+    for index in summary["broken"]:
+        turned = records[index - 1]["rotated"]
+        print(f"input {index}: running-sum span {turned['running_span']:.6g} LSB exceeds the ring span {span:.6g} LSB")
+    print(f"widest rotated running-sum span: {summary['widest_span']:.6g} LSB (input {summary['widest']}), "
+          f"ring span {span:.6g} LSB")
+    if ensemble:
+        print(f"ensemble of {len(records)} inputs, mean of the Welch densities:")
+        print(f"{'':28}{'rotated':>12}{'unrotated':>12}")
+        print(f"{'averaged slope (dB/decade)':28}{summary['rotated_slope']:>12.2f}{summary['unrotated_slope']:>12.2f}")
+        print(f"{'in-band error (LSB^2)':28}{summary['rotated_in_band']:>12.4g}{summary['unrotated_in_band']:>12.4g}")
+        print(f"rotated against unrotated in-band error: {power_text(summary['ratio_db'])} dB")
+    show_singles(summary)
+    print(f"cpu time (s): rotated {seconds['rotated']:.2f}, unrotated {seconds['unrotated']:.2f}")
+    show_rules(rules)
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    plot(results, out / "spectra.png")
     figures = {
-        "mismatch": {"source": source, "values": mismatch.tolist(), "mean_removed": mean,
-                     "ring_span": span},
-        "input": {"centre": CENTRE, "amplitude": AMPLITUDE, "cycles": CYCLES, "samples": SAMPLES},
+        "selection": "rtl" if args.rtl else "model",
+        "mismatch": {"source": source, "values": mismatch.tolist(), "mean_removed": mean, "ring_span": span},
+        "inputs_from": args.cases or ("sweep" if args.sweep else shown(args.ensemble)),
+        **{key: value for key, value in header.items() if key in ("generator", "seed")},
         "spectrum": {"window": "hann", "segments": SEGMENTS, "segment": SEGMENT, "band": list(BAND)},
+        "inputs": input_figures(records, recorded),
+        "summary": {key: value for key, value in summary.items() if not key.endswith("_spectrum")},
         "cpu_seconds": seconds,
         "rules": rules,
         "pass": all(rules.values()),
     }
-    for name, result in results.items():
-        figures[name] = {key: value for key, value in result.items() if key not in ("spectrum", "running")}
-    (out / "figures.json").write_text(json.dumps(figures, indent=2) + "\n")
-    print(f"wrote {out / 'spectra.png'} and {out / 'figures.json'}")
+    written = [out / f"{name}.json"]
+    written[0].write_text(json.dumps(figures, indent=2) + "\n")
+    if ensemble:
+        written.append(out / "spectra.png")
+        plot(records, summary, written[-1])
+    print(f"wrote {' and '.join(str(path) for path in written)}")
 
     if not all(rules.values()):
         print("siacell.loop: FAIL", file=sys.stderr)

@@ -4,10 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from siacell import extracted
+from siacell import extracted, loop
 from siacell.loop import MeasurementError
 from siacell.extracted import rms_pct
-from siacell.pointer import unrotated
+from siacell.pointer import Pointer, unrotated
 
 VECTORS = json.loads((Path(__file__).parent / "cases" / "extracted" / "mismatch.json").read_text())
 UNIT_UA = 10.0
@@ -245,3 +245,29 @@ def test_failed_signoff_row(tmp_path, capsys):
 def test_wrong_count_of_vectors():
     with pytest.raises(MeasurementError, match="expected 30 mismatch vectors, got 29"):
         extracted.evaluate(VECTORS[:29])
+
+
+def test_sample_k_runs_input_k():
+    inputs, _ = loop.load_ensemble()
+    result = extracted.evaluate(VECTORS)
+    assert [sample["input"] for sample in result["samples"]] == [source._asdict() for source in inputs[:30]]
+    # the same vector on two inputs gives two spectra, so the input reaches the loop
+    first = loop.simulate(Pointer().step, VECTORS[0], source=inputs[0])
+    second = loop.simulate(Pointer().step, VECTORS[0], source=inputs[1])
+    assert first.codes != second.codes
+
+
+def test_fewer_inputs_than_samples():
+    inputs, _ = loop.load_ensemble()
+    with pytest.raises(MeasurementError, match="29 inputs for 30 samples"):
+        extracted.evaluate(VECTORS, inputs=inputs[:29])
+
+
+def test_clipping_input_fails_its_sample():
+    inputs, _ = loop.load_ensemble()
+    inputs = list(inputs)
+    inputs[4] = loop.Input(1.0, 13.0)
+    result = extracted.evaluate(VECTORS, inputs=inputs)
+    failed = [sample["sample"] for sample in result["samples"] if not sample["pass"]]
+    assert failed == [5] and not result["pass"]
+    assert "overloads the quantizer" in result["samples"][4]["messages"][0]
