@@ -16,8 +16,7 @@ def cells(cases):
         entry = dict(params, name=name, kind=kind)
         if kind == "row":
             pfet = params["device"].startswith("pfet")
-            entry.update(gate="0" if pfet else "vdd", source="vdd" if pfet else "0",
-                         dummies=params.get("dummies", 1), probes=[name])
+            entry.update(gate="0" if pfet else "vdd", source="vdd" if pfet else "0", probes=[name])
         else:
             entry["probes"] = [f"{name}_{unit}" for unit in range(params["units"])]
         found.append(entry)

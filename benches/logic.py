@@ -1,12 +1,11 @@
 """Transistor-level check of the synthesised pointer against the pointer model."""
 
-import math
 import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches import NUMBER
+from benches import number
 from siacell.pointer import Pointer
 from siacell.spice import KIT, ROOT, cell_library, model_library, ngspice, templates
 
@@ -114,12 +113,7 @@ def parse_enables(text, count):
         words = match.group(2).split()
         if len(words) != ENABLES:
             raise ParseError(f"sample {sample}: {len(words)} enables, expected {ENABLES}")
-        bad = [word for word in words if not NUMBER.fullmatch(word)]
-        if bad:
-            raise ParseError(f"sample {sample}: {bad[0]!r} is not a voltage")
-        values = [float(word) for word in words]
-        if not all(math.isfinite(value) for value in values):
-            raise ParseError(f"sample {sample}: {match.group(2).strip()} is not finite")
+        values = [number(f"sample {sample} voltage", word, ParseError) for word in words]
         if sample in found:
             raise ParseError(f"sample {sample} printed twice")
         found[sample] = values

@@ -4,7 +4,7 @@ import math
 import re
 import sys
 
-from benches import command
+from benches import command, number
 
 UNITS = 8
 LINE = re.compile(r"^\s*unit_ua_(\d+)\s*=\s*(\S+)\s*$")
@@ -24,11 +24,8 @@ def parse_currents(text, units=UNITS):
                 raise BenchError(f"unreadable line: {line.strip()!r}")
             continue
         unit = int(match.group(1))
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"unit {unit}: {match.group(2)!r} is not a current") from None
-        if not math.isfinite(value) or value <= 0:
+        value = number(f"unit {unit}", match.group(2), BenchError)
+        if value <= 0:
             raise BenchError(f"unit {unit}: {value} uA is not a unit current")
         if unit in currents:
             raise BenchError(f"unit {unit} is printed twice")

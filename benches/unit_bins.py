@@ -3,7 +3,7 @@
 import re
 import sys
 
-from benches import command
+from benches import command, number
 from benches.mismatch import UNITS, BenchError, rms_pct
 
 RATIOS = ("ratio_6_5", "ratio_12_10")
@@ -18,10 +18,7 @@ def parse_ratios(text):
         name, word = match.groups()
         if name in found:
             raise BenchError(f"{name} is printed twice")
-        try:
-            found[name] = float(word)
-        except ValueError:
-            raise BenchError(f"{name}: {word!r} is not a number") from None
+        found[name] = number(name, word, BenchError)
         if not found[name] > 0:
             raise BenchError(f"{name}: {found[name]} is not a current ratio")
     missing = [name for name in RATIOS if name not in found]

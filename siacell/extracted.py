@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.mismatch import rms_pct
+
 from . import loop
 from .loop import MeasurementError
 from .pointer import Pointer
@@ -39,12 +41,6 @@ MODEL_NOTE = ("pointer model (Pointer().step); tests/test_shaping.py shows the R
 
 def rotated():
     return Pointer().step
-
-
-def rms_pct(currents):
-    """rms over the units of I_k / mean - 1, in percent."""
-    values = np.asarray(currents, dtype=float)
-    return float(100 * np.sqrt(np.mean((values / values.mean() - 1) ** 2)))
 
 
 def normalised(vector):

@@ -35,8 +35,10 @@ def test_garbled_current():
         parse_currents(text)
     with pytest.raises(BenchError, match="unreadable"):
         parse_currents(log([10.0] * 8, "unit_ua_8: 3\n"))
-    with pytest.raises(BenchError, match="not a unit current"):
+    with pytest.raises(BenchError, match="unit 7: 'nan' is not a number"):
         parse_currents(log([10.0] * 7 + [math.nan]))
+    with pytest.raises(BenchError, match="not a unit current"):
+        parse_currents(log([10.0] * 7 + [-1.0]))
 
 
 def test_missing_and_doubled_current():

@@ -140,7 +140,7 @@ def test_parse_enables():
 
 @pytest.mark.parametrize("text, message", [
     (printed([["1.2"] * 8, ["0"] * 7]), "sample 1: 7 enables"),
-    (printed([["1.2"] * 8, ["0"] * 7 + ["$&e0"]]), "sample 1: '\\$&e0' is not a voltage"),
+    (printed([["1.2"] * 8, ["0"] * 7 + ["$&e0"]]), "sample 1 voltage: '\\$&e0' is not a number"),
     (printed([["1.2"] * 8]), r"samples missing \[1\]"),
     (printed([["1.2"] * 8] * 3), r"unknown \[2\]"),
     (printed([["1.2"] * 8] * 2) + "enables_1 = " + " ".join(["0"] * 8) + "\n", "printed twice"),

@@ -135,6 +135,8 @@ def test_ratios():
         unit_bins.parse_ratios(RATIOS.splitlines()[0])
     with pytest.raises(MismatchError, match="not a number"):
         unit_bins.parse_ratios(RATIOS.replace("1.17420120e+00", "1.17.4"))
+    with pytest.raises(MismatchError, match="ratio_6_5: '1e999' is not a number"):
+        unit_bins.parse_ratios(RATIOS.replace("1.17420120e+00", "1e999"))
     with pytest.raises(MismatchError, match="twice"):
         unit_bins.parse_ratios(RATIOS + RATIOS)
     with pytest.raises(MismatchError, match="not a current ratio"):
