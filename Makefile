@@ -1,9 +1,11 @@
 PYTHON ?= python3
 SOURCES := $(wildcard siacell/*.py siacell/templates/*.j2 benches/*.py benches/*.j2)
-GENERATORS := $(addprefix siacell/,__main__.py tech.py magic.py spice.py primitives.py array.py dac9.py gallery.py) \
+GENERATORS := $(addprefix siacell/,__main__.py tech.py magic.py spice.py primitives.py array.py dac9.py gallery.py \
+	logic_cell.py dac9_cells.py bias.py) \
 	$(wildcard siacell/templates/*.spice.j2)
 ARRAYS := dac9_array array_p_small
-CELLS := $(ARRAYS) row_p_small row_p_large row_n_small row_n_large
+BLOCK_CELLS := dac9_bias dac9_cell dac9_clock
+CELLS := $(ARRAYS) $(BLOCK_CELLS) row_p_small row_p_large row_n_small row_n_large
 
 # the fixed parameter sets of signoff/drawn_cells.toml
 DRAWN_CASES := tests/cases/drawn/cells.toml
@@ -16,7 +18,7 @@ DRAWN_ARRAYS := $(filter drawn_array_%,$(DRAWN))
 
 INSTALLED := build/.installed
 
-BENCH_DECKS := $(addprefix build/dac9/,margins.sp probe.sp flip_flop.sp timing.sp leakage.sp)
+BENCH_DECKS := $(addprefix build/dac9/,margins.sp probe.sp flip_flop.sp timing.sp leakage.sp) build/dac9_cell/cell.sp
 
 all: $(foreach cell,$(CELLS) $(DRAWN),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice $(BENCH_DECKS) build/drawn/drive.sp
 
@@ -65,6 +67,9 @@ build/dac9/probe.sp: $(SOURCES) build/dac9_logic/dac9_logic.spice | $(INSTALLED)
 
 build/dac9/leakage.sp: $(SOURCES) build/dac9/dac9.spice | $(INSTALLED)
 	$(PYTHON) -m benches.leakage deck $@
+
+build/dac9_cell/cell.sp: $(SOURCES) | $(INSTALLED)
+	$(PYTHON) -m benches.cell deck $@
 
 build/drawn/drive.sp: $(SOURCES) $(DRAWN_CASES) | $(INSTALLED)
 	$(PYTHON) -m benches.drive deck $@

@@ -1,5 +1,5 @@
 """The probe bench of dac9: the tran stimulus with the enables, the pointer register and the cell
-latches written out and compared with the pointer model."""
+switch gates written out and compared with the pointer model."""
 
 import math
 import re
@@ -62,7 +62,7 @@ def columns(bits, units=tran.UNITS):
     found = ["v(clk)", "v(xdut.clk0)", "v(xdut.clk1)", "v(vddd)"]
     found += [f"v(xdut.en{unit})" for unit in range(units)]
     found += [f"v(xdut.xlogic.{bit.net})" for bit in bits]
-    found += [f"v(xdut.xcell{unit}.q)" for unit in range(units)]
+    found += [f"v(xdut.xcell{unit}.gp)" for unit in range(units)]
     return found
 
 
@@ -70,7 +70,7 @@ def deck(bits=None):
     """The tran deck with one more wrdata, for the probed nets."""
     outputs = [f"wrdata {FILE} " + " ".join(columns(bits or register_bits()))]
     return tran.deck(title="dac9 probe: the tran stimulus with the enables, the pointer register "
-                           "and the cell latches written out", bench="probe", outputs=outputs)
+                           "and the cells' switch gates written out", bench="probe", outputs=outputs)
 
 
 def crossings(wave, name, level, start, stop):
@@ -93,7 +93,7 @@ def word(levels):
 class Step:
     period: tran.Period
     enables: str        # cell 0 first, sampled just before the edge that takes the code
-    cells: str          # cell latches at the end of the period
+    cells: str          # cell states at the end of the period
     position: int       # model pointer after the edge
     register: str       # flip-flop outputs at the end of the period, in the order of bits
     expected: str       # the same from the model
@@ -109,7 +109,8 @@ def trace(wave, bits, periods=None, units=tran.UNITS):
         before, end = period.edge - tran.SAMPLE_BEFORE, tran.end_of(period)
         half = wave.at("v(vddd)", end) / 2
         enables = [wave.at(f"v(xdut.en{unit})", before) > half for unit in range(units)]
-        cells = [wave.at(f"v(xdut.xcell{unit}.q)", end) > half for unit in range(units)]
+        # a cell is on while its driver holds the gate of the OUTP switch low
+        cells = [wave.at(f"v(xdut.xcell{unit}.gp)", end) < half for unit in range(units)]
         pointer.step(period.code)
         register = [wave.at(f"v(xdut.xlogic.{bit.net})", end) > half for bit in bits]
         expected = [bit.level(pointer.position, units) for bit in bits]

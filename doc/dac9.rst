@@ -17,17 +17,22 @@ and one to OUTN. The conducting switch is the cascode of the source, and there
 is no separate cascode. The sizes are explained in the unit sizing record.
 
 VBP is made by the bias: IREF flows into an nfet_01v8_lvt diode of 10/4 um, a
-mirror branch of the same size pulls 2.5 uA from a pfet diode of one segment
-(a quarter of a unit), and a pfet of 10/10 um decouples VBP to VDDA.
+mirror branch of half that width pulls 1.25 uA from a pfet diode of one 5/5 um
+finger (an eighth of a unit), and a pfet of 10/10 um decouples VBP to VDDA.
 
-Every cell has its own latch and driver on VDDD, drawn from lvt devices. The
-latch is a master-slave register with transmission gates. It takes the cell's
-enable at the rising edge of CLK and is cleared while RST_N is low. The driver
-is a pair of cross-coupled NOR gates: the gate of a switch can rise (turning
-the switch off) only once the gate of the other switch is low, so one switch
-is always on and the drain of the source never collapses. The clock reaches
-the eight latches through a root inverter and two branch inverters of four
-cells each.
+Every cell has its own latch and driver on VDDD beside its switches. A local
+inverter makes CLKB from CLK. The master latch, two transmission gates and two
+inverters, is open while CLK is low and holds the enable from the rising edge
+of CLK. The driver is a set-reset latch of two complex gates. While CLK is high
+it pulls the gate of one switch low through a series stack from the master
+(GP through CLK, BF and RST_N, GN through CLK and B). A gate rises only once
+the other gate is low, so one switch is always on and the unit drain never
+collapses. RST_N clears the driver at once (GN low, GP high), so every cell
+steers to OUTN in reset. The pointer holds the enables low in reset, so the
+master needs no reset of its own. The pull-ups are pfet_01v8 of 0.42/0.15 um
+and the pull-downs nfet_01v8_lvt of 0.42/0.15 um. lvt pull-ups leak too much at
+125 C (see "Outside the sign-off corners"). The clock reaches the eight cells
+through a root inverter and two branch inverters of four cells each, all lvt.
 
 The pointer (``rtl/dac9_pointer.v``, see the pointer reference) holds P in three
 ``sky130_fd_sc_hd__dfstp_1`` registers and decodes the eight enables
@@ -64,17 +69,17 @@ the CLK edge, the hold limit of the block.
 ===============  ===================  ==========  ==========  ==========  ===========
 row              limit                tt          ss_hot      ff_cold     view
 ===============  ===================  ==========  ==========  ==========  ===========
-unit_current     8.5 to 11.5 uA       9.623       9.718       9.591       schematic
-settling         4.0 ns at most       1.888       2.704       1.453       schematic
+unit_current     8.5 to 11.5 uA       9.610       9.699       9.607       schematic
+settling         4.0 ns at most       1.489       2.028       1.183       schematic
 update_rate      0.5 LSB at most      0.0013      0.0024      0.0011      schematic
-supply_current   120 uA at most       111.25      109.53      114.71      schematic
+supply_current   120 uA at most       101.33      100.18      103.71      schematic
 unit_mismatch    1.0 % at most        0.642                               extracted array, worst of 30
 area             20,000 um2 at most                                       not drawn
 ===============  ===================  ==========  ==========  ==========  ===========
 
 unit_current is the lowest of the eight units. On the schematic the units
 differ only through the output voltage, by 0.4 nA. The settling figure is the
-worse of the 0-to-8 and 8-to-0 steps (at tt 1.888 ns rising and 1.596 ns
+worse of the 0-to-8 and 8-to-0 steps (at tt 1.489 ns rising and 1.341 ns
 falling).
 
 The configuration adds rows of its own. ``selection_errors`` is binding: in
@@ -114,7 +119,7 @@ corner   setup of C  periods wrong    hold of C
 =======  ==========  ===============  =========
 tt       3 ns        1 of 21 at 2 ns  0 ns
 ss_hot   4 ns        6 of 21 at 3 ns  0 ns
-ff_cold  2 ns        6 of 21 at 1 ns  0 ns
+ff_cold  2 ns        7 of 21 at 1 ns  0 ns
 =======  ==========  ===============  =========
 
 The setup time is set by the decode from C to the enables. A code from a
@@ -124,43 +129,230 @@ own, well before the decode passes a change of C on. The tran bench changes C
 at the hold limit, at the edge itself, and fails when a cell other than the
 model's is on in any period.
 
+Cells
+-----
+
+Below the top level, dac9 has four cells of its own besides the logic macro.
+Each is drawn by a generator from the parameter set in ``siacell/dac9.py`` that
+also renders its schematic, and each is signed off in ``signoff/dac9.toml``
+for DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction
+with wire resistance (``parasitics = "rc"``). ``make checks`` runs the
+guard-ring check on every one of them. The figures are those of ``signoff run
+signoff/dac9.toml``.
+
+==============  =========================================  ==========  ===========  ========
+cell            contents                                   area um2    LVS          wiring
+==============  =========================================  ==========  ===========  ========
+``dac9_cell``   switch pair, master latch, driver, local   199.2       30 devices   40.05 fF
+                clock and reset inverters
+``dac9_clock``  root inverter, two branch inverters        30.37       6 devices    5.02 fF
+``dac9_bias``   nfet mirror pair, pfet diode, decap        1005.4      4 devices    70.53 fF
+``dac9_array``  32 unit segments with dummies              5862.1      32 devices   822.6 fF
+==============  =========================================  ==========  ===========  ========
+
+LVS counts devices after parallel fingers are merged and dummies dropped.
+
+Unit cell
+~~~~~~~~~
+
+``dac9_cell`` is 18.1 um wide and 10.8 um high, so eight cells side by side
+span 144 um above the 112 um of the array. Its logic is drawn by the logic-cell
+generator (primitive reference, section "Logic cells") from the subcircuit and
+the column order ``CELL_ORDER``: the master's inverter and NAND, its
+transmission gates paired so that each column has one clock phase, the local
+clock inverter, the GP gate, the GN gate and the reset inverter. The logic
+sits in a p+ ring on VSS, with its pfets in an n-well on VDDD. The switch pair
+sits below it in an n+ ring of its own on VDDA, in a separate n-well more than
+1.27 um away (nwell.2a). The two switch gates are 1.5 um apart, and the router
+keeps the GP and GN tracks a level apart where they run side by side. Both
+cut the coupling between the two gates, which swing against each other and
+push the gate that is still low below 0 V. It is 0.87 fF as drawn, against
+1.13 fF with the gates 0.69 um apart and the tracks on neighbouring levels.
+
+=======  ======  ================================================================
+port     metal   place
+=======  ======  ================================================================
+D        met2    bottom edge, below the common strip of the switches, so that a
+                 unit's drain line from ``dac9_array`` reaches it from below
+OUTP     met3    rail across the whole cell, joined by abutment
+OUTN     met3    rail across the whole cell, joined by abutment
+EN       met2    the net's track in the logic
+CLK      met2    the net's track in the logic
+RST_N    met2    the net's track in the logic
+VDDA     met1    bottom side of the switch ring
+VDDD     met1    supply rail along the top of the logic
+VSS      met1    bottom side of the logic ring
+=======  ======  ================================================================
+
+The bench ``cell`` (``benches/cell.py``, deck ``build/dac9_cell/cell.sp``)
+loads the extracted cell with one unit source as it is drawn in the array
+(eight kit pfets of 5/5 um on VBP from the extracted bias cell) and holds OUTP
+and OUTN at 0.1 V, their level at code 4. CLK runs at 100 MHz from an ideal
+source with 100 ps edges, and EN toggles in every period, so the cell turns on
+and off at alternate rising edges. Over the last two periods it prints the
+delay from the CLK edge to the crossing of GP and GN, the largest excursion of
+the unit drain from its level before the edge, and the charge drawn from VDDD
+in each period. CLK and EN come from the bench's sources, so their charge is
+not in the figure. The three figures are stretch rows of
+``signoff/dac9.toml`` (``cell_delay``, ``drain_excursion``, ``vddd_charge``).
+The table gives both transitions (on, then off) at the sign-off corners, from
+``signoff run signoff/dac9.toml`` on the extracted cell and from ``signoff sim
+signoff/dac9.toml cell --schematic`` on the schematic.
+
+================================  ==============  ==============  ==============
+figure                            tt              ss_hot          ff_cold
+================================  ==============  ==============  ==============
+CLK to crossing, ns, extracted    0.635, 0.475    1.047, 0.868    0.387, 0.286
+CLK to crossing, ns, schematic    0.285, 0.201    0.479, 0.374    0.168, 0.119
+drain excursion, mV, extracted    -100.9, -70.5   -95.0, -63.3    -93.2, -62.3
+drain excursion, mV, schematic    -80.0, -46.8    -86.3, -49.9    -64.3, -34.7
+VDDD charge, fC, extracted        30.07, 23.62    28.08, 22.19    32.20, 25.12
+VDDD charge, fC, schematic        10.38, 7.42     9.73, 7.01      11.25, 7.90
+================================  ==============  ==============  ==============
+
+The drain dips rather than rises: the gates cross at 8 to 43 mV, so both
+switches conduct at the crossing. Turning on is the slower transition, because
+GN then rises through three series pfets and GP, when turning off, through
+two. Extraction more than doubles the delay and triples the charge, which is
+the wiring of the cell (40.05 fF in all, against about 9 fC of gate charge a
+period on the schematic). Of the excursion on the extracted cell, 41% (on) and
+56% (off) at tt come from the GP-GN coupling: the falling gate pushes the
+other, still conducting, gate below 0 V, and the drain follows it down.
+
+Each figure was compared once with a hand calculation on the extracted
+netlist of this layout and the bench runs above. The charge is the sum over
+the nets that VDDD charges of n x C x VDD, with C the net's extracted wiring
+plus the gate capacitance of its devices (Cox x W x L and overlap, an upper
+bound) or their ngspice operating-point capacitance averaged over the two
+periods, and the junctions of the extracted source and drain areas. CLK, EN
+and A are left out, because the bench's sources charge them. The delay is a
+stage estimate t = C x dV / I: the first gate falls through its two-nfet
+stack, and the other gate, pushed below 0 V by the coupling, climbs back to
+the crossing through its pfet stack. The excursion is the quasi-static
+cross_v + Vsg(I/2) - Vsg(I) of the switch at the bench's unit current.
+
+=========================  ============================  ==============  ================
+figure                     hand, tt / ss_hot / ff_cold   bench           bench / hand
+=========================  ============================  ==============  ================
+charge, Cox, fC            29.46 / 26.85 / 31.97         26.84 / 25.13   0.90 to 0.94
+                                                         / 28.66
+charge, operating point    24.85 / 22.77 / 26.90                         1.07 to 1.10
+delay on, ns               0.604 / 1.117 / 0.362         0.635 / 1.047   0.94 to 1.07
+                                                         / 0.387
+delay off, ns              0.530 / 1.059 / 0.310         0.475 / 0.868   0.82 to 0.92
+                                                         / 0.286
+excursion on, mV           -62.3 / -65.9 / -54.5         -100.9 / -95.0  1.44 to 1.71
+                                                         / -93.2
+excursion off, mV          -46.9 / -37.7 / -38.4         -70.5 / -63.3   1.50 to 1.68
+                                                         / -62.3
+=========================  ============================  ==============  ================
+
+The bench lies between the two charge estimates at every corner, and both
+agree on the slower transition. The quasi-static excursion leaves out the
+coupled dip of the gate that stays on. Solved with the bench's own gate
+waveforms it gives 0.72 to 0.91 of the bench. The same hand model on the
+schematic bench agrees within 0.65 to 1.21.
+
+Bias cell
+~~~~~~~~~
+
+``dac9_bias`` is 38.2 um by 26.1 um. The mirror pair is one nfet row of 2.5/4
+um fingers in pairs about a drain strip, in the order XN0 XN1 XN0 (four fingers
+of XN0, two of XN1) with a dummy at each end, so that both centroids lie at the
+row centre. Every other strip is a source on VSS, and the row sits in a closed
+p+ ring on VSS. The pfet diode (one 5/5 um finger) and the decap (one 10/10 um
+finger) sit each in a closed n+ ring on VDDA, in one n-well 1.82 um from the p+
+ring. The schematic writes XN0 and XN1 per finger, as drawn, because the kit's
+threshold rises as W narrows: a 5 um device against a 10 um one mirrors 10%
+low, and the unit current fell to 8.65 uA at tt that way.
+
+=====  ======  ==========================================================
+port   metal   place
+=====  ======  ==========================================================
+IREF   met2    right edge, between the p+ ring and the n-well
+VBP    met2    left edge, in the same gap
+VDDA   met1    top side of the decap ring
+VSS    met1    bottom side of the mirror ring
+=====  ======  ==========================================================
+
+LVS keeps the decap and compares its size. Its source, drain and body share
+VDDA but its gate is on VBP, so it is no shorted dummy. The fault
+``missing_decap`` of ``signoff/dac9.toml`` leaves its transistor out of the
+layout with its ring and wires kept, and LVS fails the cell ("pfet_01v8_lvt: 1
+in the layout, 2 in the schematic (parallel ones as one); in the layout, port
+VBP lacks 1 pfet_01v8_lvt gate"). Drawn 12/10 or 10/8 um against the
+schematic's 10/10 um, it fails with "XC0 is pfet_01v8_lvt W=10 L=10 in the
+schematic and W=12 L=10 in the layout" and the like.
+
+Clock tree
+~~~~~~~~~~
+
+``dac9_clock`` is drawn by the logic-cell generator from ``CLOCK_ORDER``: a
+branch inverter, the root inverter and the other branch inverter, in one p+
+ring, 6.1 um by 5.0 um. Its ports CLK, CLK0 and CLK1 are met2 tracks, VDDD the
+supply rail and VSS the bottom side of the ring.
+
 Supply current
 --------------
 
 The supply current is the average from VDDA and VDDD over ten periods at code
-4, in which every cell switches in every period.
+4, in which every cell switches in every period. On the schematic the leakage
+bench feeds each part from a VDDD source of its own (``signoff sim
+signoff/dac9_crossings.toml leakage --schematic --corner tt,ff_cold``) and
+splits the code-4 current as follows.
 
-===================  ==========  ==========  =======================  ======================
-part                 plan, tt    plan,       measured, tt             measured, ff_cold
-                                 ff_cold
-===================  ==========  ==========  =======================  ======================
-unit cells and bias  82.5 uA     82.5 uA     79.57 uA (VDDA)          79.32 uA (VDDA)
-pointer, latches,    26 uA       30 uA       31.68 uA (VDDD)          35.39 uA (VDDD)
-drivers, clock
-total                108.5 uA    112.5 uA    111.25 uA                114.71 uA
-===================  ==========  ==========  =======================  ======================
+======================  ==========  ==========  ==========  ==========
+part                    plan, tt    plan,       tt          ff_cold
+                                    ff_cold
+======================  ==========  ==========  ==========  ==========
+unit cells and bias     82.5 uA     82.5 uA     78.21 uA    78.19 uA
+pointer                 8 uA        10 uA       11.91 uA    13.22 uA
+cell latches, drivers   18 uA       20 uA       6.89 uA     7.44 uA
+and the clock tree                              3.88 uA     4.39 uA
+VDDD                    26 uA       30 uA       22.68 uA    25.05 uA
+total (tran)            108.5 uA    112.5 uA    101.33 uA   103.71 uA
+======================  ==========  ==========  ==========  ==========
 
-The VDDD current is above the plan's share by 5.7 uA at tt. It is almost all
-switching current: with the clock stopped VDDD draws 0.12 uA at tt and 0.07 uA
-at ff_cold. The leakage bench feeds each part from a VDDD source of its own
-(``signoff sim signoff/dac9_crossings.toml leakage --schematic --corner
-tt,ff_cold``), and its code-4 periods split the switching current as follows.
+With the clock stopped VDDD draws 0.017 uA at tt and 0.011 uA at ff_cold, so
+the VDDD current is all switching. The pointer, synthesised to 52 cells where
+the plan assumed about 30, draws more than its share. The unit current is 9.6
+uA rather than 10 uA on the schematic, because the pfet diode of the bias sits
+at its VSG (0.70 V at tt) while a unit sees about 0.55 V across it.
 
-===============================  ==========  ===========  ===========
-part                             plan, tt    tt           ff_cold
-===============================  ==========  ===========  ===========
-pointer                          8 uA        12.68 uA     14.14 uA
-cell latches and drivers                     16.35 uA     18.33 uA
-clock tree                                   2.28 uA      2.60 uA
-latches, drivers and clock tree  18 uA       18.63 uA     20.93 uA
-VDDD switching                   26 uA       31.31 uA     35.06 uA
-===============================  ==========  ===========  ===========
+Extraction adds the wiring of every node that switches. The estimate below is
+for the extracted block at ff_cold (1.32 V, 100 MHz), with I = n x C x V x f,
+n = 1 for a clock net and 0.5 for a net that toggles once a period. The cells
+are taken from the ``cell`` bench on the extracted and the schematic cell,
+the wiring inside the cells from their extraction, and the top level from the
+floorplan (a row of eight cells of 18 um above the array, the clock tree in
+the middle of the row, the pointer macro beside the array) at 0.1 fF/um, which
+the top level's own extraction will replace.
 
-The pointer, synthesised to 52 cells where the plan assumed about 30, takes
-most of the excess.
+==========================================  ================================================  ==========
+part                                        basis                                             ff_cold
+==========================================  ================================================  ==========
+schematic block                             tran                                              103.71 uA
+wiring and diffusion of the eight cells     cell bench, 28.66 fC extracted against 9.57 fC    +15.26 uA
+                                            on the schematic, a cell and period
+CLK wiring inside the cells                 4.99 fF a cell, n = 1 (the bench drives CLK)      +5.27 uA
+EN wiring inside the cells                  1.37 fF a cell, n = 0.5                           +0.72 uA
+wiring of the clock tree cell               ROOT, CLK0 and CLK1, 2.91 fF, n = 1               +0.38 uA
+clock from the tree to the cells            about 174 um, 17 fF, n = 1                        +2.30 uA
+enables from the macro to the cells         eight of about 60 um, 48 fF, n = 0.5              +3.17 uA
+routing inside the pointer macro            about 48 fF with 0.3 of it switching a period     +1.90 uA
+total                                                                                         132.7 uA
+==========================================  ================================================  ==========
 
-The unit current is 9.6 uA rather than 10 uA, because the pfet diode of the
-bias sits at its VSG (0.70 V at tt) while a unit sees about 0.55 V across it.
+The estimate exceeds the specification's 120 uA by about 13 uA, so the
+supply row is not expected to hold on the extracted block as drawn. It is an
+open item of ``signoff/pending`` (``siacell:study:supply_budget``). The design
+was changed before this estimate: the standard-threshold pull-ups, the
+set-reset driver in place of a slave latch and a second local clock inverter,
+and a bias branch of half the current took 11.0 uA off the schematic at
+ff_cold (114.71 uA with the first cell and bias) and halved the charge of the
+extracted cell (61.5 fC a period with the first cell as drawn). The largest
+parts left are the wiring of the cells (21 uA with their CLK and EN nets) and
+the pointer (13.2 uA on the schematic).
 
 Faults
 ------
@@ -173,6 +365,8 @@ pointer_off_by_one     P(n+1) = mod8(P(n) + c + 1) in the RTL                   
 wide_unit_cell         unit 3 of the array drawn with 6/5 um fingers in place    spec:unit_mismatch, 5.30 to
                        of 5/5 (20% wider) by the array generator and template    6.16% in all 30 samples
 missing_guard_ring     the array's guard ring left out, well taps kept           the guard-ring check
+missing_decap          the bias cell's decap left out of the layout, its ring    lvs of dac9_bias
+                       and wires kept
 =====================  ========================================================  ===========================
 
 ``signoff run signoff/dac9.toml -v`` prints each fault with what caught it.
@@ -188,34 +382,32 @@ Outside the sign-off corners
 The crossings of the operating range that CI does not run are corners of
 ``signoff/dac9_crossings.toml``, which includes the locked limits, and run
 through ``signoff sim``. The commands and tables are in "dac9 crossings and
-margins", sections "Commands" and "tran at every corner". Four crossings break
+margins", sections "Commands" and "tran at every corner". Two crossings break
 a row of the specification, and every other crossing holds the rows of the
 tran bench.
 
 =======  ========================  ==========================================================
 corner   result                    cause
 =======  ========================  ==========================================================
-ss_cold  36 of 42 periods select   the pointer's ``sky130_fd_sc_hd__dfstp_1`` registers never
+ss_cold  35 of 42 periods select   the pointer's ``sky130_fd_sc_hd__dfstp_1`` registers never
          other cells               leave reset at 100 MHz, and the decode takes up to 9.9 ns
 sf_cold  OUTP does not settle      as at ss_cold
-ff_hot   supply current 137.07 uA  leakage of the cells' lvt pfets of 0.42/0.35 um: 20.89 of
-                                   the 22.71 uA that VDDD draws with nothing switching
-fs_hot   supply current 148.86 uA  as at ff_hot: 32.21 of 35.10 uA
 =======  ========================  ==========================================================
 
 The hd cells pull up through pfet_01v8_hvt, whose threshold at -40 C and the
 slow pfet corners is 1.03 to 1.08 V, as high as the 1.08 V supply, and the kit
 gives no Liberty for them below 1.28 V. No change to the cells of this block
 mends that. The pointer would have to be drawn from lvt devices like the cell
-latches.
+latches. The cells' own pfet_01v8 pull-ups are weak there too (3.3 uA at
+ss_cold and 1.5 uA at sf_cold for 0.42/0.15 um at full drive), and need sizing
+once the pointer runs at these crossings. Both are open in ``signoff/pending``.
 
-At ff_hot the leakage bench of the same configuration splits the VDDD current
-of the code-4 periods into 22.71 uA that flows with the clock stopped and
-32.51 uA of switching, which is within 1.2 uA of that at tt. The eight cells
-leak 20.89 uA, the pointer macro 0.93 uA and the clock tree 0.89 uA. Each lvt
-pfet of 0.42/0.35 um that is held off in a cell leaks 0.480 uA there. The
-supply current less the static VDDD current is 114.4 uA. fs_hot, whose pfets
-are faster still, leaks 35.10 uA. The four cases are open in
-``signoff/pending``. At ff_hot and fs_hot the switches leave saturation (79.5
-and 137.3 mV below VDSAT) while the sources keep at least 350 mV of margin, so
-the unit currents hold.
+At ff, 1.08 V, 125 C and fs, 1.08 V, 125 C the block draws 104.75 and 106.00
+uA on the schematic. With lvt pull-ups of 0.42/0.35 um in the cells it drew
+137.07 and 148.86 uA there, nearly all of the excess being leakage of the
+pull-ups that were held off (0.480 uA each at ff_hot). A pfet_01v8 of 0.42/0.15
+um leaks 7.5 nA there, and the eight cells now leak 0.25 and 0.43 uA with the
+clock stopped, less than the clock tree's lvt pfets (0.89 and 1.52 uA). At
+ff_hot and fs_hot the switches leave saturation (80.1 and 138.3 mV below
+VDSAT) while the sources keep at least 350 mV of margin, so the unit currents
+hold.

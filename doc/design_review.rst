@@ -1,7 +1,8 @@
 Design review of dac9
 =====================
 
-The plan of dac9 was reviewed twice before any of it was built. The first
+The plan of dac9 was reviewed twice before any of it was built, and the cells
+below its top level once more before they were laid out (third review). The first
 review hunted three kinds of failure (normal operation, limits and mode
 changes, and budgets) and worked its cases with hand calculations and short
 ngspice runs on schematics. The second review read the plan and the
@@ -156,3 +157,128 @@ below are now part of the bench and of the datasheet.
        ... timing --at code_delay=0,0.1,6,7,8,9``) measured a hold of 0 ns and
        a setup of 3, 4 and 2 ns at tt, ss_hot and ff_cold, stated in the
        datasheet. The tran bench changes C at the edge itself.
+
+Third review
+------------
+
+The unit cell, the bias and the clock tree were reviewed before their layout
+was closed, by a reviewer given the specification, the plan and the cell
+netlists of ``build/dac9/dac9.spice``. The cell then had a master latch with a
+plain inverter and a driver whose GP stack also held RST_N. Its cases were
+worked with hand calculations and ngspice runs of the schematic, with a
+stand-in of four 10/5 um segments for each unit, ideal sources for CLK, RST_N,
+C and some enables, and about 40 fF of lumped wiring a cell in place of
+extraction ("wired" below). The review's decks are its own and are not part of
+this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 11
+     - Reset released while CLK is high. A cell whose master held 1 was set
+       again through CLK, BF and RST_N at the release, and stayed on OUTP until
+       the next edge, at tt, ss_hot and ff_cold.
+     - medium
+     - The master's first gate is a NAND of A and RST_N, so that reset clears
+       the master in either clock phase. The RST_N device of the GP stack is
+       then redundant and is gone, which also shortens that stack to two
+       nfets.
+     - The review's reset deck on the new netlist: the release with CLK high
+       keeps every cell on OUTN at the three corners. The tran bench releases
+       RST_N in the low phase only, so no deck of this repository covers the
+       case.
+   * - 12
+     - Reset with the clock stopped low, release in either phase of a running
+       clock, and the first code after reset.
+     - none
+     - None. Every cell is on OUTN while RST_N is low, and the first code
+       selects cells from 0.
+     - The paper's sequence after reset in tran at every corner and crossing.
+   * - 13
+     - Hold of C. A falling enable must wait 0.20 ns (ff_cold) and 0.40 ns
+       (ss_hot) after the edge on the schematic, 0.30 and 0.80 ns wired. C
+       reaches an enable in 0.11 and 0.30 ns, so C must hold about 0.2 and
+       0.5 ns wired.
+     - medium
+     - A hold time for C stated from the extracted block.
+     - The timing bench of ``signoff/dac9_crossings.toml`` on the schematic
+       gives a hold of 0 ns at tt, ss_hot and ff_cold (dac9 datasheet, "Code
+       timing"). It has not been run on an extracted block.
+   * - 14
+     - Make-before-break at both transitions.
+     - none
+     - None. A gate rises only through a pfet gated by the other gate, so both
+       gates are never high together. The gates cross at 0.16 V or less.
+     - The ``cell`` bench prints the crossing voltage at both transitions
+       (8 to 43 mV extracted at the sign-off corners).
+   * - 15
+     - Leakage of the standard-threshold logic when hot.
+     - none
+     - None. The eight cells leak 0.44 uA or less at ff and fs, 1.08 V,
+       125 C, and the clock tree's lvt pfets leak most.
+     - The leakage bench at ff_hot and fs_hot ("dac9 crossings and margins",
+       "Supply current when hot").
+   * - 16
+     - Weak pull-ups when slow and cold. A pfet_01v8 of 0.42/0.15 um gives
+       3.3 uA at ss_cold and 1.5 uA at sf_cold. Wired, ss_cold settles in
+       6.8 ns, and at sf_cold the cells do not finish switching in the period.
+       A trial with 0.84 um pull-ups mended sf_cold for about 2 uA more supply
+       current at ff_cold.
+     - medium
+     - Not mended. Both crossings fail in tran already, because the pointer's
+       registers never leave reset there, and the pull-ups would fail them
+       again once the pointer is mended.
+     - Pending row ``siacell:study:slow_cold_pointer``, which now names the
+       cells' pull-ups as well.
+   * - 17
+     - supply_current at ff_cold. On the schematic the block draws 104.3 uA.
+       With the extracted cell, the top-level clock and enable wiring and the
+       routing inside the macro the review estimates about 124 uA, against
+       120 uA. The pointer alone draws 13.2 uA against the plan's 10 uA.
+     - high
+     - The bias branch is halved (1.25 uA) and the cell redrawn for less
+       coupling. The estimate still leaves no margin; it is in the datasheet's
+       supply section with the parts that would have to change.
+     - Pending row ``siacell:study:supply_budget``. supply_current on the
+       extracted top level is not measured yet.
+   * - 18
+     - Delay and settling. From CLK at the top pin to the gate crossing the
+       delay is up to 2.55 ns wired, where the plan allows 0.5 ns, and settling
+       at ss_hot is 3.5 to 3.9 ns wired against 4.0 ns. The 0-to-8 step is the
+       slower one.
+     - medium
+     - The two-nfet GP stack of row 11 shortens turn-on: 1.05 ns extracted at
+       ss_hot against 1.33 ns with three nfets.
+     - The ``cell`` bench on the extracted cell. Settling on the extracted
+       top level is not measured yet.
+   * - 19
+     - Bias. The mirror stays saturated at every corner (0.22 V across it at
+       ss_cold). A two-finger 5/5 um diode is not a copy of the 10/5 um
+       segments of the array's schematic, so the units ran 2 to 5% low.
+     - low
+     - The diode is one 5/5 um finger, the fingers the array is drawn with.
+       The array's schematic still lumps two fingers into one 10/5 um device.
+     - margins at every corner and crossing. The schematic and the extracted
+       array differ in model bin, which the extracted top level will show.
+   * - 20
+     - pfet_01v8 of L 0.15 um is drawn in the cell but not in a signed-off FET
+       row.
+     - low
+     - Two rows of it are drawn cases of ``signoff/drawn_cells.toml``.
+     - ``drawn_row_ps_min`` and ``drawn_row_ps_4f`` in ``signoff run
+       signoff/drawn_cells.toml``.
+   * - 21
+     - Views, wells and area. The three cells are missing from the plan's
+       views table, each cell needs an n-well on VDDA and one on VDDD, and the
+       bias pfets need an n+ ring. The area still holds (about 9,000 to
+       12,000 um2).
+     - low
+     - The cells are ``[[cell]]`` entries of ``signoff/dac9.toml``, each cell
+       keeps its two wells 1.27 um apart, and the bias pfets sit in n+ rings.
+     - DRC, LVS and extraction of the three cells, and the guard-ring check.

@@ -40,9 +40,9 @@ On the schematic the resistor and capacitor corner changes nothing, because
 the schematic holds no resistor or capacitor of the kit and the loads of the
 benches are ideal elements. tt_rc_high and tt_rc_low give the figures of tt,
 ss_hot_rc_low those of ss_hot and ff_cold_rc_high those of ff_cold, to every
-printed digit of tran and margins. For the same reason ss_hot with high
-resistors and capacitors gives the figures that it gave with nominal ones. The
-resistor and capacitor corners will act once the block is extracted.
+printed digit of tran and margins. For the same reason ss_hot gives the same
+figures with high resistors and capacitors as with nominal ones. The resistor
+and capacitor corners will act once the block is extracted.
 
 Benches
 -------
@@ -70,12 +70,13 @@ holds a line that it cannot read. A post script judges no limit of the specifica
 which is left to signoff. A negative saturation margin, a register that never
 moves and a missed capture are figures, printed like any other.
 
-flip_flop and leakage run with ``--schematic``. flip_flop needs it so that the
-cell is the kit's SPICE netlist of ``sky130_fd_sc_hd__dfstp_1``, which the
-pointer uses in tran, because the netlist extracted from the kit's layout
-names the master node differently. leakage needs it because it instantiates
-``dac9_array`` directly, which would otherwise be extracted, while tran
-simulates its schematic.
+Every bench of this document runs with ``--schematic``, which keeps each cell
+on its schematic even where the library holds a layout. flip_flop needs it
+also so that the cell is the kit's SPICE netlist of
+``sky130_fd_sc_hd__dfstp_1``, which the pointer uses in tran, because the
+netlist extracted from the kit's layout names the master node differently.
+leakage needs it also because it instantiates ``dac9_array`` directly, which
+would otherwise be extracted.
 
 Commands
 --------
@@ -86,11 +87,11 @@ run in ``spec/BENCH/CORNER/`` under its ``--out`` folder.
 
 .. code-block:: sh
 
-   signoff sim signoff/dac9_crossings.toml tran -j 3 --out build/crossing/tran \
+   signoff sim signoff/dac9_crossings.toml tran --schematic -j 3 --out build/crossing/tran \
        --corner ss_cold,sf_cold,ff_hot,fs_cold,fs_hot,tt_rc_high,tt_rc_low,ss_hot_rc_low,ff_cold_rc_high,tt,ss_hot,ff_cold
-   signoff sim signoff/dac9_crossings.toml margins -j 3 --out build/crossing/margins \
+   signoff sim signoff/dac9_crossings.toml margins --schematic -j 3 --out build/crossing/margins \
        --corner ss_cold,sf_cold,ff_hot,fs_cold,fs_hot,tt_rc_high,tt_rc_low,ss_hot_rc_low,ff_cold_rc_high,tt,ss_hot,ff_cold
-   signoff sim signoff/dac9_crossings.toml probe -j 3 --out build/crossing/probe \
+   signoff sim signoff/dac9_crossings.toml probe --schematic -j 3 --out build/crossing/probe \
        --corner ss_cold,sf_cold,ss_hot
    signoff sim signoff/dac9_crossings.toml flip_flop --schematic -j 3 --out build/crossing/flip_flop \
        --corner ss_cold,sf_cold,ff_hot,fs_cold,fs_hot,tt_rc_high,tt_rc_low,ss_hot_rc_low,ff_cold_rc_high,tt,ss_hot,ff_cold
@@ -111,33 +112,30 @@ corner           selection  unit            settle  update  VDDA   VDDD   supply
                  errors     current         (ns)    error   (uA)   (uA)   (uA)    script
                  (of 42)    (uA)                    (LSB)
 ===============  =========  ==============  ======  ======  =====  =====  ======  ======
-tt               0          9.623 to 9.623  1.888   0.0013  79.57  31.68  111.25  pass
-ss_hot           0          9.718 to 9.719  2.704   0.0024  80.41  29.13  109.53  pass
-ff_cold          0          9.591 to 9.591  1.453   0.0011  79.32  35.39  114.71  pass
-ss_cold          36         8.946 to 44.78  12.56   7.002   74.16  8.06   82.22   exit 1
+tt               0          9.610 to 9.610  1.489   0.0013  78.22  23.11  101.32  pass
+ss_hot           0          9.699 to 9.699  2.028   0.0024  79.00  21.18  100.18  pass
+ff_cold          0          9.607 to 9.607  1.183   0.0011  78.19  25.52  103.71  pass
+ss_cold          35         8.820 to 44.15  11.86   7.002   71.93  5.55   77.48   exit 1
 sf_cold          none       none            none    none    none   none   none    exit 2
-ff_hot           0          9.875 to 9.875  1.944   0.0032  81.75  55.32  137.07  pass
-fs_cold          0          9.371 to 9.371  2.263   0.0016  77.54  28.33  105.87  pass
-fs_hot           0          9.959 to 9.960  2.412   0.0038  82.47  66.39  148.86  pass
-tt_rc_high       0          9.623 to 9.623  1.888   0.0013  79.57  31.68  111.25  pass
-tt_rc_low        0          9.623 to 9.623  1.888   0.0013  79.57  31.68  111.25  pass
-ss_hot_rc_low    0          9.718 to 9.719  2.704   0.0024  80.41  29.13  109.53  pass
-ff_cold_rc_high  0          9.591 to 9.591  1.453   0.0011  79.32  35.39  114.71  pass
+ff_hot           0          9.900 to 9.901  1.521   0.0033  80.69  24.06  104.75  pass
+fs_cold          0          9.303 to 9.303  1.802   0.0016  75.75  19.87  95.63   pass
+fs_hot           0          9.982 to 9.983  1.787   0.0039  81.39  24.61  106.00  pass
+tt_rc_high       0          9.610 to 9.610  1.489   0.0013  78.22  23.11  101.32  pass
+tt_rc_low        0          9.610 to 9.610  1.489   0.0013  78.22  23.11  101.32  pass
+ss_hot_rc_low    0          9.699 to 9.699  2.028   0.0024  79.00  21.18  100.18  pass
+ff_cold_rc_high  0          9.607 to 9.607  1.183   0.0011  78.19  25.52  103.71  pass
 ===============  =========  ==============  ======  ======  =====  =====  ======  ======
 
-The figures at tt, ss_hot and ff_cold equal those of ``signoff run
-signoff/dac9.toml`` to the printed digits.
-
-Four crossings break a row of the specification. At ss_cold the pointer
-selects other cells than the model in 36 of 42 periods, so the unit current,
-settling and update figures are void. The greatest unit current of 44.78 uA
+Two crossings break a row of the specification. At ss_cold the pointer
+selects other cells than the model in 35 of 42 periods, so the unit current,
+settling and update figures are void. The greatest unit current of 44.15 uA
 comes from a code-7 period that turns off more than one unit. At sf_cold the
 post script stops with "OUTP has not settled by 194.9 ns" and prints no
 figure, because cells are still on in the code-0 periods that give its
-zero-scale reference. Both are explained under "Slow and cold". ff_hot
-(137.07 uA) and fs_hot (148.86 uA) exceed the specification's 120 uA of supply
-current, which is explained under "Supply current when hot". Every other row
-holds at every other crossing.
+zero-scale reference. Both are explained under "Slow and cold". Every other
+row holds at every other crossing. The largest supply current is that of
+fs_hot, 106.00 uA against the specification's 120 uA, and its split is given
+under "Supply current when hot".
 
 Margins bench
 -------------
@@ -161,7 +159,7 @@ unit        ``xarray.xm<u>_<s>``, u 0-7, s 0-3   ``xdut.d<u>``   ``vdda``
 switch      ``xcell<u>.xsp``, u 0-7              ``outp``        ``xdut.d<u>``
 mirror      ``xbias.xn1``                        ``xdut.vbp``    ground
 nfet_diode  ``xbias.xn0``                        ``iref``        ground
-pfet_diode  ``xbias.xp0``, ``xbias.xp1``         ``xdut.vbp``    ``vdda``
+pfet_diode  ``xbias.xp0``                        ``xdut.vbp``    ``vdda``
 ==========  ===================================  ==============  ==============
 
 The file also holds the drain voltage of every unit, OUTP, VDDD and the gate
@@ -187,57 +185,57 @@ corner           unit   switch  mirror  nfet   pfet   unit   OUTP   cells  post
                                         diode  diode  drain  (mV)   on     script
                                                       (V)           OUTP
 ===============  =====  ======  ======  =====  =====  =====  =====  =====  ======
-tt               354.3  217.3   415.1   409.7  488.2  0.645  192.6  8      pass
-ss_hot           231.4  118.8   334.2   353.5  388.6  0.611  194.6  8      pass
-ff_cold          497.8  255.9   532.9   448.1  531.1  0.644  191.9  8      pass
-ss_cold          144.0  435.5   149.7   486.6  699.9  0.783  179.2  8      pass
-sf_cold          119.0  509.7   101.3   440.1  755.8  0.815  154.4  7      exit 1
-ff_hot           349.9  -79.5   481.0   314.6  217.8  0.468  197.9  8      pass
-fs_cold          309.7  174.0   345.7   494.6  469.5  0.584  187.6  8      pass
-fs_hot           357.1  -137.3  529.6   361.5  156.8  0.450  199.6  8      pass
-tt_rc_high       354.3  217.3   415.1   409.7  488.2  0.645  192.6  8      pass
-tt_rc_low        354.3  217.3   415.1   409.7  488.2  0.645  192.6  8      pass
-ss_hot_rc_low    231.4  118.8   334.2   353.5  388.6  0.611  194.6  8      pass
-ff_cold_rc_high  497.8  255.9   532.9   448.1  531.1  0.644  191.9  8      pass
+tt               354.6  217.6   412.2   420.0  488.1  0.644  192.3  8      pass
+ss_hot           232.0  119.2   329.0   365.4  388.5  0.611  194.2  8      pass
+ff_cold          497.5  255.6   530.9   457.0  531.2  0.644  192.3  8      pass
+ss_cold          146.5  437.8   148.3   497.9  699.4  0.782  176.7  8      pass
+sf_cold          120.0  490.1   100.4   449.1  755.3  0.815  174.0  8      pass
+ff_hot           349.3  -80.1   476.3   324.1  217.9  0.469  198.4  8      pass
+fs_cold          311.3  175.2   344.1   505.8  469.2  0.583  186.2  8      pass
+fs_hot           356.7  -138.3  524.3   373.3  156.9  0.450  200.1  8      pass
+tt_rc_high       354.6  217.6   412.2   420.0  488.1  0.644  192.3  8      pass
+tt_rc_low        354.6  217.6   412.2   420.0  488.1  0.644  192.3  8      pass
+ss_hot_rc_low    232.0  119.2   329.0   365.4  388.5  0.611  194.2  8      pass
+ff_cold_rc_high  497.5  255.6   530.9   457.0  531.2  0.644  192.3  8      pass
 ===============  =====  ======  ======  =====  =====  =====  =====  =====  ======
 
 Every device is in saturation at the three corners of the specification, with
-at least 118.8 mV, the switch at ss_hot.
+at least 119.2 mV, the switch at ss_hot. Every run passes with the eight
+cells on OUTP.
 
-At ss_cold and sf_cold the units have the least margin of the current path
-(144.0 and 119.0 mV). The gate of the conducting switch is at 0 V, so the unit
+At ss_cold and sf_cold the units have the least margin of the output path
+(146.5 and 120.0 mV). The gate of the conducting switch is at 0 V, so the unit
 drain sits at the source-gate voltage of the switch. It rises to 0.78 and
 0.82 V at -40 C and leaves 0.30 and 0.26 V across the unit at 1.08 V. The
-bias mirror xn1 has 101.3 mV at sf_cold, because the slow pfet diode takes
-most of the supply. The sf_cold run fails, because cell 7 stays on OUTN (see
-"Slow and cold"). Its unit and bias margins hardly depend on OUTP while the
-switches are in saturation, but its switch margin is that of an OUTP of
-154 mV instead of about 177 mV. The drain of unit 7 is at 0.808 V and those
-of the others at 0.815 V.
+bias mirror xn1 has 148.3 and 100.4 mV, the least of any device at sf_cold,
+because the slow pfet diode takes most of the supply. The switches keep 437.8
+and 490.1 mV, with OUTP at 176.7 and 174.0 mV.
 
-At ff_hot and fs_hot the switches are out of saturation by 79.5 and 137.3 mV.
-The unit drain falls to 0.468 and 0.450 V, because the threshold of the
+At ff_hot and fs_hot the switches are out of saturation by 80.1 and 138.3 mV.
+The unit drain falls to 0.469 and 0.450 V, because the threshold of the
 switch is low when its pfet is fast and hot, while OUTP stays near 0.2 V. The
-units keep 349.9 and 357.1 mV, so the current is still set by the array, and
-tran measures correct unit currents there (9.875 and 9.960 uA). The switch
-then no longer acts as a cascode of the unit, which lowers the output
-impedance of every cell that is on.
+units keep 349.3 and 356.7 mV, so the current is still set by the array, and
+tran measures correct unit currents there (9.900 to 9.901 and 9.982 to
+9.983 uA). The switch then no longer acts as a cascode of the unit, which
+lowers the output impedance of every cell that is on.
 
 Probe and flip-flop benches
 ---------------------------
 
 The probe deck is the tran deck with a second ``wrdata``, which writes
 ``probe.txt``: the clock, the eight enables, the three flip-flop outputs of
-the pointer register and the latch output Q of every cell. The register bits
-are the Q pins of the ``sky130_fd_sc_hd`` flip-flops in
-``build/dac9_logic/dac9_logic.spice``. Yosys names each after a decode net
-that it equals (``decode_K_distance_B``, bit B of mod8(K - 1 - P)), and the
-post script takes the expected level from that name and the position P of the
-pointer model. For every period it compares
+the pointer register and the gate GP of the OUTP switch of every cell, which
+the driver holds low while the cell is on. The register bits are the Q pins of
+the ``sky130_fd_sc_hd`` flip-flops in ``build/dac9_logic/dac9_logic.spice``.
+Yosys names each after a decode net that it equals (``decode_K_distance_B``,
+bit B of mod8(K - 1 - P)), and the post script takes the expected level from
+that name and the position P of the pointer model. For every period it
+compares
 
 * the enables 0.1 ns before the edge that takes the code with the model
   (enable errors)
-* the cell latches at the end of the period with those enables (latch errors)
+* the cell states, read from GP at the end of the period, with those enables
+  (latch errors)
 * the register at the end of the period with the model (register errors)
 
 It also gives the longest time from an edge to the last mid-supply crossing
@@ -265,11 +263,11 @@ The probe command gives:
 ============================  =======  =======  ======
 figure                        ss_cold  sf_cold  ss_hot
 ============================  =======  =======  ======
-enable errors (of 42)         35       38       0
-latch errors                  4        4        0
+enable errors (of 42)         35       36       0
+latch errors                  6        8        0
 register errors               30       30       0
 periods with a register move  0        0        31
-enable settle (ns)            9.89     9.59     5.86
+enable settle (ns)            9.85     9.80     5.84
 clock to Q (ns)               none     none     2.45
 ============================  =======  =======  ======
 
@@ -299,17 +297,17 @@ The three flip-flops of the register leave reset at P = 7, and no register
 bit crosses mid-supply after any edge. The register errors are the 30 periods
 in which the model's P differs from 7. The decode is combinational from P and
 C, so the enables follow the code as if P stayed at 7, and they arrive late as
-well. They settle up to 9.89 ns (ss_cold) and 9.59 ns (sf_cold) after the
+well. They settle up to 9.85 ns (ss_cold) and 9.80 ns (sf_cold) after the
 previous edge, and in some periods only after the edge that should take them,
 so the cells take a partly settled word. At ss_cold OUTP still shows codes,
-with a full scale of 179.2 mV, but 36 of the 42 periods select other cells
+with a full scale of 176.7 mV, but 35 of the 42 periods select other cells
 than the model, so the rotation and the mismatch shaping are lost. At sf_cold
 the enables of the code-0 periods have not all fallen by the end of the third
 period, which leaves cells on in the zero-scale reference of tran.
 
-The latch errors (4 at ss_cold and 4 at sf_cold) all fall in periods whose
-enables were still crossing mid-supply within 2.8 ns of the edge, so they
-follow from late enables and not from a failing cell latch.
+The latch errors (6 at ss_cold and 8 at sf_cold) all fall on cells whose
+enable crossed mid-supply at most 1.6 ns before the edge (0.8 ns at
+ss_cold), so they follow from late enables.
 
 The flip-flop bench shows the cause. A single dfstp_1 with an ideal clock and
 D fails in the same way at ss_cold and sf_cold, with Q held high after every
@@ -325,7 +323,7 @@ supply of the kit's Liberty corners for ``sky130_fd_sc_hd`` is 1.28 V
 (``ss_n40C_1v28``), so at 1.08 V the cells run below every supply that the
 library was characterised for.
 
-At ss_hot the enables settle within 5.86 ns and the register switches within
+At ss_hot the enables settle within 5.84 ns and the register switches within
 2.45 ns, the least timing slack of the three corners of the specification.
 
 Leakage bench
@@ -335,11 +333,12 @@ The leakage deck is rendered from ``build/dac9/dac9.spice``. It includes that
 file and writes out the instance lines of ``dac9`` itself, with the VDDD of
 each part on a source of its own: VPOINTER for ``dac9_logic``, the pointer
 macro of ``sky130_fd_sc_hd`` cells, VTREE for ``dac9_clock``, the clock tree,
-and VCELLS for the eight ``dac9_cell``, with their latches, local clock and
-reset inverters and drivers. VDDA, the loads and IREF are those of tran.
-After the reset, C is held at 4 and the clock runs for 12 periods, so that
-every cell switches in every period. After its last fall at 140 ns the clock
-stays low until 185 ns, rises once and stays high until the end at 225 ns.
+and VCELLS for the eight ``dac9_cell``, with their local clock and reset
+inverters, master latches and drivers. VDDA, the loads and IREF are those of
+tran. After the reset, C is held at 4 and the clock runs for 12 periods, so
+that every cell switches in every period. After its last fall at 140 ns the
+clock stays low until 185 ns, rises once and stays high until the end at
+225 ns.
 
 ============  ========================================  ==============
 current       window                                    ns
@@ -356,9 +355,12 @@ of their mean and 5 nA fails, because the supply has then not settled. At the
 last time point, with the clock held high, the deck also prints the drain
 current of every pfet of the cells and the clock tree whose source is on
 VDDD. These pull-ups carry all the current that their gates draw from VDDD.
-The post script sums them by the labelled blocks of ``dac9_cell`` (local
-clock and reset, master, slave, driver) and for the tree, with the largest
-device of each.
+The post script sums them by the labelled blocks of ``dac9_cell`` and for the
+tree, with the largest device of each. The blocks of the cell are local clock
+and reset (the inverters from CLK to CLKB and from RST_N to RST), master (the
+latch of two transmission gates, a NAND of A and RST_N and an inverter, open
+while CLK is low and cleared in reset) and driver (the clocked set-reset latch
+on the switch gates GP and GN).
 
 Supply current when hot
 -----------------------
@@ -370,51 +372,88 @@ VDDD current of the leakage command.
 =====================  ======  ======  =====  =======
 figure                 ff_hot  fs_hot  tt     ff_cold
 =====================  ======  ======  =====  =======
-static, pointer        0.93    1.37    0.016  0.011
-static, clock tree     0.89    1.52    0.003  0.001
-static, cells          20.89   32.21   0.101  0.056
-static, VDDD           22.71   35.10   0.120  0.068
-running, VDDD          55.22   66.30   31.43  35.13
-switching, VDDD        32.51   31.19   31.31  35.07
-tran VDDD less static  32.61   31.29   31.56  35.32
-static, VDDA           81.74   82.45   79.57  79.32
-switching, VDDA        0.006   0.006   0.007  0.005
+static, pointer        0.047   0.056   0.011  0.008
+static, clock tree     0.886   1.523   0.003  0.0003
+static, cells          0.246   0.427   0.003  0.003
+static, VDDD           1.179   2.006   0.017  0.011
+switching, pointer     11.66   11.46   11.91  13.22
+switching, clock tree  3.88    3.78    3.88   4.39
+switching, cells       7.03    7.03    6.89   7.44
+switching, VDDD        22.57   22.27   22.68  25.05
+running, VDDD          23.74   24.28   22.69  25.06
+tran VDDD less static  22.88   22.60   23.09  25.51
+static, VDDA           80.68   81.38   78.21  78.19
+switching, VDDA        0.003   0.002   0.004  0.002
 =====================  ======  ======  =====  =======
 
-The pull-up currents of the leakage command with the clock held high, in uA:
+The pull-up currents of the leakage command with the clock held high, in nA:
 
-=================================  ======  ======  ======  =======
-block                              ff_hot  fs_hot  tt      ff_cold
-=================================  ======  ======  ======  =======
-local clock and reset              7.68    11.71   0.039   0.022
-master                             7.62    11.59   0.039   0.022
-slave                              3.58    5.55    0.018   0.010
-driver                             1.08    1.95    0.008   0.006
-sum                                19.96   30.80   0.104   0.060
-cells, static with the clock high  19.97   30.80   0.096   0.054
-``xcell0.xic1p``, held off         0.480   0.732   0.0024  0.0014
-clock tree                         0.59    1.02    0.002   0.0007
-=================================  ======  ======  ======  =======
+=================================  ======  ======  =====  =======
+block                              ff_hot  fs_hot  tt     ff_cold
+=================================  ======  ======  =====  =======
+local clock and reset              119.9   211.6   0.117  0.005
+master                             123.0   211.6   0.185  0.170
+driver                             36.8    64.8    2.64   2.16
+sum                                279.7   488.0   2.94   2.34
+cells, static with the clock high  277.7   489.5   5.19   3.96
+clock tree                         591.6   1017.3  3.31   1.55
+=================================  ======  ======  =====  =======
 
-The excess supply current at ff_hot is leakage of the cells' lvt pfets. Of
-the 55.32 uA that tran draws from VDDD at ff_hot, 22.71 uA flows with nothing
-switching, and 20.89 uA of that is in the eight cells. The pointer macro and
-the clock tree leak 0.93 and 0.89 uA. The switching current, 32.5 uA, is
-within 1.2 uA of that at tt, so the 23.6 uA that ff_hot adds to the VDDD
-current of tt is almost all leakage. In the cells the leakage flows through
-the pfets of 0.42/0.35 um that pull up the local clock and reset inverters,
-the master and slave gates and the drivers. The pull-ups account for the
-whole static current of the cells (19.96 against 19.97 uA with the clock
-high). One that is held off, such as ``xcell0.xic1p`` with CLK high, leaks
-0.480 uA, about 200 times as much as at tt. VDDA holds no switching part, and
-the supply current less the static VDDD current is 114.4 uA at ff_hot.
+The largest pull-up of each block in nA, with the device in parentheses:
 
-fs_hot leaks more (35.10 uA of static VDDD current, 0.732 uA in an off
-pull-up), because its pfets are faster and its nfets slower than those of
+=====================  ===================  ===================  ===================  ====================
+block                  ff_hot               fs_hot               tt                   ff_cold
+=====================  ===================  ===================  ===================  ====================
+local clock and reset  7.50 (xcell0.xirp)   13.2 (xcell0.xirp)   0.007 (xcell4.xirp)  0.0003 (xcell0.xirp)
+master                 7.98 (xcell0.ximp)   13.3 (xcell0.xgmpa)  0.023 (xcell0.ximp)  0.040 (xcell0.ximp)
+driver                 1.93 (xcell0.xdppb)  3.98 (xcell0.xdppb)  0.34 (xcell4.xdppb)  0.28 (xcell5.xdppb)
+clock tree             591.0 (xtree.xrp)    1015.9 (xtree.xrp)   2.21 (xtree.xrp)     0.63 (xtree.xrp)
+=====================  ===================  ===================  ===================  ====================
+
+At ff_hot and fs_hot the supply current of the tran command is 104.75 and
+106.00 uA, within the specification's 120 uA. VDDA carries the units and the
+bias and holds no switching part. Of the 24.06 uA that tran draws from VDDD at
+ff_hot, 1.18 uA flows with nothing switching. The switching current, 22.6 uA,
+divides into 11.7 uA in the pointer, 3.9 uA in the clock tree and 7.0 uA in
+the eight cells, and it is within 0.2 uA of that at tt. Leakage therefore
+adds about 1 uA to the VDDD current at ff_hot and 2 uA at fs_hot.
+
+Most of the static current at ff_hot is in the clock tree (0.89 uA), whose
+inverters pull up through pfet_01v8_lvt of 0.84/0.35 um. Its root pfet
+``xtree.xrp``, held off with the clock high, leaks 0.59 uA. With the clock
+held low, when the two branch pfets are off instead, the tree draws 1.18 uA.
+The cells pull up through pfet_01v8 of 0.42/0.15 um and leak 0.25 uA together.
+Their pull-ups account for the static current of the cells with the clock high
+(279.7 against 277.7 nA), and the largest of them leaks 8.0 nA
+(``xcell0.ximp``). The pointer macro leaks 0.05 uA.
+
+fs_hot leaks more (2.01 uA of static VDDD current), in the tree and in the
+cells alike, because its pfets are faster and its nfets slower than those of
 ff_hot (the hvt pfet has a threshold of 0.452 against 0.501 V, and the
 nfet_01v8 carries 24.7 against 59.3 uA), so the leakage follows the pfet. At
-tt and ff_cold the static current is 0.12 and 0.07 uA, and nearly all of the
-VDDD current is switching.
+tt and ff_cold the static VDDD current is 17 and 11 nA, and nearly all of the
+VDDD current is switching. The static currents of the tree and the cells there
+are a few nA, below the 5 nA to which the bench checks that a supply has
+settled, and the bench does not resolve them. The tree's comes out at -0.7 nA
+with the clock held high at ff_cold, and the pull-ups of the cells carry about
+60% of the static current of the cells.
+
+The logic pfets are standard threshold because pfet_01v8_lvt pull-ups leak
+too much when hot. The tran command on a cell with a master-slave latch and a
+cross-coupled NOR driver, with its logic pfets as pfet_01v8_lvt of 0.42/0.35 um
+or as pfet_01v8 of 0.42/0.15 um, gives these supply currents in uA:
+
+=============================================  ======  ======  ======
+cell                                           tt      ff_hot  fs_hot
+=============================================  ======  ======  ======
+master-slave, pfet_01v8_lvt 0.42/0.35 um       111.25  137.07  148.86
+master-slave, pfet_01v8 0.42/0.15 um           105.77  108.80  110.09
+``dac9_cell``, pfet_01v8 0.42/0.15 um          101.32  104.75  106.00
+=============================================  ======  ======  ======
+
+The master-slave rows include a bias branch of twice the current, which draws
+1.1 to 1.4 uA more from VDDA than that of ``dac9_cell``. The master-slave cell
+fails at ss_cold and sf_cold with either pull-up, as ``dac9_cell`` does.
 
 Tests
 -----
@@ -433,9 +472,10 @@ test file                    requirement
                              off fails and 0.9 ps passes; a negative margin passes
 ``tests/test_probe.py``      register bits from the netlist names, and an unknown name or
                              cell or a missing netlist fails; the deck is the tran deck with
-                             one more ``wrdata``; an ideal pointer gives no error, and a stuck
-                             bit, late enables and a frozen register are counted; a missing or
-                             garbled file or one without a register column fails
+                             one more ``wrdata``; an ideal pointer with switch gates that
+                             follow its enables gives no error, and a stuck bit, late enables
+                             and a frozen register are counted; a missing or garbled file or
+                             one without a register column fails
 ``tests/test_flip_flop.py``  an ideal flip-flop misses nothing and a stuck Q 28 edges;
                              garbled, repeated, unknown or missing device lines fail; a
                              waveform that ends 0.2 ns short fails and 0.1 ns short passes
@@ -444,8 +484,10 @@ test file                    requirement
                              fails; wrong periods are counted; a missing waveform fails
 ``tests/test_leakage.py``    the instance lines equal those of ``dac9`` but for the split
                              VDDD; a part on VDDD without a source or a missing part fails;
-                             the pull-ups are the pfets with their source on VDDD; static is
-                             the mean of both holds; the largest pull-up of a block is picked
+                             the pull-ups are the pfets with their source on VDDD (no series
+                             pfet, transmission gate or switch), in the blocks
+                             local_clock_and_reset, master, driver and tree; static is the
+                             mean of both holds; the largest pull-up of a block is picked
                              in both orders; at 20 uA halves 0.40 uA apart pass and 0.418 uA
                              fail, in either hold; a clock not held, a pull-up file taken
                              1.1 ps early, a garbled or missing line or file fails

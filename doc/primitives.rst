@@ -20,11 +20,14 @@ device                    L min     L max     W min     W max
 ========================  ========  ========  ========  ========
 ``pfet_01v8_lvt``         0.35 um   100 um    0.42 um   100 um
 ``nfet_01v8_lvt``         0.15 um   8 um      0.42 um   100 um
+``pfet_01v8``             0.15 um   100 um    0.42 um   100 um
 ========================  ========  ========  ========  ========
 
 The limits are the outer edges of the model bins in the kit's typical model
-files of the two devices. Every W and L on the 5 nm grid between them can be
-drawn.
+files of the devices. Every W and L on the 5 nm grid between them can be
+drawn. The standard-threshold ``pfet_01v8`` is drawn in the logic cells, where
+the leakage of a short lvt pull-up at 125 C would break the supply budget
+(see "Logic cells").
 
 FET row
 -------
@@ -198,27 +201,30 @@ The figures below are from ``signoff run signoff/drawn_cells.toml`` on this
 commit. Currents and losses are at tt; an array gives the range over its
 units. The last column is the range of the loss over the three corners.
 
-=======================  ====  ===================  =======  =====  ======  ==========  =========  ==========
-cell                     kind  W/L um, fingers      area     LVS    wiring  current     loss tt    loss, all
-                                                    um2      dev    fF      uA, tt      %          corners %
-=======================  ====  ===================  =======  =====  ======  ==========  =========  ==========
-``drawn_row_p_1f``       pfet  3.37/7.04, 1         110.3    1      21.6    6.8         0.19       0.13-0.30
-``drawn_row_n_5f``       nfet  2.01/0.15, 5         56.2     5      3.9     1887.5      8.59       6.45-10.79
-``drawn_row_n_3f``       nfet  10/0.15, 3           98.0     3      7.8     5947.5      10.08      7.75-12.40
-``drawn_row_p_l895``     pfet  0.855/0.895, 1       39.3     1      7.9     14.6        1.92       1.33-2.96
-``drawn_row_n_l1675``    nfet  9.48/1.675, 8, 1 d   374.3    8      23.8    2776.3      2.42       1.47-3.49
-``drawn_row_n_l155``     nfet  0.42/0.155, 2, 1 d   41.4     2      1.9     140.0       5.41       3.47-7.34
-``drawn_row_p_l355``     pfet  0.425/0.355, 6, 2 d  72.1     6      15.7    115.0       7.14       4.75-10.46
-``drawn_row_p_min``      pfet  0.42/0.35, 1         33.3     1      6.6     19.7        4.80       3.14-7.08
-``drawn_row_n_min``      nfet  0.42/0.15, 1         31.4     1      1.0     70.9        5.74       3.79-7.66
-``drawn_row_n_l8``       nfet  1/8, 2, 1 d          252.4    2      16.4    14.5        0.21       0.13-0.37
-``drawn_array_p_w1005``  pfet  1.005/1, 2 x 2       302.0    4      46.3    60.8        1.92       1.35-2.95
-``drawn_array_p_l1005``  pfet  1/1.005, 4 x 2       428.5    8      68.9    59.7-60.2   1.97-2.72  1.39-4.19
-``drawn_array_p_min``    pfet  0.42/0.35, 2 x 2     199.9    4      34.2    77.0        6.72       4.46-9.87
-``drawn_array_p_l355``   pfet  0.425/0.355, 3 x 4   304.3    12     57.9    150.2-153.9 6.85-9.04  4.56-13.11
-=======================  ====  ===================  =======  =====  ======  ==========  =========  ==========
+=======================  ====  ===================  =======  =====  ======  ============  =========  ==========
+cell                     kind  W/L um, fingers      area     LVS    wiring  current       loss tt    loss, all
+                                                    um2      dev    fF      uA, tt        %          corners %
+=======================  ====  ===================  =======  =====  ======  ============  =========  ==========
+``drawn_row_p_1f``       pfet  3.37/7.04, 1         110.3    1      21.6    6.8           0.19       0.13-0.30
+``drawn_row_n_5f``       nfet  2.01/0.15, 5         56.2     5      3.9     1887.5        8.59       6.45-10.79
+``drawn_row_n_3f``       nfet  10/0.15, 3           98.0     3      7.8     5947.5        10.08      7.75-12.40
+``drawn_row_p_l895``     pfet  0.855/0.895, 1       39.3     1      7.9     14.6          1.92       1.33-2.96
+``drawn_row_n_l1675``    nfet  9.48/1.675, 8, 1 d   374.3    8      23.8    2776.3        2.42       1.47-3.49
+``drawn_row_n_l155``     nfet  0.42/0.155, 2, 1 d   41.4     2      1.9     140.0         5.41       3.47-7.34
+``drawn_row_p_l355``     pfet  0.425/0.355, 6, 2 d  72.1     6      15.7    115.0         7.14       4.75-10.46
+``drawn_row_p_min``      pfet  0.42/0.35, 1         33.3     1      6.6     19.7          4.80       3.14-7.08
+``drawn_row_n_min``      nfet  0.42/0.15, 1         31.4     1      1.0     70.9          5.74       3.79-7.66
+``drawn_row_n_l8``       nfet  1/8, 2, 1 d          252.4    2      16.4    14.5          0.21       0.13-0.37
+``drawn_row_ps_min``     pfs   0.42/0.15, 1         32.7     1      6.5     15.3          5.03       3.81-6.81
+``drawn_row_ps_4f``      pfs   1.0/0.15, 4, 1 d     54.0     4      11.8    143.9         6.03       4.88-7.24
+``drawn_array_p_w1005``  pfet  1.005/1, 2 x 2       302.0    4      46.3    60.8          1.92       1.35-2.95
+``drawn_array_p_l1005``  pfet  1/1.005, 4 x 2       428.5    8      68.9    59.7-60.2     1.97-2.72  1.39-4.19
+``drawn_array_p_min``    pfet  0.42/0.35, 2 x 2     199.9    4      34.2    77.0          6.72       4.46-9.87
+``drawn_array_p_l355``   pfet  0.425/0.355, 3 x 4   304.3    12     57.9    150.2-153.9   6.85-9.04  4.56-13.11
+=======================  ====  ===================  =======  =====  ======  ============  =========  ==========
 
-Rows without "d" have no dummies. Arrays are units x segments. The loss is
+Rows without "d" have no dummies. Arrays are units x segments. "pfs" is the
+standard-threshold ``pfet_01v8`` of the logic cells. The loss is
 largest where a short, fully-on gate carries a large current per contact, and
 it is a stress condition. A unit of dac9 carries 9.6 uA (tran at tt, in the
 dac9 datasheet), about 600 times less than ``drawn_row_n_3f``.
@@ -228,6 +234,59 @@ the fault that the review found: the last strip of an odd row without dummies
 goes to the source bus. DRC and the guard-ring check pass such a row, and LVS
 of ``drawn_row_n_3f`` fails it ("nfet_01v8_lvt: 2 in the layout, 1 in the
 schematic").
+
+Logic cells
+-----------
+
+A logic cell is drawn from its SPICE subcircuit and a device order
+(``siacell.logic_cell.LogicCell``). The subcircuit is the one that the cell's
+Jinja2 template renders from its parameter set, so the layout and the
+schematic come from the same parameters. The order is a list of columns, each
+a pfet over an nfet (either may be missing). The pfets stand in one row in an
+n-well with an n-tap rail on the logic supply (VDDD) along its top. The nfets
+stand in a row below, over the substrate. A closed p+ guard ring on VSS
+surrounds the whole cell, and its bottom side is the VSS rail. Where the two
+devices of a column share their gate net, one poly line runs through both rows
+with a single contact between them. Otherwise each gate has its own contact
+next to its row.
+
+Strips and gates lie on a grid of 0.4 um, so that two met1 bars of 0.26 um
+(the width of Magic's via1 area) keep met1.2 between any two neighbouring
+columns. Neighbouring devices of a row share the strip between them where
+their terminal nets agree. Each device can be flipped, and the orientation of
+every column is chosen by dynamic programming for the fewest diffusion breaks;
+a break costs one empty column. Strips on a rail run straight to it in met1.
+Every other net with pins in more than one place, and every port, gets a met2
+track at one of the levels of a 0.48 um lattice that covers the cell from the
+VSS rail to the VDDD rail. Each pin (a strip or a gate contact) reaches its
+net's track through a vertical met1 bar and a via1. The levels are chosen by a
+search over the nets, fewest choices first, that keeps bars of different nets
+in one column 0.14 um apart and tracks on one level 0.14 um apart end to end.
+A net whose pins cannot all reach one level past the strips and contacts of
+other nets (two nets that cross between the rows, as the master latch's
+transmission gates do) takes two levels, joined through one of its own bars.
+The channel between the rows starts at 0.68 um (1.21 um where a column has two
+gate contacts) and grows, with levels above and below the rows, until the
+search succeeds within 3000 steps.
+
+=============  ====================================================  ==============================
+input          meaning                                               refused when
+=============  ====================================================  ==============================
+schematic      the rendered subcircuit, kit devices with w= and l=   another line, another device,
+                                                                     off-grid sizes
+order          (pfet, nfet) pairs of device names                    a device of the wrong kind,
+                                                                     named twice or not in the
+                                                                     subcircuit, an empty column
+bodies         pfet bodies on VDDD, nfet bodies on VSS               any other body net
+gates          no gate on a rail                                     a tied gate
+=============  ====================================================  ==============================
+
+``tests/test_logic_cell.py`` checks the netlist reader and its refusals, the
+sharing of strips and the breaks, that every pin of every routed net has its
+via on a track piece and that bars and tracks of different nets keep their
+spacing (on a latch's crossed transmission gates and on ``dac9_cell``), that
+crossed nets take a second level, and that too few levels are refused. DRC,
+LVS and extraction of the cells drawn this way are in the dac9 datasheet.
 
 dac9_array
 ----------

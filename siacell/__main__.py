@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import dac9, gallery
+from . import bias, dac9, dac9_cells, gallery
 from .magic import ParameterError
 
 
@@ -12,7 +12,10 @@ def main(argv=None):
     parser.add_argument("--list", action="store_true", help="print the cell names of --cases and stop")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
-    cells = ["dac9_array", *gallery.ROWS, *gallery.ARRAYS]
+    builders = {"dac9_array": dac9.build_array, dac9.BIAS["name"]: bias.build,
+                dac9.CELL["name"]: dac9_cells.build_unit,
+                dac9.CLOCK["name"]: dac9_cells.build_clock}
+    cells = [*builders, *gallery.ROWS, *gallery.ARRAYS]
     try:
         cases = gallery.load_cases(args.cases) if args.cases else {}
     except gallery.CaseError as error:
@@ -30,8 +33,8 @@ def main(argv=None):
     try:
         if args.cell in cases:
             count = gallery.build_case(cases, args.cell, outdir)
-        elif args.cell == "dac9_array":
-            count = dac9.build_array(outdir)
+        elif args.cell in builders:
+            count = builders[args.cell](outdir)
         elif args.cell in gallery.ARRAYS:
             count = gallery.build_array(args.cell, outdir)
         else:

@@ -38,23 +38,38 @@ CELL = {
     "switch_l": 0.35,
     "n_w": 0.42,
     "n_l": 0.15,
+    "p_device": "pfet_01v8",
     "p_w": 0.42,
-    "p_l": 0.35,
-    "clock_p_l": 0.35,
+    "p_l": 0.15,
+    "clock_p_l": 0.15,
     "tg_n_w": 0.42,
     "tg_p_w": 0.42,
     "driver_p_w": 0.42,
 }
 
+# columns of the cell's logic, pfet over nfet; the master's transmission gates pair across
+# the latch so that each column's gate is one clock phase
+CELL_ORDER = [
+    ("IMP", "IMN"), ("GMPB", "GMNB"), ("GMPA", "GMNA"), ("TMFP", "TMN"), ("TMP", "TMFN"), ("ICP", "ICN"),
+    ("DPPB", "DPNB"), ("DPPA", "DPNA"), ("DPPD", "DPND"),
+    ("DNPA", "DNNA"), ("DNPB", "DNNB"), ("DNPC", "DNNC"), ("DNPD", "DNND"), ("IRP", "IRN"),
+]
+
 BIAS = {
     "name": "dac9_bias",
     "mirror_w": 10.0,
     "mirror_l": 4.0,
+    "mirror_fingers": 4,
+    "branch_w": 5.0,
+    "mirror_dummies": 1,
     "diode_w": ARRAY["w"],
     "diode_l": ARRAY["l"],
-    "diode_fingers": FINGERS,
+    "diode_fingers": 1,
+    "diode_dummies": 0,
     "decap_w": 10.0,
     "decap_l": 10.0,
+    "decap_fingers": 1,
+    "ring_width": 0.5,
 }
 
 CLOCK = {
@@ -66,6 +81,8 @@ CLOCK = {
     "n_l": 0.15,
     "p_l": 0.35,
 }
+
+CLOCK_ORDER = [("B0P", "B0N"), ("RP", "RN"), ("B1P", "B1N")]
 
 TOP = {
     "name": "dac9",

@@ -25,7 +25,7 @@ GATE_PAD = 1000         # gate pad left of the row
 RING_SPACE = 1000       # buses to guard ring
 PAD_SIDE = 140          # met1 pad past mcon, wide enough for met1.6
 
-KINDS = {"p": ("pdiff", "pdc", "pfetlvt"), "n": ("ndiff", "ndc", "nfetlvt")}
+KINDS = {"p": ("pdiff", "pdc"), "n": ("ndiff", "ndc")}
 TAP_KINDS = {"ntap": ("nsd", "nsc"), "ptap": ("psd", "psc")}
 
 
@@ -64,7 +64,7 @@ class FetRow:
             raise ParameterError(f"fingers = {self.fingers}: at least one finger")
         if self.dummies < 0:
             raise ParameterError(f"dummies = {self.dummies}: not negative")
-        self.kind = KINDS[limits["polarity"]]
+        self.kind = KINDS[limits["polarity"]] + (limits["magic"],)
 
         # a head wider than the gate hangs over both sides, the odd grid step to the right
         head = max(self.l_nm, CONTACT + 2 * HEAD_POLY)

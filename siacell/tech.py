@@ -32,9 +32,14 @@ LAYERS = {
 }
 
 # device limits: the outer edges of the model bins in the kit's tt model files
+# magic: the device type that Magic's sky130A technology draws it as
 DEVICES = {
-    "pfet_01v8_lvt": {"polarity": "p", "l_min": 0.35, "l_max": 100.0, "w_min": 0.42, "w_max": 100.0},
-    "nfet_01v8_lvt": {"polarity": "n", "l_min": 0.15, "l_max": 8.0, "w_min": 0.42, "w_max": 100.0},
+    "pfet_01v8_lvt": {"polarity": "p", "magic": "pfetlvt", "l_min": 0.35, "l_max": 100.0, "w_min": 0.42,
+                      "w_max": 100.0},
+    "nfet_01v8_lvt": {"polarity": "n", "magic": "nfetlvt", "l_min": 0.15, "l_max": 8.0, "w_min": 0.42,
+                      "w_max": 100.0},
+    "pfet_01v8": {"polarity": "p", "magic": "pfet", "l_min": 0.15, "l_max": 100.0, "w_min": 0.42,
+                  "w_max": 100.0},
 }
 
 # periphery rules, um

@@ -117,7 +117,7 @@ def test_drawn_cases_are_the_signoff_cells():
 def test_drawn_cases_cover_the_review():
     cases = gallery.load_cases(CASES / "cells.toml")
     kinds = {(kind, params["device"]) for kind, params in cases.values()}
-    assert {("row", "pfet_01v8_lvt"), ("row", "nfet_01v8_lvt"), ("array", "pfet_01v8_lvt")} <= kinds
+    assert {("row", "pfet_01v8_lvt"), ("row", "nfet_01v8_lvt"), ("row", "pfet_01v8"), ("array", "pfet_01v8_lvt")} <= kinds
     rows = [params for kind, params in cases.values() if kind == "row"]
     assert any(row["fingers"] % 2 and row["dummies"] == 0 for row in rows)
     assert any(row["fingers"] % 2 == 0 and row["dummies"] > 0 for row in rows)

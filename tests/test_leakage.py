@@ -65,9 +65,10 @@ def test_pullups_of_the_cells_and_the_tree(schematic):
     assert len(paths) == len(set(paths))
     assert "xtree.xrp" in paths and "xcell7.xdnpa" in paths
     # series pfets below another pfet, transmission gates and the switches are not pull-ups
-    assert not any(path.endswith((".xdppb", ".xtmp", ".xsp", ".xsn")) for path in paths)
+    assert "xcell0.xdppb" in paths and "xcell0.xgmpb" in paths
+    assert not any(path.endswith((".xdppd", ".xdnpc", ".xdnpd", ".xtmp", ".xsp", ".xsn")) for path in paths)
     blocks = {device.block for device in found}
-    assert blocks == {"tree", "local_clock_and_reset", "master", "slave", "driver"}
+    assert blocks == {"tree", "local_clock_and_reset", "master", "driver"}
     per_cell = [path for path in paths if path.startswith("xcell0.")]
     assert len(found) == 3 + dac9.TOP["units"] * len(per_cell)
 

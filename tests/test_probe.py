@@ -90,8 +90,8 @@ def synthetic(path, stuck=None, late=None, frozen=False):
         change = period.edge - tran.PERIOD + delay
         for unit in range(units):
             columns[f"v(xdut.en{unit})"][time >= change] = SUPPLY * period.selected[unit]
-            columns[f"v(xdut.xcell{unit}.q)"][time >= period.edge + 0.5] = \
-                SUPPLY * period.selected[unit]
+            columns[f"v(xdut.xcell{unit}.gp)"][time >= period.edge + 0.5] = \
+                SUPPLY * (1 - period.selected[unit])
         pointer.step(period.code)
         if frozen:
             continue

@@ -2,7 +2,7 @@
 X{{ name }} {{ d }} {{ g }} {{ s }} VSS sky130_fd_pr__nfet_01v8_lvt w={{ w }} l={{ l }}
 {%- endmacro %}
 {%- macro pmos(name, d, g, s, w=p_w, l=p_l) %}
-X{{ name }} {{ d }} {{ g }} {{ s }} VDDD sky130_fd_pr__pfet_01v8_lvt w={{ w }} l={{ l }}
+X{{ name }} {{ d }} {{ g }} {{ s }} VDDD sky130_fd_pr__{{ p_device }} w={{ w }} l={{ l }}
 {%- endmacro %}
 {%- macro inv(name, a, y, pl=p_l) %}
 {{- nmos(name ~ "N", y, a, "VSS") }}
@@ -13,12 +13,6 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VDDD sky130_fd_pr__pfet_01v8_lvt w={{ w }} l
 {{- nmos(name ~ "NB", name ~ "_m", b, "VSS") }}
 {{- pmos(name ~ "PA", y, a, "VDDD") }}
 {{- pmos(name ~ "PB", y, b, "VDDD") }}
-{%- endmacro %}
-{%- macro nor2(name, a, b, y, pw=p_w) %}
-{{- nmos(name ~ "NA", y, a, "VSS") }}
-{{- nmos(name ~ "NB", y, b, "VSS") }}
-{{- pmos(name ~ "PA", name ~ "_m", a, "VDDD", pw) }}
-{{- pmos(name ~ "PB", y, b, name ~ "_m", pw) }}
 {%- endmacro %}
 {%- macro tg(name, a, y, on, off) %}
 {{- nmos(name ~ "N", y, on, a, tg_n_w) }}
@@ -32,23 +26,28 @@ XSP OUTP GP D VDDA sky130_fd_pr__pfet_01v8_lvt w={{ switch_w }} l={{ switch_l }}
 XSN OUTN GN D VDDA sky130_fd_pr__pfet_01v8_lvt w={{ switch_w }} l={{ switch_l }}
 
 * local clock and reset
-{{- inv("IC1", "CLK", "CLKB", clock_p_l) }}
-{{- inv("IC2", "CLKB", "CLKP", clock_p_l) }}
+{{- inv("IC", "CLK", "CLKB", clock_p_l) }}
 {{- inv("IR", "RST_N", "RST") }}
 
-* master, open while CLK is low
-{{- tg("TM", "EN", "A", "CLKB", "CLKP") }}
+* master, open while CLK is low, cleared in reset
+{{- tg("TM", "EN", "A", "CLKB", "CLK") }}
 {{- nand2("GM", "A", "RST_N", "B") }}
 {{- inv("IM", "B", "BF") }}
-{{- tg("TMF", "BF", "A", "CLKP", "CLKB") }}
+{{- tg("TMF", "BF", "A", "CLK", "CLKB") }}
 
-* slave, open while CLK is high
-{{- tg("TS", "B", "C", "CLKP", "CLKB") }}
-{{- nor2("GS", "C", "RST", "Q") }}
-{{- inv("IS", "Q", "QB") }}
-{{- tg("TSF", "QB", "C", "CLKB", "CLKP") }}
-
-* driver: a gate rises only once the other gate is low, so one switch is always on
-{{- nor2("DP", "Q", "GN", "GP", driver_p_w) }}
-{{- nor2("DN", "QB", "GP", "GN", driver_p_w) }}
+* driver, a set-reset latch that CLK sets from the master, make-before-break so the unit drain never collapses
+{{- nmos("DPNA", "GP", "CLK", "DP_a") }}
+{{- nmos("DPNB", "DP_a", "BF", "VSS") }}
+{{- nmos("DPND", "GP", "GN", "VSS") }}
+{{- pmos("DPPA", "DP_m", "CLK", "VDDD", driver_p_w) }}
+{{- pmos("DPPB", "DP_m", "BF", "VDDD", driver_p_w) }}
+{{- pmos("DPPD", "GP", "GN", "DP_m", driver_p_w) }}
+{{- nmos("DNNA", "GN", "CLK", "DN_a") }}
+{{- nmos("DNNB", "DN_a", "B", "VSS") }}
+{{- nmos("DNNC", "GN", "GP", "VSS") }}
+{{- nmos("DNND", "GN", "RST", "VSS") }}
+{{- pmos("DNPA", "DN_m", "CLK", "VDDD", driver_p_w) }}
+{{- pmos("DNPB", "DN_m", "B", "VDDD", driver_p_w) }}
+{{- pmos("DNPC", "DN_r", "GP", "DN_m", driver_p_w) }}
+{{- pmos("DNPD", "GN", "RST", "DN_r", driver_p_w) }}
 .ends {{ name }}

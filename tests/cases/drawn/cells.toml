@@ -85,6 +85,23 @@ l = 8.0
 fingers = 2
 dummies = 1
 
+# the standard-threshold pfet of the logic cells, at its shortest gate
+[[row]]
+name = "drawn_row_ps_min"
+device = "pfet_01v8"
+w = 0.42
+l = 0.15
+fingers = 1
+dummies = 0
+
+[[row]]
+name = "drawn_row_ps_4f"
+device = "pfet_01v8"
+w = 1.0
+l = 0.15
+fingers = 4
+dummies = 1
+
 # arrays with widths and lengths on odd multiples of 5 nm
 [[array]]
 name = "drawn_array_p_w1005"

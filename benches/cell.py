@@ -1,0 +1,163 @@
+"""The cell bench of dac9: one unit cell alone on its unit source, switching at every rising edge
+of the clock, for the delay to the crossing of its switch gates, the excursion of the unit drain
+and the charge that it draws from VDDD."""
+
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches import command, tran
+from siacell import dac9
+from siacell.spice import templates
+
+CELL = dac9.CELL["name"]
+BIAS = dac9.BIAS["name"]
+FILE = "cell.txt"
+CODE = 4
+PERIODS = 6             # after reset; the last two are measured
+IREF_AMPS = 2.5e-6
+# nominal unit current: IREF through the nfet mirror, then the unit source against the bias diode,
+# each pair of one length
+UNIT_AMPS = (IREF_AMPS * dac9.BIAS["branch_w"] / dac9.BIAS["mirror_w"] * dac9.ARRAY["w"] * dac9.FINGERS
+             * dac9.ARRAY["segments"] / (dac9.BIAS["diode_w"] * dac9.BIAS["diode_fingers"]))
+CLOCK_WINDOW = tran.PERIOD / 4      # ns either side of an edge
+SWITCH_WINDOW = tran.PERIOD / 2     # ns after the CLK crossing
+COLUMNS = ["time", "v(clk)", "v(vddd)", "v(xdut.gp)", "v(xdut.gn)", "v(d)",
+           "i(vddd)", "i(vdda)", "i(voutp)", "i(voutn)"]
+
+
+class CellError(ValueError):
+    pass
+
+
+def release():
+    return tran.FIRST_EDGE + (tran.RESET_EDGES - 1) * tran.PERIOD + tran.PERIOD / 2
+
+
+def edges():
+    """Rising edges of CLK after reset, in ns."""
+    return [tran.FIRST_EDGE + (tran.RESET_EDGES + index) * tran.PERIOD for index in range(PERIODS)]
+
+
+def stop():
+    return edges()[-1] + tran.PERIOD
+
+
+def levels(code=CODE):
+    """OUTP and OUTN in V at a code of the block, every unit at its nominal current."""
+    return tuple(units * UNIT_AMPS * tran.LOAD_OHMS for units in (code, tran.UNITS - code))
+
+
+def deck():
+    outp, outn = levels()
+    # EN toggles a quarter period after every edge, so that neither setup nor hold is short, and
+    # is high before the first edge after reset, where Q leaves its reset level
+    enable_start = edges()[0] - tran.PERIOD + tran.PERIOD / 4
+    return templates.get_template("cell.sp.j2").render(
+        cell=CELL, bias=BIAS, file=FILE, code=CODE, iref=f"{IREF_AMPS * 1e6:g}u",
+        period=tran.PERIOD, slew=tran.SLEW, first_edge=tran.FIRST_EDGE, release=release(),
+        enable_start=enable_start, device=dac9.ARRAY["device"], w=dac9.ARRAY["w"], l=dac9.ARRAY["l"],
+        fingers=dac9.FINGERS * dac9.ARRAY["segments"], outp=outp, outn=outn, stop=stop(),
+        max_step=tran.MAX_STEP, columns=COLUMNS)
+
+
+def crossings(time, values, start, stop):
+    """(time, +1 rising or -1 falling) where values pass zero between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    times, values = time[inside], values[inside]
+    positive = values > 0
+    found = []
+    for index in np.nonzero(positive[1:] != positive[:-1])[0]:
+        t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
+        found.append((float(t0 + (t1 - t0) * v0 / (v0 - v1)), 1 if v1 > v0 else -1))
+    return found
+
+
+@dataclass
+class Transition:
+    sense: str          # on: GP falls and the unit goes to OUTP
+    clock: float        # ns, CLK at half the supply
+    cross: float        # ns, GP and GN cross
+    cross_v: float
+    settled: float      # V, the drain just before the edge
+    excursion: float    # V, the largest departure from settled, signed
+    charge: float       # C from VDDD over the period that starts at the edge
+
+
+def transition(wave, edge):
+    time = wave.time
+    clock = wave.columns["v(clk)"] - wave.columns["v(vddd)"] / 2
+    rises = [when for when, direction in crossings(time, clock, edge - CLOCK_WINDOW, edge + CLOCK_WINDOW)
+             if direction > 0]
+    if not rises:
+        raise CellError(f"no rising CLK edge within {CLOCK_WINDOW:g} ns of {edge:.1f} ns")
+    start, end = rises[0], rises[0] + SWITCH_WINDOW
+
+    def gates(when):
+        return wave.at("v(xdut.gp)", when) - wave.at("v(xdut.gn)", when)
+
+    before, after = gates(edge - tran.SAMPLE_BEFORE), gates(end)
+    if before * after >= 0:
+        raise CellError(f"GP and GN have not swapped {SWITCH_WINDOW:g} ns after the CLK edge at {start:.3f} ns")
+    sense = "on" if before > 0 else "off"
+    # the last crossing, because one that crosses back is a glitch and not yet the switch
+    difference = wave.columns["v(xdut.gp)"] - wave.columns["v(xdut.gn)"]
+    found = [when for when, direction in crossings(time, difference, start, end) if direction == np.sign(after)]
+    if not found:
+        raise CellError(f"GP and GN do not cross between {start:.3f} and {end:.3f} ns")
+    cross = found[-1]
+
+    settled = wave.at("v(d)", edge - tran.SAMPLE_BEFORE)
+    inside = (time >= start) & (time <= end)
+    if not inside.any():
+        raise CellError(f"no point of the table between {start:.3f} and {end:.3f} ns")
+    departure = wave.columns["v(d)"][inside] - settled
+    excursion = float(departure[np.argmax(np.abs(departure))])
+
+    window = edge - tran.SAMPLE_BEFORE
+    charge = -wave.mean("i(vddd)", window, window + tran.PERIOD) * tran.PERIOD * 1e-9
+    return Transition(sense, start, cross, wave.at("v(xdut.gp)", cross), settled, excursion, charge)
+
+
+def measure(wave):
+    found = {}
+    for edge in edges()[-2:]:
+        item = transition(wave, edge)
+        if item.sense in found:
+            raise CellError(f"the last two edges both turn the unit {item.sense}")
+        found[item.sense] = item
+    on, off = found["on"], found["off"]
+
+    figures = {}
+    for name, item in (("on", on), ("off", off)):
+        figures[f"clk_to_cross_{name}_ns"] = item.cross - item.clock
+    figures["clk_to_cross_ns"] = max(figures["clk_to_cross_on_ns"], figures["clk_to_cross_off_ns"])
+    figures["cross_on_v"], figures["cross_off_v"] = on.cross_v, off.cross_v
+
+    figures["drain_settled_on_v"], figures["drain_settled_off_v"] = on.settled, off.settled
+    figures["drain_excursion_on_mv"], figures["drain_excursion_off_mv"] = on.excursion * 1e3, off.excursion * 1e3
+    figures["drain_excursion_mv"] = max(abs(on.excursion), abs(off.excursion)) * 1e3
+
+    figures["vddd_charge_on_fc"], figures["vddd_charge_off_fc"] = on.charge * 1e15, off.charge * 1e15
+    figures["vddd_charge_fc"] = (on.charge + off.charge) / 2 * 1e15
+
+    start = edges()[-2] - tran.SAMPLE_BEFORE
+    stop = start + 2 * tran.PERIOD
+    figures["vddd_current_ua"] = -wave.mean("i(vddd)", start, stop) * 1e6
+    figures["vdda_current_ua"] = -wave.mean("i(vdda)", start, stop) * 1e6
+    figures["unit_current_ua"] = (wave.mean("i(voutp)", start, stop) + wave.mean("i(voutn)", start, stop)) * 1e6
+    return figures
+
+
+def post(folder):
+    print(tran.report(measure(tran.Waveform(folder / FILE, COLUMNS))))
+    return 0
+
+
+def main(argv=None):
+    return command("cell", post, lambda out: deck(), argv, (CellError, tran.WaveformError))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+dac9 cell: one {{ cell }} on its unit source, switching at every rising edge of a {{ "%g" | format(1e3 / period) }} MHz clock
+{%- macro ns(value) %}{{ "%.10g" | format(value) }}n{% endmacro %}
+* made by python3 -m benches.cell deck; the post script reads {{ file }}
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+IREF 0 iref {{ iref }}
+VCLK clk 0 pulse(0 {vdd} {{ ns(first_edge - slew / 2) }} {{ ns(slew) }} {{ ns(slew) }} {{ ns(period / 2 - slew) }} {{ ns(period) }})
+VRST rst_n 0 pwl(0 0 {{ ns(release) }} 0 {{ ns(release + slew) }} {vdd})
+VEN en 0 pulse(0 {vdd} {{ ns(enable_start) }} {{ ns(slew) }} {{ ns(slew) }} {{ ns(period - slew) }} {{ ns(2 * period) }})
+
+XBIAS iref vbp vdda 0 {{ bias }}
+
+* unit source, as in the array
+{%- for finger in range(fingers) %}
+XU{{ finger }} d vbp vdda vdda sky130_fd_pr__{{ device }} w={{ "%g" | format(w) }} l={{ "%g" | format(l) }}
+{%- endfor %}
+
+* outputs at their level for code {{ code }}
+VOUTP outp 0 {{ "%g" | format(outp) }}
+VOUTN outn 0 {{ "%g" | format(outn) }}
+
+XDUT d outp outn en clk rst_n vdda vddd 0 {{ cell }}
+
+.control
+set num_threads=1
+tran 5p {{ ns(stop) }} 0 {{ ns(max_step) }}
+set wr_singlescale
+set wr_vecnames
+wrdata {{ file }} {{ columns[1:] | join(" ") }}
+.endc
+.end

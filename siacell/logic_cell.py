@@ -1,0 +1,525 @@
+"""Small logic cells from a netlist and a device order: a pfet row in an n-well on the logic
+supply over an nfet row, gates on a common column grid, nets on met2 tracks reached by met1
+bars, the whole inside a p+ guard ring."""
+
+import re
+from dataclasses import dataclass, field
+
+from .magic import NM_GRID, Cell, ParameterError, Rect, nm
+from .primitives import CONTACT, ENDCAP, GuardRing, HEAD_GAP, HEAD_POLY, LI_END
+from .tech import DEVICES
+
+HALF_PITCH = 400        # strip to gate centres, so that two 260 nm bars keep met1 spacing
+BAR = 260               # met1 bar, as wide as magic's via1 area
+VIA = 260               # magic's via1 area
+VIA_END = 30            # via.5a and m2.5 past magic's via1 area, along the wire
+TRACK_PITCH = 480       # met2 tracks; opposing bar ends at one column stay 140 nm apart
+M1_SPACE = 140          # m1.2
+M2_SPACE = 140          # m2.2
+STRIP_INSET = 60        # licon.5c
+CONTACT_GAP = 250       # diff to poly licon, licon.14 with margin
+CHANNEL_MIN = 1210      # n diff to p diff: two heads of 330 nm and poly.2
+CHANNEL_SHARED = 680    # the same, with one contact a column: poly licon to both diffs
+NWELL_DIFF = 180        # difftap.8
+NWELL_NDIFF = 340       # difftap.9
+NWELL_PTAP = 130        # difftap.11
+RAIL = 480              # supply rail, tap under met1
+RAIL_TAP = 410          # tap strip under the rail: licon and 120 nm of tap each side
+RAIL_CLEAR = 420        # row diff to a rail's tap
+RING_CLEAR = 500        # cell contents to the guard ring
+RING_WIDTH = 0.5
+SEARCH_STEPS = 3000     # nets tried in the track search before a larger channel
+
+DEVICE_LINE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s+(.*)$", re.I)
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: int              # nm
+    l: int
+
+    @property
+    def polarity(self):
+        return DEVICES[self.model]["polarity"]
+
+
+def read_netlist(text, cell):
+    """Ports and kit devices of one subcircuit of a rendered schematic."""
+    ports, devices, inside = None, [], False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+            if inside:
+                ports = words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        match = DEVICE_LINE.match(line.strip())
+        if not match:
+            raise ParameterError(f"{cell} line {number}: not a kit device line: {line.strip()}")
+        name, drain, gate, source, body, model, rest = match.groups()
+        if model not in DEVICES:
+            raise ParameterError(f"{cell} line {number}: device {model} is not drawn")
+        sizes = dict(re.findall(r"(\w+)=(\S+)", rest))
+        if set(sizes) != {"w", "l"}:
+            raise ParameterError(f"{cell} line {number}: a device needs w= and l= only")
+        devices.append(Device(name[1:], model, drain, gate, source, body,
+                              nm(float(sizes["w"]), f"{name} w"), nm(float(sizes["l"]), f"{name} l")))
+    if ports is None:
+        raise ParameterError(f"no subcircuit {cell} in the schematic")
+    return ports, devices
+
+
+@dataclass
+class Pin:
+    net: str
+    column: int         # position on the column grid: even for strips, odd for gates
+    side: str           # "p", "n" or "both" for a gate contact on a shared poly
+    anchor: Rect        # the met1 it starts from
+
+
+@dataclass
+class Routed:
+    """What a logic cell drew: its cell, and for each net the level and x span of its track."""
+
+    cell: Cell
+    tracks: dict = field(default_factory=dict)  # net: [(y, x1, x2)] of its m2 track pieces, nm
+    ring: Rect = None       # outer edge of the guard ring
+    inner: Rect = None
+    well: Rect = None
+    supply: Rect = None     # supply rail, met1
+    ground: Rect = None     # bottom side of the ring, met1
+
+
+def _orientations(device):
+    if device is None:
+        return [None]
+    if device.drain == device.source:
+        return [(device.drain, device.source)]
+    return [(device.source, device.drain), (device.drain, device.source)]
+
+
+def place(order):
+    """Columns on the grid and the net of every strip, orientations chosen for the fewest breaks.
+
+    order is a list of (pfet, nfet) Device pairs, either None. Returns {side: {column: entry}}
+    with a Device and its (left, right) nets at odd columns and a net name at even ones."""
+    options = [[(p, n) for p in _orientations(pair[0]) for n in _orientations(pair[1])] for pair in order]
+    # fewest breaks by dynamic programming over the orientation of each column pair
+    best = [{choice: (0, None) for choice in range(len(options[0]))}]
+    for index in range(1, len(order)):
+        row = {}
+        for choice, (p, n) in enumerate(options[index]):
+            candidates = []
+            for before, (cost, _) in best[-1].items():
+                bp, bn = options[index - 1][before]
+                joined = all(a is None or b is None or a[1] == b[0] for a, b in ((bp, p), (bn, n)))
+                candidates.append((cost + (0 if joined else 1), before))
+            row[choice] = min(candidates)
+        best.append(row)
+    choice = min(best[-1], key=lambda key: (best[-1][key][0], key))
+    chosen = []
+    for index in range(len(order) - 1, -1, -1):
+        chosen.append(choice)
+        choice = best[index][choice][1]
+    chosen.reverse()
+
+    rows = {"p": {}, "n": {}}
+    column = 1
+    for index, pair in enumerate(order):
+        nets = options[index][chosen[index]]
+        if index:
+            joined = all(
+                a is None or b is None or a[1] == b[0]
+                for a, b in zip(options[index - 1][chosen[index - 1]], nets))
+            column += 2 if joined else 4
+        for side, device, terminals in zip("pn", pair, nets):
+            if device is None:
+                continue
+            rows[side][column - 1], rows[side][column + 1] = terminals
+            rows[side][column] = (device, terminals)
+    return rows
+
+
+def _gap(a, b):
+    """Vertical gap between two rectangles that share x, negative when they overlap."""
+    return max(a.y1, b.y1) - min(a.y2, b.y2)
+
+
+class LogicCell:
+    """A logic cell drawn from its schematic and a device order, on supply and ground rails."""
+
+    def __init__(self, name, schematic, order, supply="VDDD", ground="VSS", apart=()):
+        """apart: pairs of nets that swing against each other; their tracks keep a free
+        level between them where they overlap, because coupling between them counts twice."""
+        self.name = name
+        ports, devices = read_netlist(schematic, name)
+        self.ports = ports
+        self.supply, self.ground = supply, ground
+        by_name = {device.name: device for device in devices}
+        used = [name for pair in order for name in pair if name is not None]
+        missing = [name for name in used if name not in by_name]
+        if missing:
+            raise ParameterError(f"order names devices not in {name}: {', '.join(missing)}")
+        if len(set(used)) != len(used):
+            raise ParameterError(f"order names a device twice in {name}")
+        self.devices = [by_name[name] for name in used]
+        self.apart = {frozenset(pair) for pair in apart}
+        self.order = []
+        for pair in order:
+            p, n = (by_name.get(name) if name else None for name in pair)
+            for device, side in ((p, "p"), (n, "n")):
+                if device is not None and device.polarity != side:
+                    raise ParameterError(f"{device.name} is not a {side}fet, so it cannot stand in the {side} row")
+            if p is None and n is None:
+                raise ParameterError("an empty column in the order")
+            self.order.append((p, n))
+        for device in self.devices:
+            body = supply if device.polarity == "p" else ground
+            if device.body != body:
+                raise ParameterError(f"{device.name}: body on {device.body}, the row's well is {body}")
+            if device.gate in (supply, ground):
+                raise ParameterError(f"{device.name}: a gate tied to a rail is not drawn")
+        self.rows = place(self.order)
+        for side, rail in (("p", ground), ("n", supply)):
+            for column, entry in self.rows[side].items():
+                if entry == rail:
+                    raise ParameterError(f"the {side} row has a strip on {rail}")
+
+    # geometry of the rows
+    def x(self, column):
+        return column * HALF_PITCH
+
+    def width(self, side, column):
+        entry = self.rows[side].get(column)
+        return entry[0].w if isinstance(entry, tuple) else None
+
+    def strip_height(self, side, column):
+        heights = [self.width(side, column + step) for step in (-1, 1)]
+        heights = [height for height in heights if height]
+        return min(heights)
+
+    def layout(self, channel_levels, above_levels, below_levels):
+        self.wp = max(device.w for device in self.devices if device.polarity == "p")
+        self.wn = max(device.w for device in self.devices if device.polarity == "n")
+        columns = {column for side in "pn" for column in self.rows[side] if column % 2}
+        pairs = [(self.rows["p"].get(column), self.rows["n"].get(column)) for column in columns]
+        split = any(not (p and n and p[0].gate == n[0].gate) for p, n in pairs)
+        channel = max(CHANNEL_MIN if split else CHANNEL_SHARED, (channel_levels + 1) * TRACK_PITCH)
+        self.yn = 0                                  # n diff top
+        self.yp = -(-channel // (2 * NM_GRID)) * 2 * NM_GRID   # p diff bottom
+        self.p_top = self.yp + self.wp
+        self.n_bottom = -self.wn
+        rail = self.p_top + RAIL_CLEAR + above_levels * TRACK_PITCH
+        self.supply_rail = Rect(0, rail, NM_GRID, rail + RAIL)
+        self.ground_top = self.n_bottom - RAIL_CLEAR - below_levels * TRACK_PITCH
+        low = self.ground_top + M1_SPACE + VIA // 2 + VIA_END
+        high = self.supply_rail.y1 - M1_SPACE - VIA // 2 - VIA_END
+        first = -(-low // TRACK_PITCH)
+        self.levels = [level * TRACK_PITCH for level in range(first, high // TRACK_PITCH + 1)]
+
+    def contacts(self):
+        """pc rectangles: {(column, side): rect}, side 'both' for a shared gate."""
+        found = {}
+        n_pc = (self.yn + CONTACT_GAP, self.yn + CONTACT_GAP + CONTACT)
+        p_pc = (self.yp - CONTACT_GAP - CONTACT, self.yp - CONTACT_GAP)
+        columns = sorted({column for side in "pn" for column in self.rows[side] if column % 2})
+        for column in columns:
+            xc = self.x(column)
+            p, n = (self.rows[side].get(column) for side in "pn")
+            shared = p and n and p[0].gate == n[0].gate
+            for side, device, (y1, y2) in (("p", p, p_pc), ("n", n, n_pc)):
+                if device is None or (shared and side == "p"):
+                    continue
+                key = "both" if shared else side
+                found[(column, key)] = Rect(xc - CONTACT // 2, y1, xc + CONTACT // 2, y2)
+        return found
+
+    def pins(self):
+        pins = []
+        for side in "pn":
+            for column, entry in self.rows[side].items():
+                if column % 2:
+                    continue
+                xc, height = self.x(column), self.strip_height(side, column)
+                y1, y2 = (self.yp, self.yp + height) if side == "p" else (self.yn - height, self.yn)
+                pins.append(Pin(entry, column, side, Rect(xc - CONTACT // 2 - 30, y1, xc + CONTACT // 2 + 30, y2)))
+        for (column, side), pc in self.contacts().items():
+            device = self.rows["p" if side == "both" else side][column][0]
+            pins.append(Pin(device.gate, column, side, self.contact_pad(pc)))
+        return pins
+
+    @staticmethod
+    def contact_pad(pc):
+        xc = (pc.x1 + pc.x2) // 2
+        return Rect(xc - BAR // 2, pc.y1 - 60, xc + BAR // 2, pc.y2 + 60)
+
+    def bar(self, pin, level):
+        xc = self.x(pin.column)
+        return Rect(xc - BAR // 2, min(pin.anchor.y1, level - VIA // 2 - VIA_END),
+                    xc + BAR // 2, max(pin.anchor.y2, level + VIA // 2 + VIA_END))
+
+    def rail_bar(self, pin):
+        xc = self.x(pin.column)
+        if pin.net == self.supply:
+            return Rect(xc - BAR // 2, pin.anchor.y1, xc + BAR // 2, self.supply_rail.y1)
+        return Rect(xc - BAR // 2, self.ground_top, xc + BAR // 2, pin.anchor.y2)
+
+    def route(self, ports):
+        """Track pieces for every net with two pins or more, or that is a port.
+
+        A net takes one track level, or two joined by one of its own bars where its pins
+        cannot all reach one level past the other nets' strips and contacts."""
+        pins = self.pins()
+        rails = (self.supply, self.ground)
+        fixed = {}
+        for pin in pins:
+            shape = self.rail_bar(pin) if pin.net in rails else pin.anchor
+            fixed.setdefault(pin.column, []).append((pin.net, shape))
+        for column in range(min(fixed), max(fixed) + 1):
+            fixed.setdefault(column, []).append((self.supply, Rect(0, self.supply_rail.y1, NM_GRID, self.supply_rail.y2)))
+            fixed.setdefault(column, []).append((self.ground, Rect(0, self.ground_top - RAIL, NM_GRID, self.ground_top)))
+
+        nets = {}
+        for pin in pins:
+            if pin.net not in rails:
+                nets.setdefault(pin.net, []).append(pin)
+        wanted = {net: found for net, found in nets.items()
+                  if len({(pin.column, pin.side) for pin in found}) > 1 or net in ports}
+
+        def clear(net, shape, column):
+            return all(other == net or _gap(shape, rect) >= M1_SPACE for other, rect in fixed[column])
+
+        def spanned(pin, low, high):
+            bar = self.bar(pin, low)
+            top = self.bar(pin, high)
+            return Rect(bar.x1, min(bar.y1, top.y1), bar.x2, max(bar.y2, top.y2))
+
+        def option(net, assigned, connector=None):
+            """(cost, pieces, bars, vias) for pins assigned to levels."""
+            bars, vias, columns = [], [], {}
+            for pin, level in assigned:
+                bars.append((pin.column, self.bar(pin, level)))
+                vias.append((pin.column, level))
+                columns.setdefault(level, []).append(self.x(pin.column))
+            if connector is not None:
+                pin, low, high = connector
+                bars.append((pin.column, spanned(pin, low, high)))
+                for level in (low, high):
+                    vias.append((pin.column, level))
+                    columns.setdefault(level, []).append(self.x(pin.column))
+            pieces = [(level, min(xs) - VIA // 2 - VIA_END, max(xs) + VIA // 2 + VIA_END)
+                      for level, xs in columns.items()]
+            cost = sum(bar.height for _, bar in bars) + sum(x2 - x1 for _, x1, x2 in pieces)
+            return cost, pieces, bars, vias
+
+        options = {}
+        for net, found in wanted.items():
+            reach = {level: [pin for pin in found if clear(net, self.bar(pin, level), pin.column)]
+                     for level in self.levels}
+            choices = []
+            for level in self.levels:
+                if len(reach[level]) == len(found):
+                    choices.append(option(net, [(pin, level) for pin in found]))
+            for index, low in enumerate(self.levels):
+                for high in self.levels[index + 1:]:
+                    if len(reach[low]) == len(found) or len(reach[high]) == len(found):
+                        continue
+                    if any(pin not in reach[low] and pin not in reach[high] for pin in found):
+                        continue
+                    joins = [pin for pin in found if clear(net, spanned(pin, low, high), pin.column)]
+                    if not joins:
+                        continue
+                    connector = min(joins, key=lambda pin: spanned(pin, low, high).height)
+                    assigned = []
+                    for pin in found:
+                        if pin is connector:
+                            continue
+                        near = [level for level in (low, high) if pin in reach[level]]
+                        assigned.append((pin, min(near, key=lambda level: abs(level - pin.anchor.y1))))
+                    choices.append(option(net, assigned, (connector, low, high)))
+            if not choices:
+                self.failure = f"no track level reaches every pin of {net}"
+                return None
+            choices.sort(key=lambda choice: choice[0])
+            options[net] = choices
+
+        def conflict(net, first, other_net, second):
+            _, pieces, bars, _ = first
+            _, other_pieces, other_bars, _ = second
+            reach = TRACK_PITCH if frozenset((net, other_net)) in self.apart else 0
+            for level, x1, x2 in pieces:
+                for other_level, a1, a2 in other_pieces:
+                    if abs(level - other_level) <= reach and x1 < a2 + M2_SPACE and a1 < x2 + M2_SPACE:
+                        return True
+            for column, bar in bars:
+                for other_column, other in other_bars:
+                    if column == other_column and _gap(bar, other) < M1_SPACE:
+                        return True
+            return False
+
+        order = sorted(wanted, key=lambda net: (len(options[net]), net))
+        chosen = {}
+        steps = [0]
+
+        def search(index):
+            if index == len(order):
+                return True
+            steps[0] += 1
+            if steps[0] > SEARCH_STEPS:
+                return False
+            net = order[index]
+            for choice in options[net]:
+                if not any(conflict(net, choice, other, taken) for other, taken in chosen.items()):
+                    chosen[net] = choice
+                    if search(index + 1):
+                        return True
+                    del chosen[net]
+            return False
+
+        if not search(0):
+            self.failure = f"no tracks for every net within {SEARCH_STEPS} steps" if steps[0] > SEARCH_STEPS \
+                else "no tracks for every net"
+            return None
+        return chosen
+
+    def draw(self, cell=None, x0=0, y0=0, max_levels=12):
+        """Draw into cell at (x0, y0); the smallest channel that routes is taken."""
+        for total in range(max_levels + 1):
+            for channel in range(total, -1, -1):
+                for above in range(total - channel, -1, -1):
+                    below = total - channel - above
+                    self.layout(channel, above, below)
+                    routed = self.route(set(self.ports))
+                    if routed:
+                        return self._draw(cell or Cell(self.name), routed, x0, y0)
+        raise ParameterError(f"{self.name}: no routing with {max_levels} track levels ({self.failure})")
+
+    def _draw(self, cell, routed, x0, y0):
+
+        def shift(rect):
+            return Rect(rect.x1 + x0, rect.y1 + y0, rect.x2 + x0, rect.y2 + y0)
+
+        def paint(layer, rect):
+            cell.paint(layer, shift(rect))
+
+        columns = [column for side in "pn" for column in self.rows[side]]
+        left, right = self.x(min(columns)), self.x(max(columns))
+
+        # diffusion and gates
+        for side in "pn":
+            diff, contact = ("pdiff", "pdc") if side == "p" else ("ndiff", "ndc")
+            for column, entry in self.rows[side].items():
+                xc = self.x(column)
+                if column % 2:
+                    device = entry[0]
+                    y1, y2 = (self.yp, self.yp + device.w) if side == "p" else (self.yn - device.w, self.yn)
+                    paint(diff, Rect(xc - HALF_PITCH, y1, xc + HALF_PITCH, y2))
+                    continue
+                height = self.strip_height(side, column)
+                y1, y2 = (self.yp, self.yp + height) if side == "p" else (self.yn - height, self.yn)
+                half = CONTACT // 2
+                # row ends and breaks: the diff stops just past the contacts
+                for step in (-1, 1):
+                    if not isinstance(self.rows[side].get(column + step), tuple):
+                        edge = xc + step * (half + STRIP_INSET)
+                        paint(diff, Rect(min(xc, edge), y1, max(xc, edge), y2))
+        for side in "pn":
+            for column, entry in self.rows[side].items():
+                if column % 2 == 0:
+                    continue
+                device = entry[0]
+                xc = self.x(column)
+                gl = xc - device.l // 2 // NM_GRID * NM_GRID
+                y1, y2 = (self.yp, self.yp + device.w) if side == "p" else (self.yn - device.w, self.yn)
+                fet = DEVICES[device.model]["magic"]
+                paint(fet, Rect(gl, y1, gl + device.l, y2))
+                if side == "p":
+                    paint("poly", Rect(gl, y2, gl + device.l, y2 + ENDCAP))
+                else:
+                    paint("poly", Rect(gl, y1 - ENDCAP, gl + device.l, y1))
+        contacts = self.contacts()
+        for (column, side), pc in contacts.items():
+            xc = self.x(column)
+            sides = "pn" if side == "both" else side
+            for row in sides:
+                device = self.rows[row][column][0]
+                gl = xc - device.l // 2 // NM_GRID * NM_GRID
+                if row == "p":
+                    paint("poly", Rect(gl, pc.y1 - HEAD_POLY, gl + device.l, self.yp))
+                else:
+                    paint("poly", Rect(gl, self.yn, gl + device.l, pc.y2 + HEAD_POLY))
+            head = max(CONTACT + 2 * HEAD_POLY, max(self.rows[row][column][0].l for row in sides))
+            paint("poly", Rect(xc - head // 2, pc.y1 - HEAD_POLY, xc + head // 2, pc.y2 + HEAD_POLY))
+            paint("pc", pc)
+            paint("li", Rect(pc.x1, pc.y1 - LI_END, pc.x2, pc.y2 + LI_END))
+            paint("mcon", pc)
+            paint("m1", self.contact_pad(pc))
+
+        # contacted strips
+        for side in "pn":
+            diff, contact = ("pdiff", "pdc") if side == "p" else ("ndiff", "ndc")
+            for column, net in self.rows[side].items():
+                if column % 2:
+                    continue
+                xc, height = self.x(column), self.strip_height(side, column)
+                y1, y2 = (self.yp, self.yp + height) if side == "p" else (self.yn - height, self.yn)
+                cut = Rect(xc - CONTACT // 2, y1 + STRIP_INSET, xc + CONTACT // 2, y2 - STRIP_INSET)
+                paint("li", Rect(cut.x1, cut.y1 - LI_END, cut.x2, cut.y2 + LI_END))
+                paint(contact, cut)
+                paint("mcon", cut)
+                paint("m1", Rect(cut.x1 - 30, y1, cut.x2 + 30, y2))
+
+        # rails and their bars
+        ring_left = left - HALF_PITCH - RING_CLEAR
+        ring_right = right + HALF_PITCH + RING_CLEAR
+        supply = Rect(ring_left + RING_CLEAR // 2, self.supply_rail.y1, ring_right - RING_CLEAR // 2, self.supply_rail.y2)
+        tap = supply.grown(-(RAIL - RAIL_TAP) // 2)
+        paint("nsd", tap)
+        cut = tap.grown(-200, -(RAIL_TAP - CONTACT) // 2)
+        paint("li", cut.grown(LI_END, 0))
+        paint("nsc", cut)
+        paint("mcon", cut)
+        paint("m1", supply)
+        for pin in self.pins():
+            if pin.net in (self.supply, self.ground):
+                paint("m1", self.rail_bar(pin))
+
+        # tracks and their bars
+        for net, (_, pieces, bars, vias) in routed.items():
+            for level, x1, x2 in pieces:
+                paint("m2", Rect(x1, level - VIA // 2, x2, level + VIA // 2))
+            for _, bar in bars:
+                paint("m1", bar)
+            for column, level in vias:
+                xc = self.x(column)
+                paint("via1", Rect(xc - VIA // 2, level - VIA // 2, xc + VIA // 2, level + VIA // 2))
+
+        # well over the p row and the supply tap
+        well = Rect(left - HALF_PITCH - NWELL_DIFF, self.yp - NWELL_DIFF, right + HALF_PITCH + NWELL_DIFF,
+                    supply.y2 + NWELL_DIFF)
+        well = Rect(min(well.x1, tap.x1 - NWELL_DIFF), well.y1, max(well.x2, tap.x2 + NWELL_DIFF), well.y2)
+        if well.y1 - self.yn < NWELL_NDIFF:
+            raise ParameterError(f"{self.name}: the n-well comes within {well.y1 - self.yn} nm of the n diff")
+        paint("nwell", well)
+
+        # guard ring on ground; its bottom side is the ground rail
+        inner = Rect(min(ring_left, well.x1 - NWELL_PTAP), self.ground_top,
+                     max(ring_right, well.x2 + NWELL_PTAP), well.y2 + NWELL_PTAP)
+        outer = GuardRing("ptap", RING_WIDTH).draw(cell, shift(inner))
+        tracks = {net: [(level + y0, x1 + x0, x2 + x0) for level, x1, x2 in pieces]
+                  for net, (_, pieces, _, _) in routed.items()}
+        return Routed(cell, tracks, outer, shift(inner), shift(well), shift(supply),
+                      Rect(outer.x1, outer.y1, outer.x2, shift(inner).y1))

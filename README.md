@@ -40,7 +40,7 @@ Magic, netgen, KLayout, ngspice, Yosys, Icarus Verilog and `signoff` come with t
 
 | path | contents |
 |---|---|
-| `siacell/` | technology constants, kit paths and the ngspice call (`spice.py`), Magic Tcl writer, primitives, array generator, behavioural loop, own checks |
+| `siacell/` | technology constants, kit paths and the ngspice call (`spice.py`), Magic Tcl writer, primitives, array generator, logic-cell generator, the dac9 cells and bias, behavioural loop, own checks |
 | `siacell/templates/` | Jinja2 SPICE templates of the cells |
 | `rtl/` | Verilog of the dac9 pointer |
 | `flow/` | Yosys script of the pointer |
