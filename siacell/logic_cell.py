@@ -186,6 +186,8 @@ class LogicCell:
             if p is None and n is None:
                 raise ParameterError("an empty column in the order")
             self.order.append((p, n))
+        if {device.polarity for device in self.devices} != {"p", "n"}:
+            raise ParameterError(f"order of {name}: a logic cell needs a pfet row and an nfet row")
         for device in self.devices:
             body = supply if device.polarity == "p" else ground
             if device.body != body:

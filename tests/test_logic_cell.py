@@ -80,6 +80,17 @@ def test_order_refused(order, message):
         LogicCell("pair", INVERTERS, order)
 
 
+def test_one_row_refused():
+    with pytest.raises(ParameterError, match="a pfet row and an nfet row"):
+        LogicCell("pair", INVERTERS, [("P1", None), ("P2", None)])
+
+
+def test_strip_on_the_wrong_rail_refused():
+    text = INVERTERS.replace("XN1 Y A VSS VSS", "XN1 Y A VDDD VSS")
+    with pytest.raises(ParameterError, match="the n row has a strip on VDDD"):
+        LogicCell("pair", text, [("P1", "N1")])
+
+
 def test_body_and_rail_gates_refused():
     with pytest.raises(ParameterError, match="body on VSS"):
         LogicCell("pair", INVERTERS.replace("VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\nXN2",
