@@ -22,16 +22,17 @@ finger (an eighth of a unit), and a pfet of 10/10 um decouples VBP to VDDA.
 
 Every cell has its own latch and driver on VDDD beside its switches. A local
 inverter makes CLKB from CLK. The master latch, two transmission gates and two
-inverters, is open while CLK is low and holds the enable from the rising edge
-of CLK. The driver is a set-reset latch of two complex gates. While CLK is high
-it pulls the gate of one switch low through a series stack from the master
-(GP through CLK, BF and RST_N, GN through CLK and B). A gate rises only once
-the other gate is low, so one switch is always on and the unit drain never
-collapses. RST_N clears the driver at once (GN low, GP high), so every cell
-steers to OUTN in reset. The pointer holds the enables low in reset, so the
-master needs no reset of its own. The pull-ups are pfet_01v8 of 0.42/0.15 um
-and the pull-downs nfet_01v8_lvt of 0.42/0.15 um. lvt pull-ups leak too much at
-125 C (see "Outside the sign-off corners"). The clock reaches the eight cells
+inverters (the first a NAND with RST_N), is open while CLK is low and holds
+the enable from the rising edge of CLK. The driver is a set-reset latch of two
+complex gates. While CLK is high it pulls the gate of one switch low through a
+series stack from the master (GP through CLK and BF, GN through CLK and B). A
+gate rises only once the other gate is low, so one switch is always on and the
+unit drain never collapses. RST_N clears the driver at once (GN low, GP high),
+so every cell steers to OUTN in reset, and clears the master through the NAND,
+so that a release while CLK is high does not set the driver from an old
+enable. The pull-ups are pfet_01v8 of 0.42/0.15 um and the pull-downs
+nfet_01v8_lvt of 0.42/0.15 um, because lvt pull-ups leak too much at 125 C
+(see "Outside the sign-off corners"). The clock reaches the eight cells
 through a root inverter and two branch inverters of four cells each, all lvt.
 
 The pointer (``rtl/dac9_pointer.v``, see the pointer reference) holds P in three

@@ -191,8 +191,8 @@ this repository.
        nfets.
      - The review's reset deck on the new netlist: the release with CLK high
        keeps every cell on OUTN at the three corners. The tran bench releases
-       RST_N in the low phase only, so no deck of this repository covers the
-       case.
+       RST_N at a falling edge of CLK, so no deck of this repository covers
+       the case.
    * - 12
      - Reset with the clock stopped low, release in either phase of a running
        clock, and the first code after reset.
