@@ -62,18 +62,6 @@ def deck():
         max_step=tran.MAX_STEP, columns=COLUMNS)
 
 
-def crossings(time, values, start, stop):
-    """(time, +1 rising or -1 falling) where values pass zero between start and stop."""
-    inside = (time >= start) & (time <= stop)
-    times, values = time[inside], values[inside]
-    positive = values > 0
-    found = []
-    for index in np.nonzero(positive[1:] != positive[:-1])[0]:
-        t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
-        found.append((float(t0 + (t1 - t0) * v0 / (v0 - v1)), 1 if v1 > v0 else -1))
-    return found
-
-
 @dataclass
 class Transition:
     sense: str          # on: GP falls and the unit goes to OUTP
@@ -88,7 +76,7 @@ class Transition:
 def transition(wave, edge):
     time = wave.time
     clock = wave.columns["v(clk)"] - wave.columns["v(vddd)"] / 2
-    rises = [when for when, direction in crossings(time, clock, edge - CLOCK_WINDOW, edge + CLOCK_WINDOW)
+    rises = [when for when, direction in tran.crossings(time, clock, edge - CLOCK_WINDOW, edge + CLOCK_WINDOW)
              if direction > 0]
     if not rises:
         raise CellError(f"no rising CLK edge within {CLOCK_WINDOW:g} ns of {edge:.1f} ns")
@@ -103,7 +91,7 @@ def transition(wave, edge):
     sense = "on" if before > 0 else "off"
     # the last crossing, because one that crosses back is a glitch and not yet the switch
     difference = wave.columns["v(xdut.gp)"] - wave.columns["v(xdut.gn)"]
-    found = [when for when, direction in crossings(time, difference, start, end) if direction == np.sign(after)]
+    found = [when for when, direction in tran.crossings(time, difference, start, end) if direction == np.sign(after)]
     if not found:
         raise CellError(f"GP and GN do not cross between {start:.3f} and {end:.3f} ns")
     cross = found[-1]

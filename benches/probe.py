@@ -75,14 +75,7 @@ def deck(bits=None):
 
 def crossings(wave, name, level, start, stop):
     """Times at which a column crosses a level between two times."""
-    inside = (wave.time > start) & (wave.time <= stop)
-    times, values = wave.time[inside], wave.columns[name][inside] - level
-    found = []
-    for index in range(len(values) - 1):
-        if (values[index] < 0) != (values[index + 1] < 0):
-            t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
-            found.append(t0 + (t1 - t0) * v0 / (v0 - v1))
-    return found
+    return [when for when, _ in tran.crossings(wave.time, wave.columns[name] - level, start, stop)]
 
 
 def word(levels):

@@ -165,6 +165,18 @@ class Waveform:
         return average(self.time, self.columns[name], start, stop)
 
 
+def crossings(time, values, start, stop):
+    """(time, +1 rising or -1 falling) where values pass zero between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    times, values = time[inside], values[inside]
+    positive = values > 0
+    found = []
+    for index in np.nonzero(positive[1:] != positive[:-1])[0]:
+        t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
+        found.append((float(t0 + (t1 - t0) * v0 / (v0 - v1)), 1 if v1 > v0 else -1))
+    return found
+
+
 def average(time, values, start, stop):
     """Mean of a piecewise-linear table between two times."""
     # integrate over the table's own points, because a resampling grid misses supply spikes narrower than its step

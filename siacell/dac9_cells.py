@@ -3,9 +3,9 @@
 from pathlib import Path
 
 from . import dac9
-from .logic_cell import BAR, VIA, VIA_END, LogicCell
-from .magic import NM_GRID, Cell, ParameterError, Rect, build
-from .primitives import CONTACT, LI_END, NWELL_TAP, GuardRing, FetRow
+from .logic_cell import BAR, NWELL_PTAP, VIA, VIA_END, LogicCell
+from .magic import NM_GRID, ParameterError, Rect, build
+from .primitives import CONTACT, HEAD_GAP, LI_END, M1_END, NWELL_TAP, GuardRing, FetRow, via1
 from .spice import templates
 
 VIA2 = 280              # magic's via2 area
@@ -13,25 +13,16 @@ VIA2_M2_END = 45        # via2.4a past magic's via2 area, along the wire
 M3 = 330                # met3 over via2, met3.4
 M3_RAIL = 400
 M3_SPACE = 300          # met3.2
-NWELL_PTAP = 130        # difftap.11
 SWITCH_RING = 0.5
 SWITCH_CLEAR = 600      # switch row to its ring
 SWITCH_PITCH = 1500    # gate to gate, so that the two met3 gate lines couple little
 
 
-def via2(cell, xc, yc, m3=True):
+def via2(cell, xc, yc):
     half = VIA2 // 2
     cell.paint("m2", Rect(xc - half - VIA2_M2_END, yc - half, xc + half + VIA2_M2_END, yc + half))
     cell.paint("via2", Rect(xc - half, yc - half, xc + half, yc + half))
-    if m3:
-        cell.paint("m3", Rect(xc - M3 // 2, yc - M3 // 2, xc + M3 // 2, yc + M3 // 2))
-
-
-def via1(cell, xc, yc):
-    half = VIA // 2
-    cell.paint("m1", Rect(xc - half, yc - half - VIA_END, xc + half, yc + half + VIA_END))
-    cell.paint("m2", Rect(xc - half - VIA_END, yc - half, xc + half + VIA_END, yc + half))
-    cell.paint("via1", Rect(xc - half, yc - half, xc + half, yc + half))
+    cell.paint("m3", Rect(xc - M3 // 2, yc - M3 // 2, xc + M3 // 2, yc + M3 // 2))
 
 
 def schematic(template, params):
@@ -59,9 +50,10 @@ def _manifest(name, generator, params, logic, rings):
 
 def _label_tracks(cell, logic, ports):
     for net in ports:
-        if net in logic.tracks:
-            level, x1, x2 = logic.tracks[net][0]
-            cell.port(net, "m2", Rect(x1, level - VIA // 2, x2, level + VIA // 2))
+        if net not in logic.tracks:
+            raise ParameterError(f"{cell.name}: the logic routes no track for port {net}")
+        level, x1, x2 = logic.tracks[net][0]
+        cell.port(net, "m2", Rect(x1, level - VIA // 2, x2, level + VIA // 2))
 
 
 def clock_cell(params=dac9.CLOCK, order=dac9.CLOCK_ORDER):
@@ -97,8 +89,8 @@ def unit_cell(params=dac9.CELL, order=dac9.CELL_ORDER):
     x0 = first_gate - row.sd - row.l_nm // 2 // NM_GRID * NM_GRID
     ring = GuardRing("ntap", SWITCH_RING)
     ring_width = ring.width_nm
-    heads = row.w_nm + 250 + CONTACT + VIA
-    well_gap = 180 + NWELL_PTAP
+    heads = row.w_nm + HEAD_GAP + CONTACT + VIA
+    well_gap = NWELL_TAP + NWELL_PTAP
     y0 = drawn.ring.y1 - well_gap - ring_width - SWITCH_CLEAR - heads
     pcs = row.draw(cell, x0, y0, ["top", "top"])
     inner = Rect(x0, y0, x0 + row.width(), y0 + heads).grown(SWITCH_CLEAR)
@@ -110,8 +102,8 @@ def unit_cell(params=dac9.CELL, order=dac9.CELL_ORDER):
         cell.paint("li", Rect(pc.x1, pc.y1 - LI_END, pc.x2, pc.y2 + LI_END))
         cell.paint("mcon", pc)
         yc = (pc.y1 + pc.y2) // 2 + VIA // 2
-        cell.paint("m1", Rect(xc - BAR // 2, pc.y1 - 60, xc + BAR // 2, yc + VIA // 2 + VIA_END))
-        via1(cell, xc, yc)
+        cell.paint("m1", Rect(xc - BAR // 2, pc.y1 - M1_END, xc + BAR // 2, yc + VIA // 2 + VIA_END))
+        via1(cell, xc, yc, m1_along="y")
         via2(cell, xc, yc)
         level = _level_over(gates[net], xc)
         via2(cell, xc, level)
@@ -123,7 +115,7 @@ def unit_cell(params=dac9.CELL, order=dac9.CELL_ORDER):
     for index, net in ((0, "OUTP"), (2, "OUTN")):
         xc = row.sd_centre(x0, index)
         yc = y0 + (row.w_nm // 4 if net == "OUTP" else 3 * row.w_nm // 4) // NM_GRID * NM_GRID
-        via1(cell, xc, yc)
+        via1(cell, xc, yc, m1_along="y")
         via2(cell, xc, yc)
         rail = Rect(box.x1, yc - M3_RAIL // 2, box.x2, yc + M3_RAIL // 2)
         cell.paint("m3", rail)
@@ -132,7 +124,7 @@ def unit_cell(params=dac9.CELL, order=dac9.CELL_ORDER):
         raise ParameterError(f"switch_w = {params['switch_w']} um leaves no room for two output rails")
     xd = row.sd_centre(x0, 1)
     yd = y0 + row.w_nm // 2 // NM_GRID * NM_GRID
-    via1(cell, xd, yd)
+    via1(cell, xd, yd, m1_along="y")
     drain = Rect(xd - VIA // 2, outer.y1 - NWELL_TAP, xd + VIA // 2, yd)
     cell.paint("m2", drain)
 

@@ -6,18 +6,16 @@ import re
 from dataclasses import dataclass, field
 
 from .magic import NM_GRID, Cell, ParameterError, Rect, nm
-from .primitives import CONTACT, ENDCAP, GuardRing, HEAD_GAP, HEAD_POLY, LI_END
+from .primitives import CONTACT, ENDCAP, VIA, GuardRing, HEAD_GAP, HEAD_POLY, LI_END
+from .primitives import VIA_M1_END as VIA_END
 from .tech import DEVICES
 
 HALF_PITCH = 400        # strip to gate centres, so that two 260 nm bars keep met1 spacing
 BAR = 260               # met1 bar, as wide as magic's via1 area
-VIA = 260               # magic's via1 area
-VIA_END = 30            # via.5a and m2.5 past magic's via1 area, along the wire
 TRACK_PITCH = 480       # met2 tracks; opposing bar ends at one column stay 140 nm apart
 M1_SPACE = 140          # m1.2
 M2_SPACE = 140          # m2.2
 STRIP_INSET = 60        # licon.5c
-CONTACT_GAP = 250       # diff to poly licon, licon.14 with margin
 CHANNEL_MIN = 1210      # n diff to p diff: two heads of 330 nm and poly.2
 CHANNEL_SHARED = 680    # the same, with one contact a column: poly licon to both diffs
 NWELL_DIFF = 180        # difftap.8
@@ -235,8 +233,8 @@ class LogicCell:
     def contacts(self):
         """pc rectangles: {(column, side): rect}, side 'both' for a shared gate."""
         found = {}
-        n_pc = (self.yn + CONTACT_GAP, self.yn + CONTACT_GAP + CONTACT)
-        p_pc = (self.yp - CONTACT_GAP - CONTACT, self.yp - CONTACT_GAP)
+        n_pc = (self.yn + HEAD_GAP, self.yn + HEAD_GAP + CONTACT)
+        p_pc = (self.yp - HEAD_GAP - CONTACT, self.yp - HEAD_GAP)
         columns = sorted({column for side in "pn" for column in self.rows[side] if column % 2})
         for column in columns:
             xc = self.x(column)

@@ -133,11 +133,14 @@ class FetRow:
                     xc + half + M1_SIDE, y0 + self.w_nm - CONTACT_INSET + M1_END)
 
 
-def via1(cell, xc, yc):
-    """A via1 with met1 and met2 pads, centred on the grid point given."""
+def via1(cell, xc, yc, m1_along="x"):
+    """A via1 with met1 and met2 pads, centred on the grid point given; the met1 pad runs
+    past the via along m1_along and the met2 pad along the other axis."""
     half = VIA // 2
-    cell.paint("m1", Rect(xc - half - VIA_M1_END, yc - half, xc + half + VIA_M1_END, yc + half))
-    cell.paint("m2", Rect(xc - half, yc - half - VIA_M1_END, xc + half, yc + half + VIA_M1_END))
+    wide = Rect(xc - half - VIA_M1_END, yc - half, xc + half + VIA_M1_END, yc + half)
+    tall = Rect(xc - half, yc - half - VIA_M1_END, xc + half, yc + half + VIA_M1_END)
+    cell.paint("m1", wide if m1_along == "x" else tall)
+    cell.paint("m2", tall if m1_along == "x" else wide)
     cell.paint("via1", Rect(xc - half, yc - half, xc + half, yc + half))
 
 
