@@ -18,7 +18,7 @@ DRAWN_ARRAYS := $(filter drawn_array_%,$(DRAWN))
 
 INSTALLED := build/.installed
 
-BENCH_DECKS := $(addprefix build/dac9/,margins.sp probe.sp flip_flop.sp timing.sp leakage.sp) build/dac9_cell/cell.sp
+BENCH_DECKS := $(addprefix build/dac9/,margins.sp probe.sp flip_flop.sp timing.sp leakage.sp) build/dac9_cell/cell.sp build/dac9_cell/reset.sp
 
 all: $(foreach cell,$(CELLS) $(DRAWN),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice $(BENCH_DECKS) build/drawn/drive.sp
 
@@ -68,8 +68,8 @@ build/dac9/probe.sp: $(SOURCES) build/dac9_logic/dac9_logic.spice | $(INSTALLED)
 build/dac9/leakage.sp: $(SOURCES) build/dac9/dac9.spice | $(INSTALLED)
 	$(PYTHON) -m benches.leakage deck $@
 
-build/dac9_cell/cell.sp: $(SOURCES) | $(INSTALLED)
-	$(PYTHON) -m benches.cell deck $@
+build/dac9_cell/cell.sp build/dac9_cell/reset.sp: build/dac9_cell/%.sp: $(SOURCES) | $(INSTALLED)
+	$(PYTHON) -m benches.$* deck $@
 
 build/drawn/drive.sp: $(SOURCES) $(DRAWN_CASES) | $(INSTALLED)
 	$(PYTHON) -m benches.drive deck $@

@@ -55,7 +55,7 @@ def deck():
     # is high before the first edge after reset, where Q leaves its reset level
     enable_start = edges()[0] - tran.PERIOD + tran.PERIOD / 4
     return templates.get_template("cell.sp.j2").render(
-        cell=CELL, bias=BIAS, file=FILE, code=CODE, iref=f"{IREF_AMPS * 1e6:g}u",
+        bench="cell", cell=CELL, bias=BIAS, file=FILE, code=CODE, iref=f"{IREF_AMPS * 1e6:g}u",
         period=tran.PERIOD, slew=tran.SLEW, first_edge=tran.FIRST_EDGE, release=release(),
         enable_start=enable_start, device=dac9.ARRAY["device"], w=dac9.ARRAY["w"], l=dac9.ARRAY["l"],
         fingers=dac9.FINGERS * dac9.ARRAY["segments"], outp=outp, outn=outn, stop=stop(),

@@ -1,13 +1,15 @@
-dac9 cell: one {{ cell }} on its unit source, switching at every rising edge of a {{ "%g" | format(1e3 / period) }} MHz clock
+{% block title %}dac9 cell: one {{ cell }} on its unit source, switching at every rising edge of a {{ "%g" | format(1e3 / period) }} MHz clock{% endblock %}
 {%- macro ns(value) %}{{ "%.10g" | format(value) }}n{% endmacro %}
-* made by python3 -m benches.cell deck; the post script reads {{ file }}
+* made by python3 -m benches.{{ bench }} deck; the post script reads {{ file }}
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 IREF 0 iref {{ iref }}
 VCLK clk 0 pulse(0 {vdd} {{ ns(first_edge - slew / 2) }} {{ ns(slew) }} {{ ns(slew) }} {{ ns(period / 2 - slew) }} {{ ns(period) }})
+{%- block stimulus %}
 VRST rst_n 0 pwl(0 0 {{ ns(release) }} 0 {{ ns(release + slew) }} {vdd})
 VEN en 0 pulse(0 {vdd} {{ ns(enable_start) }} {{ ns(slew) }} {{ ns(slew) }} {{ ns(period - slew) }} {{ ns(2 * period) }})
+{%- endblock %}
 
 XBIAS iref vbp vdda 0 {{ bias }}
 

@@ -254,6 +254,30 @@ coupled dip of the gate that stays on. Solved with the bench's own gate
 waveforms it gives 0.72 to 0.91 of the bench. The same hand model on the
 schematic bench agrees within 0.65 to 1.21.
 
+The bench ``reset`` (``benches/reset.py``, deck ``build/dac9_cell/reset.sp``)
+runs the same cell, unit source and bias with EN held high, so the master
+holds 1 whenever RST_N falls. RST_N falls in a low phase of CLK and is
+released in a high phase, 0.5, 2.5 and 4.5 ns after the rising edge, in three
+cases of one run. In each case the cell must be on before reset, on OUTN in
+reset, still on OUTN from the release to the next rising edge, and on after
+that edge. The number of states that differ is the binding own row
+``reset_errors`` of ``signoff/dac9.toml``. The table gives the row and the
+least GP and greatest GN from the release to the next edge, over the three
+cases, from ``signoff sim signoff/dac9.toml reset`` on the extracted cell.
+
+==================================  ==============  ==============  ==============
+figure                              tt              ss_hot          ff_cold
+==================================  ==============  ==============  ==============
+reset_errors                        0               0               0
+least GP after the release, V       1.141           1.023           1.258
+greatest GN after the release, V    0.022           0.025           0.018
+==================================  ==============  ==============  ==============
+
+With the master's NAND replaced by an inverter and RST_N added to the GP
+stack, which is the cell before the third design review, the same bench on
+that schematic counts 3 errors at each corner: the cell is set at every
+release and stays on OUTP until the next edge.
+
 Bias cell
 ~~~~~~~~~
 

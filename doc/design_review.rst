@@ -189,10 +189,14 @@ this repository.
        the master in either clock phase. The RST_N device of the GP stack is
        then redundant and is gone, which also shortens that stack to two
        nfets.
-     - The review's reset deck on the new netlist: the release with CLK high
-       keeps every cell on OUTN at the three corners. The tran bench releases
-       RST_N at a falling edge of CLK, so no deck of this repository covers
-       the case.
+     - The bench ``reset`` of ``signoff/dac9.toml`` releases RST_N 0.5,
+       2.5 and 4.5 ns after a rising edge of CLK, with the master holding 1
+       when reset began. Its binding own row ``reset_errors`` is 0 at tt,
+       ss_hot and ff_cold on the extracted cell (``signoff sim
+       signoff/dac9.toml reset``). The same bench on the schematic of the cell
+       before this fix (NAND replaced by an inverter, RST_N in the GP stack,
+       a patched copy run with ``--schematic``) counts 3 errors at each of
+       the three corners.
    * - 12
      - Reset with the clock stopped low, release in either phase of a running
        clock, and the first code after reset.
