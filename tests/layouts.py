@@ -20,6 +20,9 @@ class Sketch:
         index = self.layout.layer(*LAYERS[layer])
         self.top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
 
+    def erase(self, layer):
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).clear()
+
     def pfet(self, x, y, w=1.0, l=0.35):
         # diff runs 0.375 past the gate on both ends, poly caps 0.13 past diff
         self.box("diff", x, y, x + l + 0.75, y + w)

@@ -66,6 +66,22 @@ def test_just_past_one_grid_step(shift_a, shift_b, units):
     assert worst[0] in units and worst[1] == pytest.approx(1.1 * GRID, abs=1e-12)
 
 
+def stacked(shift_a=0.0, shift_b=0.0):
+    # the same pair, each unit shifted inwards in y at one of its segments
+    return {0: [(0.0, 0.0 + shift_a), (2.0, 2.0)], 1: [(2.0, 0.0), (0.0, 2.0 + shift_b)]}
+
+
+@pytest.mark.parametrize("shift_a, shift_b, units", [(2.2, -2.2, [0, 1]), (2.2, -2, [0]), (2, -2.2, [1])])
+def test_just_past_one_grid_step_in_y(shift_a, shift_b, units):
+    faults, worst = centroid.check(manifest(stacked(shift_a=2 * GRID, shift_b=-2 * GRID)))
+    assert faults == []
+    assert worst[1] == pytest.approx(GRID, abs=1e-12)
+
+    faults, worst = centroid.check(manifest(stacked(shift_a * GRID, shift_b * GRID)))
+    assert [fault.split()[1] for fault in faults] == [str(unit) for unit in units]
+    assert worst[0] in units and worst[1] == pytest.approx(1.1 * GRID, abs=1e-12)
+
+
 def test_missing_manifest(tmp_path, capsys):
     assert centroid.main([str(tmp_path / "none.json")]) == 2
     assert "cannot read" in capsys.readouterr().err
