@@ -33,8 +33,9 @@ The selection is a callable that takes a code and returns eight enables. A
 fresh pointer, reset to 7, is made for every input.
 
 With ``--rtl`` the loop is closed through the RTL. All inputs run in one
-cocotb session on Icarus. Before each input the testbench holds RST_N low for
-a clock period with C at 0, so the pointer starts from 7 as in the model. For
+cocotb session on Icarus. Before each input the testbench holds RST_N low
+with C at 0 and releases it at a falling edge of CLK, so the pointer starts
+from 7 as in the model and the next rising edge takes the first code. For
 every sample the testbench drives the code onto C after the falling edge of
 CLK, reads the eight enables 4 ns later, before the rising edge at which the
 cells' latches take them and the pointer takes the code, and feeds them to the
@@ -390,6 +391,9 @@ Tests
   and the reconstructed sweep gives the three inputs outside the window above
 * the ensemble passes through the RTL, clips no code, and the RTL selects
   exactly the cells of the model in every sample of every input
+* on the first two inputs the RTL with the off-by-one patch selects exactly the
+  cells of the off-by-one pointer started at 7, so no clock edge reaches the
+  pointer between the release of the reset and the first code
 * a missing or garbled result of the RTL run, or a replay that leaves the
   codes of the run, stops the command
 
@@ -399,8 +403,8 @@ Fault
 The fault ``pointer_off_by_one`` of ``signoff/dac9.toml`` patches the RTL to
 P(n+1) = mod8(P(n) + c + 1) and runs ``python3 -m siacell.loop --rtl``. The
 pointer then skips a cell at every sample. Run on a copy of the project with
-the patch applied, the command printed running-sum spans of 0.0952 to 0.853
-LSB, all 32 inputs past the ring span, and an averaged rotated slope of 0.66
+the patch applied, the command printed running-sum spans of 0.105 to 0.826
+LSB, all 32 inputs past the ring span, and an averaged rotated slope of 0.61
 dB per decade, so it failed the rule of the running-sum span and that of the
 averaged slope and exited with 1.
 

@@ -9,12 +9,14 @@ from siacell import loop
 
 
 async def reset(dut):
-    """Pointer back to 7, released after a falling edge so that the next rising edge takes the first code."""
+    """Pointer back to 7, released at a falling edge so that the next rising edge takes the first code."""
     dut.c.value = 0
     dut.rst_n.value = 0
     await Timer(12, unit="ns")
-    dut.rst_n.value = 1
+    # release at the edge, because a rising edge between an earlier release and
+    # the first code would take code 0, which moves a pointer that steps on code 0
     await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
 
 
 @cocotb.test()

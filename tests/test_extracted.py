@@ -66,17 +66,59 @@ def scaled(vector, spread):
     return (vector * spread / np.ptp(extracted.normalised(vector))).tolist()
 
 
-def test_case_holds_thirty_vectors():
+@pytest.fixture(scope="module")
+def case():
+    return extracted.evaluate(VECTORS)
+
+
+def test_case_file_figures(case):
     assert len(VECTORS) == 30
     assert all(len(vector) == 8 for vector in VECTORS)
     assert all(abs(sum(vector)) < 1e-12 for vector in VECTORS)
 
+    # the figures of doc/shaping.rst, section "Extracted array"
+    assert case["averaged_slope"] == pytest.approx(21.12, abs=0.005)
+    assert case["median_rms_pct"] == pytest.approx(0.452840, abs=5e-7)
+    assert (case["worst_rms_pct"], case["worst_rms_sample"]) == (pytest.approx(0.642429, abs=5e-7), 20)
+    spreads = [sample["spread_pct"] for sample in case["samples"]]
+    assert (min(spreads), max(spreads)) == (pytest.approx(0.668, abs=5e-4), pytest.approx(2.211, abs=5e-4))
+    assert case["widest_sample"] == 20
+    assert case["widest_running_span"] == pytest.approx(0.018700, abs=5e-7)
+    assert case["widest_ring_span"] == pytest.approx(0.018700, abs=5e-7)
 
-def test_extracted_vectors_pass():
-    result = extracted.evaluate(VECTORS)
-    assert result["pass"], [sample["messages"] for sample in result["samples"]]
-    assert all(sample["pass"] for sample in result["samples"])
-    assert 17 <= result["averaged_slope"] <= 23
+
+def test_extracted_vectors_pass(case):
+    assert case["pass"], [sample["messages"] for sample in case["samples"]]
+    assert all(sample["pass"] for sample in case["samples"])
+    assert 17 <= case["averaged_slope"] <= 23
+
+
+def test_median_rms_of_thirty():
+    # rms scales with the vector, so the scales 1 (14 times), 2, 4 and 10 (14 times) give a median
+    # of 3 rms (the 15th and 16th of 30) against a mean of 5.33 rms and a first value of 10 rms
+    scales = [10] * 14 + [4, 2] + [1] * 14
+    base = rms_pct([1 + e for e in VECTORS[0]])
+    result = extracted.evaluate([(scale * np.array(VECTORS[0])).tolist() for scale in scales])
+    assert [sample["rms_pct"] for sample in result["samples"]] == pytest.approx([s * base for s in scales], rel=1e-9)
+    assert result["median_rms_pct"] == pytest.approx(3 * base, rel=1e-9)
+
+
+def mixed():
+    return [Pointer().step] + [unrotated] * 29
+
+
+def test_averaged_slope_of_mixed_selections():
+    # sample 1 rotated, the rest unrotated, so the first density alone would give a slope near 20
+    made = iter(mixed())
+    result = extracted.evaluate(VECTORS, selection=lambda: next(made))
+
+    inputs, _ = loop.load_ensemble()
+    spectra = [loop.welch(loop.simulate(select, vector, source=source).errors)
+               for select, vector, source in zip(mixed(), VECTORS, inputs)]
+    mean = loop.averaged(spectra)
+    first = loop.slope(*spectra[0])
+    assert loop.slope(*mean) < 5 < 17 < first
+    assert result["averaged_slope"] == pytest.approx(loop.slope(*mean), abs=1e-9)
 
 
 def test_command_on_a_signoff_folder(tmp_path, capsys):
@@ -247,10 +289,9 @@ def test_wrong_count_of_vectors():
         extracted.evaluate(VECTORS[:29])
 
 
-def test_sample_k_runs_input_k():
+def test_sample_k_runs_input_k(case):
     inputs, _ = loop.load_ensemble()
-    result = extracted.evaluate(VECTORS)
-    assert [sample["input"] for sample in result["samples"]] == [source._asdict() for source in inputs[:30]]
+    assert [sample["input"] for sample in case["samples"]] == [source._asdict() for source in inputs[:30]]
     # the same vector on two inputs gives two spectra, so the input reaches the loop
     first = loop.simulate(Pointer().step, VECTORS[0], source=inputs[0])
     second = loop.simulate(Pointer().step, VECTORS[0], source=inputs[1])

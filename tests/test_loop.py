@@ -67,7 +67,13 @@ def test_band_past_the_spectrum(edge):
 
 def test_band_at_the_spectrum_ends():
     freqs, density = spectrum(np.random.default_rng(SEED).standard_normal(loop.SAMPLES))
-    loop.slope(freqs, density, (freqs[1], freqs[-1]))
+    ends = (freqs[1], freqs[-1])
+
+    # every bin but DC, the last one included
+    fit = np.polyfit(np.log10(freqs[1:]), 10 * np.log10(density[1:]), 1)[0]
+    assert loop.slope(freqs, density, ends) == pytest.approx(fit, rel=1e-12)
+    assert loop.slope(freqs, density, ends) == pytest.approx(0.0, abs=1.0)
+    assert loop.in_band_power(freqs, density, ends) == pytest.approx(density[1:].sum() / loop.SEGMENT, rel=1e-12)
     with pytest.raises(MeasurementError, match="DC"):
         loop.slope(freqs, density, (freqs[0], loop.BAND[1]))
 
@@ -75,6 +81,22 @@ def test_band_at_the_spectrum_ends():
 def test_in_band_comparison_either_order():
     assert loop.quieter(1e-9, 2e-6)
     assert not loop.quieter(2e-6, 1e-9)
+
+
+def test_in_band_ratio_either_order():
+    # 1e-9 / 2e-6 = 1 / 2000, so -30 dB less 10 log10(2) = 3.0103 dB
+    assert loop.ratio_db(1e-9, 2e-6) == pytest.approx(-33.0103, abs=1e-4)
+    assert loop.ratio_db(2e-6, 1e-9) == pytest.approx(33.0103, abs=1e-4)
+    assert loop.ratio_db(0.0, 2e-6) is None
+
+
+def test_running_sum_from_zero():
+    assert loop.running_sum([0.5, -1.0, 0.25]).tolist() == [0.0, 0.5, -0.5, -0.25]
+
+    # two errors of the same sign: the 0 before the first sample sets one end of the span
+    span = loop.ring_span(loop.DAC1_MISMATCH)
+    assert not loop.within_span(loop.running_sum([0.6 * span, 0.6 * span]), span)
+    assert loop.within_span(loop.running_sum([0.4 * span, 0.4 * span]), span)
 
 
 def test_running_sum_span():
@@ -358,6 +380,10 @@ def test_ensemble_passes(tmp_path, capsys):
     result = figures["summary"]
     assert result["rotated_slope"] == pytest.approx(20.44, abs=0.005)
     assert result["unrotated_slope"] == pytest.approx(-25.94, abs=0.005)
+    assert result["rotated_in_band"] == pytest.approx(1.569e-9, rel=5e-4)
+    assert result["unrotated_in_band"] == pytest.approx(1.608e-6, rel=5e-4)
+    assert result["ratio_db"] == pytest.approx(-30.11, abs=0.005)
+    assert "rotated against unrotated in-band error: -30.11 dB" in printed
     assert (result["inside"], result["count"], result["broken"]) == (25, 32, [])
     assert all(row["rotated"]["clipped"] == 0 == row["unrotated"]["clipped"] for row in figures["inputs"])
 

@@ -1,12 +1,29 @@
 import json
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from siacell import loop
 from siacell.pointer import Pointer
+from test_loop import OffByOne
 
 CASES = Path(__file__).parent / "cases" / "shaping"
+FAULT = Path(__file__).parent / "faults" / "pointer_off_by_one.patch"
+
+
+def selections(pointer, codes):
+    return [sum(1 << k for k, on in enumerate(pointer.step(code)) if on) for code in codes]
+
+
+def patched_rtl(folder):
+    """A copy of the pointer RTL with the off-by-one fault applied."""
+    (folder / "rtl").mkdir(parents=True)
+    shutil.copy(loop.RTL, folder / "rtl")
+    result = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "rtl" / loop.RTL.name
 
 
 def test_ensemble_through_the_rtl(tmp_path, capsys, monkeypatch):
@@ -34,6 +51,17 @@ def test_ensemble_through_the_rtl(tmp_path, capsys, monkeypatch):
         for sample, (code, selection) in enumerate(zip(modulator.codes, modulator.selections)):
             expected = sum(1 << k for k, on in enumerate(pointer.step(code)) if on)
             assert selection == expected, f"input {number}, sample {sample}: code {code}"
+
+
+@pytest.mark.parametrize("fault", [False, True])
+def test_rtl_restarts_from_seven_on_every_input(tmp_path, fault):
+    # the correct pointer stands still on code 0, so only the fault shows a stray edge after the reset
+    rtl, model = (patched_rtl(tmp_path), OffByOne) if fault else (loop.RTL, Pointer)
+    inputs = loop.load_ensemble()[0][:2]
+    runs = loop.rtl_loops(inputs, rtl=rtl)
+    assert len(runs) == 2
+    for number, modulator in enumerate(runs, start=1):
+        assert modulator.selections == selections(model(), modulator.codes), f"input {number}"
 
 
 def test_rtl_missing(tmp_path):
