@@ -25,7 +25,8 @@ SEGMENTS = [
     ("rise", [8] * 3),
     ("fall", [0] * 3),
     ("paper", [4, 3, 2, 2, 5]),
-    ("mixed", [1, 6, 3, 8, 0, 5, 2, 7, 4, 1]),
+    # ends at 4, so that every cell switches at the first edge of the supply window too
+    ("mixed", [1, 6, 3, 8, 0, 5, 2, 7, 1, 4]),
     ("supply", [4] * 10),
 ]
 

@@ -73,7 +73,7 @@ row              limit                tt          ss_hot      ff_cold     view
 unit_current     8.5 to 11.5 uA       9.610       9.699       9.607       schematic
 settling         4.0 ns at most       1.489       2.028       1.183       schematic
 update_rate      0.5 LSB at most      0.0013      0.0024      0.0011      schematic
-supply_current   120 uA at most       101.33      100.18      103.71      schematic
+supply_current   120 uA at most       101.46      100.31      103.85      schematic
 unit_mismatch    1.0 % at most        0.642                               extracted array, worst of 30
 area             20,000 um2 at most                                       not drawn
 ===============  ===================  ==========  ==========  ==========  ===========
@@ -335,7 +335,7 @@ pointer                 8 uA        10 uA       11.91 uA    13.22 uA
 cell latches, drivers   18 uA       20 uA       6.89 uA     7.44 uA
 and the clock tree                              3.88 uA     4.39 uA
 VDDD                    26 uA       30 uA       22.68 uA    25.05 uA
-total (tran)            108.5 uA    112.5 uA    101.33 uA   103.71 uA
+total (tran)            108.5 uA    112.5 uA    101.46 uA   103.85 uA
 ======================  ==========  ==========  ==========  ==========
 
 With the clock stopped VDDD draws 0.017 uA at tt and 0.011 uA at ff_cold, so
@@ -356,7 +356,7 @@ the top level's own extraction will replace.
 ==========================================  ================================================  ==========
 part                                        basis                                             ff_cold
 ==========================================  ================================================  ==========
-schematic block                             tran                                              103.71 uA
+schematic block                             tran                                              103.85 uA
 wiring and diffusion of the eight cells     cell bench, 28.66 fC extracted against 9.57 fC    +15.26 uA
                                             on the schematic, a cell and period
 CLK wiring inside the cells                 4.99 fF a cell, n = 1 (the bench drives CLK)      +5.27 uA
@@ -365,7 +365,7 @@ wiring of the clock tree cell               ROOT, CLK0 and CLK1, 2.91 fF, n = 1 
 clock from the tree to the cells            about 174 um, 17 fF, n = 1                        +2.30 uA
 enables from the macro to the cells         eight of about 60 um, 48 fF, n = 0.5              +3.17 uA
 routing inside the pointer macro            about 48 fF with 0.3 of it switching a period     +1.90 uA
-total                                                                                         132.7 uA
+total                                                                                         132.9 uA
 ==========================================  ================================================  ==========
 
 The estimate exceeds the specification's 120 uA by about 13 uA, so the

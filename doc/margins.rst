@@ -112,18 +112,18 @@ corner           selection  unit            settle  update  VDDA   VDDD   supply
                  errors     current         (ns)    error   (uA)   (uA)   (uA)    script
                  (of 42)    (uA)                    (LSB)
 ===============  =========  ==============  ======  ======  =====  =====  ======  ======
-tt               0          9.610 to 9.610  1.489   0.0013  78.22  23.11  101.32  pass
-ss_hot           0          9.699 to 9.699  2.028   0.0024  79.00  21.18  100.18  pass
-ff_cold          0          9.607 to 9.607  1.183   0.0011  78.19  25.52  103.71  pass
+tt               0          9.610 to 9.610  1.489   0.0013  78.21  23.24  101.46  pass
+ss_hot           0          9.699 to 9.699  2.028   0.0024  79.00  21.31  100.31  pass
+ff_cold          0          9.607 to 9.607  1.183   0.0011  78.19  25.67  103.85  pass
 ss_cold          35         8.820 to 44.15  11.86   7.002   71.93  5.55   77.48   exit 1
 sf_cold          none       none            none    none    none   none   none    exit 2
-ff_hot           0          9.900 to 9.901  1.521   0.0033  80.69  24.06  104.75  pass
-fs_cold          0          9.303 to 9.303  1.802   0.0016  75.75  19.87  95.63   pass
-fs_hot           0          9.982 to 9.983  1.787   0.0039  81.39  24.61  106.00  pass
-tt_rc_high       0          9.610 to 9.610  1.489   0.0013  78.22  23.11  101.32  pass
-tt_rc_low        0          9.610 to 9.610  1.489   0.0013  78.22  23.11  101.32  pass
-ss_hot_rc_low    0          9.699 to 9.699  2.028   0.0024  79.00  21.18  100.18  pass
-ff_cold_rc_high  0          9.607 to 9.607  1.183   0.0011  78.19  25.52  103.71  pass
+ff_hot           0          9.900 to 9.901  1.521   0.0033  80.68  24.19  104.88  pass
+fs_cold          0          9.303 to 9.303  1.802   0.0016  75.75  19.99  95.74   pass
+fs_hot           0          9.982 to 9.983  1.787   0.0039  81.38  24.75  106.13  pass
+tt_rc_high       0          9.610 to 9.610  1.489   0.0013  78.21  23.24  101.46  pass
+tt_rc_low        0          9.610 to 9.610  1.489   0.0013  78.21  23.24  101.46  pass
+ss_hot_rc_low    0          9.699 to 9.699  2.028   0.0024  79.00  21.31  100.31  pass
+ff_cold_rc_high  0          9.607 to 9.607  1.183   0.0011  78.19  25.67  103.85  pass
 ===============  =========  ==============  ======  ======  =====  =====  ======  ======
 
 Two crossings break a row of the specification. At ss_cold the pointer
@@ -381,7 +381,7 @@ switching, clock tree  3.88    3.78    3.88   4.39
 switching, cells       7.03    7.03    6.89   7.44
 switching, VDDD        22.57   22.27   22.68  25.05
 running, VDDD          23.74   24.28   22.69  25.06
-tran VDDD less static  22.88   22.60   23.09  25.51
+tran VDDD less static  23.01   22.74   23.23  25.66
 static, VDDA           80.68   81.38   78.21  78.19
 switching, VDDA        0.003   0.002   0.004  0.002
 =====================  ======  ======  =====  =======
@@ -410,9 +410,9 @@ driver                 1.93 (xcell0.xdppb)  3.98 (xcell0.xdppb)  0.34 (xcell4.xd
 clock tree             591.0 (xtree.xrp)    1015.9 (xtree.xrp)   2.21 (xtree.xrp)     0.63 (xtree.xrp)
 =====================  ===================  ===================  ===================  ====================
 
-At ff_hot and fs_hot the supply current of the tran command is 104.75 and
-106.00 uA, within the specification's 120 uA. VDDA carries the units and the
-bias and holds no switching part. Of the 24.06 uA that tran draws from VDDD at
+At ff_hot and fs_hot the supply current of the tran command is 104.88 and
+106.13 uA, within the specification's 120 uA. VDDA carries the units and the
+bias and holds no switching part. Of the 24.19 uA that tran draws from VDDD at
 ff_hot, 1.18 uA flows with nothing switching. The switching current, 22.6 uA,
 divides into 11.7 uA in the pointer, 3.9 uA in the clock tree and 7.0 uA in
 the eight cells, and it is within 0.2 uA of that at tt. Leakage therefore
@@ -448,11 +448,14 @@ cell                                           tt      ff_hot  fs_hot
 =============================================  ======  ======  ======
 master-slave, pfet_01v8_lvt 0.42/0.35 um       111.25  137.07  148.86
 master-slave, pfet_01v8 0.42/0.15 um           105.77  108.80  110.09
-``dac9_cell``, pfet_01v8 0.42/0.15 um          101.32  104.75  106.00
+``dac9_cell``, pfet_01v8 0.42/0.15 um          101.46  104.88  106.13
 =============================================  ======  ======  ======
 
 The master-slave rows include a bias branch of twice the current, which draws
-1.1 to 1.4 uA more from VDDA than that of ``dac9_cell``. The master-slave cell
+1.1 to 1.4 uA more from VDDA than that of ``dac9_cell``. They were run on an
+earlier tran sequence whose supply window began after a code of 1, so that
+five cells and not eight switched at its first edge. That sequence gave
+``dac9_cell`` 0.13 to 0.14 uA less (101.32, 104.75 and 106.00 uA). The master-slave cell
 fails at ss_cold and sf_cold with either pull-up, as ``dac9_cell`` does.
 
 Tests

@@ -18,6 +18,7 @@ SETTLED = 0.64
 RESOLUTION = 100        # points per ns
 SLOPE = SUPPLY / 0.2    # V/ns of a gate
 BUMP = 0.1              # ns, half width of a drain excursion
+RAMP = 0.05             # ns, rise time of a drain step
 PULSE = 0.5             # ns, width of the charge drawn at an edge
 SHORT_PULSE = 0.05      # ns
 UNIT_AMPS = 10e-6
@@ -48,8 +49,9 @@ def box(time, start, width):
     return (time > start - margin) & (time < start + width - margin)
 
 
-def synthesise(path, changes=None, charges=(23e-15, 18e-15), skew=0.0, stop=None, bumps=(), pulses=()):
-    """A cell.txt of an ideal cell; bumps are (ns, V) on the drain, pulses (ns, C) from VDDD."""
+def synthesise(path, changes=None, charges=(23e-15, 18e-15), skew=0.0, stop=None, bumps=(), pulses=(),
+               steps=()):
+    """A cell.txt of an ideal cell; bumps and steps are (ns, V) on the drain, pulses (ns, C) from VDDD."""
     changes = swaps(skew=skew) if changes is None else changes
     stop = cell.stop() if stop is None else stop
     time = np.arange(round(stop * RESOLUTION) + 1) / RESOLUTION
@@ -76,6 +78,8 @@ def synthesise(path, changes=None, charges=(23e-15, 18e-15), skew=0.0, stop=None
         vddd[box(time, edge + skew + 0.05, PULSE)] -= charges[index % 2] / (PULSE * 1e-9)
     for when, amplitude in bumps:
         drain += amplitude * np.clip(1 - np.abs(time - when) / BUMP, 0, None)
+    for when, amplitude in steps:
+        drain += amplitude * np.clip((time - when) / RAMP, 0, 1)
     for when, charge in pulses:
         vddd[box(time, when, SHORT_PULSE)] -= charge / (SHORT_PULSE * 1e-9)
 
@@ -193,6 +197,18 @@ def test_drain_just_inside_and_past_the_window(tmp_path):
     assert figures["drain_excursion_off_mv"] == pytest.approx(200, abs=0.5)
     figures = measure(synthesise(tmp_path, bumps=[(last + SWITCH_WINDOW + 1.5 * BUMP, 0.2)]))
     assert figures["drain_excursion_off_mv"] == pytest.approx(-80, abs=0.5)
+
+
+def test_drain_settled_before_the_edge(tmp_path):
+    # the drain sits 20 mV higher while the unit is on and moves just after each edge
+    steps = [(edge + 0.02, 0.02 if index % 2 == 0 else -0.02) for index, edge in enumerate(cell.edges())]
+    figures = measure(synthesise(tmp_path, steps=steps))
+    assert figures["drain_settled_on_v"] == pytest.approx(SETTLED)
+    assert figures["drain_settled_off_v"] == pytest.approx(SETTLED + 0.02)
+    # the dip at each crossing seen from the level before the edge: 20 - 90 and -20 - 80 mV
+    assert figures["drain_excursion_on_mv"] == pytest.approx(-70, abs=0.5)
+    assert figures["drain_excursion_off_mv"] == pytest.approx(-100, abs=0.5)
+    assert figures["drain_excursion_mv"] == pytest.approx(100, abs=0.5)
 
 
 def test_charge_just_inside_and_past_the_window(tmp_path):

@@ -106,7 +106,8 @@ def test_garbled_line_fails(old, new):
 
 
 def test_margin_within_rounding_of_its_parts():
-    assert parse(margin_text({}).replace("xcell0.xsp 100 300", "xcell0.xsp 100.299 300"))
+    found = parse(margin_text({}).replace("xcell0.xsp 100 300", "xcell0.xsp 100.299 300"))
+    assert found.devices["xcell0.xsp"] == ("switch", 100.299, 300.0, 200.0)
 
 
 @pytest.mark.parametrize("line", [
@@ -167,10 +168,15 @@ def test_post(tmp_path, capsys, text, status):
         assert out.count("unit_drain_v = 0.6") == UNITS
 
 
-def test_post_prints_the_mean_unit_current(tmp_path, capsys):
-    (tmp_path / margins.FILE).write_text(full_text(120.0))
+@pytest.mark.parametrize("gate_7, on, mean", [(0.0, 8, "10"), (0.54, 7, "11.4286")])
+def test_post_prints_the_output_and_mean_unit_current(tmp_path, capsys, gate_7, on, mean):
+    # 0.2 V over 2.5 kohm is 80 uA, shared by the cells on OUTP
+    (tmp_path / margins.FILE).write_text(full_text(120.0, gate_7=gate_7))
     margins.post(tmp_path)
-    assert "unit_mean_ua = 10" in capsys.readouterr().out.splitlines()
+    out = capsys.readouterr().out.splitlines()
+    assert "outp_mv = 200" in out
+    assert f"cells_on_outp = {on}" in out
+    assert f"unit_mean_ua = {mean}" in out
 
 
 def test_post_without_its_folder(monkeypatch):

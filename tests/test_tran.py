@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 UNIT_AMPS = 20e-6
 SUPPLY = 1.2
 RESOLUTION = 100        # points per ns
-UPDATE_LIMIT = 0.5      # lsb
 VDDA_AMPS = 200e-6
 VDDD_AMPS = 12e-6
 HEADER = ["time", "v(outp)", "v(outn)", "i(VDDA)", "i(VDDD)", "v(vddd)"] + [
@@ -30,14 +29,17 @@ def vddd_current(time):
     return VDDD_AMPS * (1 + np.sin(2 * math.pi * time / PERIOD))
 
 
-def synthesise(path, levels=ideal, outputs=None, selections=None, rise=0.3, fall=0.3):
-    """A tran.txt of an ideal DAC: OUTP steps at every edge and settles as a single pole."""
+def synthesise(path, levels=ideal, outputs=None, selections=None, rise=0.3, fall=0.3, gates=None,
+               vddd=SUPPLY, supply=vddd_current):
+    """A tran.txt of an ideal DAC: OUTP steps at every edge and settles as a single pole; gates are
+    the switch gate voltages of each period, supply the VDDD current as a function of ns."""
     periods = tran.schedule()
     outputs = outputs or [period.code for period in periods]
     selections = selections or [period.selected for period in periods]
+    gates = gates or [[0.0 if chosen else vddd for chosen in selected] for selected in selections]
     time = np.arange(round(tran.stop_time(periods) * RESOLUTION) + 1) / RESOLUTION
     outp = np.full(time.shape, levels(0))
-    gates = np.full((UNITS, time.size), SUPPLY)
+    gate_columns = np.full((UNITS, time.size), vddd)
 
     level = levels(0)
     for number, period in enumerate(periods):
@@ -48,10 +50,10 @@ def synthesise(path, levels=ideal, outputs=None, selections=None, rise=0.3, fall
         outp[inside] = target + (level - target) * np.exp(-(time[inside] - period.edge) / tau)
         level = target + (level - target) * math.exp(-(following - period.edge) / tau)
         for unit in range(UNITS):
-            gates[unit, inside] = 0.0 if selections[number][unit] else SUPPLY
+            gate_columns[unit, inside] = gates[number][unit]
 
     columns = [time * 1e-9, outp, levels(UNITS) - outp, np.full(time.shape, -VDDA_AMPS),
-               -vddd_current(time), np.full(time.shape, SUPPLY), *gates]
+               -supply(time), np.full(time.shape, vddd), *gate_columns]
     np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=" ".join(HEADER), comments="")
     return path
 
@@ -81,9 +83,8 @@ def test_gain_error_is_not_an_update_error(tmp_path):
 def test_late_update_fails(tmp_path):
     codes = [period.code for period in tran.schedule()]
     path = synthesise(tmp_path / "tran.txt", outputs=[0] + codes[:-1])
-    error = tran.measure(Waveform(path))["update_error_lsb"]
-    assert error >= 1.0
-    assert error > UPDATE_LIMIT
+    # one period late, the worst sample still holds the code before a full-scale step
+    assert tran.measure(Waveform(path))["update_error_lsb"] == pytest.approx(UNITS, rel=1e-6)
 
 
 @pytest.mark.parametrize("rise, fall", [(0.6, 0.3), (0.3, 0.6)])
@@ -110,6 +111,62 @@ def test_selection_error(tmp_path):
     selections[20][3] = not selections[20][3]
     path = synthesise(tmp_path / "tran.txt", selections=selections)
     assert tran.measure(Waveform(path))["selection_errors"] == 1
+
+
+def gate_levels(on, off):
+    return [[on if chosen else off for chosen in period.selected] for period in tran.schedule()]
+
+
+@pytest.mark.parametrize("vddd, on, off", [(1.2, 0.59, 0.61), (1.08, 0.53, 0.55), (1.2, 0.3, 1.1)])
+def test_switch_on_below_half_of_vddd(tmp_path, vddd, on, off):
+    path = synthesise(tmp_path / "tran.txt", gates=gate_levels(on, off), vddd=vddd)
+    assert tran.measure(Waveform(path))["selection_errors"] == 0
+
+
+@pytest.mark.parametrize("level, unit_on", [(0.61, True), (0.59, False)])
+def test_gate_just_past_half_of_vddd(tmp_path, level, unit_on):
+    gates = gate_levels(0.3, 0.9)
+    number = next(period.index for period in tran.schedule()
+                  if period.segment == "mixed" and period.selected[2] == unit_on)
+    gates[number][2] = level
+    path = synthesise(tmp_path / "tran.txt", gates=gates)
+    assert tran.measure(Waveform(path))["selection_errors"] == 1
+
+
+def burst(time, start, width):
+    """1 from start for exactly width, on the table's own points."""
+    margin = 0.5 / RESOLUTION
+    return ((time > start - margin) & (time < start + width - margin)).astype(float)
+
+
+def test_supply_over_all_ten_periods(tmp_path):
+    window = [period for period in tran.schedule() if period.segment == "supply"][-10:]
+    # 5 ns bursts in the period before the window, the first and the last period of it
+    bursts = [(window[0].edge - PERIOD, 100e-6), (window[0].edge, 40e-6), (window[-1].edge, 80e-6)]
+
+    def current(time):
+        return vddd_current(time) + sum(amps * burst(time, edge + 2.0, 5.0) for edge, amps in bursts)
+
+    figures = tran.measure(Waveform(synthesise(tmp_path / "tran.txt", supply=current)))
+    expected = VDDD_AMPS * 1e6 + (40 + 80) * 5.0 / (10 * PERIOD)
+    assert figures["vddd_current_ua"] == pytest.approx(expected, rel=1e-6)
+    assert figures["supply_current_ua"] == pytest.approx(VDDA_AMPS * 1e6 + expected, rel=1e-6)
+
+
+def test_supply_with_every_cell_switching(tmp_path):
+    periods = tran.schedule()
+    charge, width = 20e-15, 0.5
+
+    def current(time):
+        total = vddd_current(time)
+        for before, after in zip(periods, periods[1:]):
+            cells = sum(old != new for old, new in zip(before.selected, after.selected))
+            total = total + cells * charge / (width * 1e-9) * burst(time, after.edge + 0.05, width)
+        return total
+
+    figures = tran.measure(Waveform(synthesise(tmp_path / "tran.txt", supply=current)))
+    # eight cells switch at every edge of code 4: 8 x 20 fC in 10 ns is 16 uA
+    assert figures["vddd_current_ua"] == pytest.approx(VDDD_AMPS * 1e6 + 16.0, rel=1e-6)
 
 
 def broken(lines, kind):
