@@ -16,11 +16,19 @@ $(error no cells read from $(DRAWN_CASES))
 endif
 DRAWN_ARRAYS := $(filter drawn_array_%,$(DRAWN))
 
+# logic cells of tests/cases/logic, judged with the drawn cells
+LOGIC_CASES := tests/cases/logic/cells.toml
+LOGIC := $(shell $(PYTHON) -c 'import tomllib; cases = tomllib.load(open("$(LOGIC_CASES)", "rb")); \
+	print(*(case["name"] for case in cases.get("logic", [])))')
+ifeq ($(LOGIC),)
+$(error no cells read from $(LOGIC_CASES))
+endif
+
 INSTALLED := build/.installed
 
 BENCH_DECKS := $(addprefix build/dac9/,margins.sp probe.sp flip_flop.sp timing.sp leakage.sp) build/dac9_cell/cell.sp
 
-all: $(foreach cell,$(CELLS) $(DRAWN),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice $(BENCH_DECKS) build/drawn/drive.sp
+all: $(foreach cell,$(CELLS) $(DRAWN) $(LOGIC),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice $(BENCH_DECKS) build/drawn/drive.sp
 
 # the packages that pyproject.toml names; siacell itself runs from this folder, so a
 # copy of the project never repoints an installed siacell at itself
@@ -44,6 +52,12 @@ build/$(1)/$(1).gds: $(GENERATORS) $(DRAWN_CASES) | $(INSTALLED)
 	$(PYTHON) -m siacell $(1) --cases $(DRAWN_CASES)
 endef
 $(foreach cell,$(DRAWN),$(eval $(call case_rule,$(cell))))
+
+define logic_rule
+build/$(1)/$(1).gds: $(GENERATORS) $(LOGIC_CASES) | $(INSTALLED)
+	$(PYTHON) -m siacell $(1) --cases $(LOGIC_CASES)
+endef
+$(foreach cell,$(LOGIC),$(eval $(call logic_rule,$(cell))))
 
 build/dac9_logic/dac9_pointer.v: rtl/dac9_pointer.v flow/synth.tcl | $(INSTALLED)
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
@@ -83,7 +97,7 @@ test: all
 	$(PYTHON) -m pytest -q
 
 checks: all
-	$(foreach cell,$(CELLS) $(DRAWN),$(PYTHON) -m siacell.checks.guard_ring build/$(cell)/$(cell).gds build/$(cell)/$(cell).manifest.json &&) true
+	$(foreach cell,$(CELLS) $(DRAWN) $(LOGIC),$(PYTHON) -m siacell.checks.guard_ring build/$(cell)/$(cell).gds build/$(cell)/$(cell).manifest.json &&) true
 	$(foreach cell,$(ARRAYS) $(DRAWN_ARRAYS),$(PYTHON) -m siacell.checks.centroid build/$(cell)/$(cell).manifest.json &&) true
 
 UNIT_SIZES := 10x5x4 12x6x4 8x4x4 12x6x1

@@ -269,6 +269,46 @@ The channel between the rows starts at 0.68 um (1.21 um where a column has two
 gate contacts) and grows, with levels above and below the rows, until the
 search succeeds within 3000 steps.
 
+Any order of the devices is accepted, including one that crosses inputs. Where
+the gate of A stands over the gate of B in one column and under it in another,
+A lies above B in the first column and below it in the second, so neither can
+keep one level, and a gate contact's bar cannot pass the other row's contact
+in its own column. Such a net changes level at a column where it has no pin:
+a strip column, the empty column of a break, or the column just past either
+end of the rows, where nothing but the rails stands. These jogs are tried at a
+size of the channel only after the search without them has failed at that
+size. ``dac9_cell`` and ``dac9_clock`` take none. Three gates can cross in a ring
+(B over A1, A1 over A2, A2 over B) without any two of them crossing alone.
+When no size up to 12 levels routes, the message names every set of crossed
+inputs and the order columns where they change rows, counted from 1, for
+example "B, A1 and A2 cross between order columns 1 (PB, NA1), 2 (PA1, NA2)
+and 3 (PA2, NB)".
+
+``tests/cases/logic/cells.toml`` holds five cells of minimum width in crossed
+orders, as ``[[logic]]`` cases of a name, an ``order`` of ``[pfet, nfet]``
+names (``""`` for an empty place) and the ``schematic``. Each is built with
+``python3 -m siacell NAME --cases tests/cases/logic/cells.toml`` and judged by
+``signoff run signoff/drawn_cells.toml``, where they are listed as ``[[cell]]``
+entries after the drawn cases and have no drive figure. In netlist order the
+same cells route as well, and only the nand3 takes a jog there (its output, at
+the edge of the cell, which saves one channel level).
+
+====================  ==========================  ===================  =======  ======  ============
+cell                  order                       pfet W/L um          area     wiring  extra levels
+                                                                       um2      fF      (channel)
+====================  ==========================  ===================  =======  ======  ============
+``crossed_nand2``     PB/NA, PA/NB                pfet_01v8 0.42/0.15  23.2     4.78    0
+``crossed_nor2``      PA/NB, PB/NA                pfet_01v8 0.42/0.15  23.2     4.78    0
+``crossed_nor2_lvt``  PB/NA, PA/NB                pfet_01v8_lvt        23.2     4.81    0
+                                                  0.42/0.35
+``crossed_nand3``     PC/NA, PB/NB, PA/NC         pfet_01v8 0.42/0.15  27.1     5.99    0
+``crossed_aoi21``     PB/NA1, PA1/NA2, PA2/NB     pfet_01v8 0.42/0.15  28.4     6.47    2
+====================  ==========================  ===================  =======  ======  ============
+
+The nfets are ``nfet_01v8_lvt`` 0.42/0.15 um. The figures are from ``signoff
+run signoff/drawn_cells.toml`` on this commit, where each cell is clean in
+both DRC decks and matches in LVS.
+
 =============  ====================================================  ==============================
 input          meaning                                               refused when
 =============  ====================================================  ==============================
@@ -282,11 +322,16 @@ gates          no gate on a rail                                     a tied gate
 =============  ====================================================  ==============================
 
 ``tests/test_logic_cell.py`` checks the netlist reader and its refusals, the
-sharing of strips and the breaks, that every pin of every routed net has its
+sharing of strips and the breaks, the height of a strip between devices of
+unequal width in both orders, that every pin of every routed net has its
 via on a track piece and that bars and tracks of different nets keep their
-spacing (on a latch's crossed transmission gates and on ``dac9_cell``), that
-crossed nets take a second level, and that too few levels are refused. DRC,
-LVS and extraction of the cells drawn this way are in the dac9 datasheet.
+spacing (on a latch's crossed transmission gates, on ``dac9_cell`` and on the
+crossed cases), that crossed nets take a second level, that crossed inputs
+route only with a jog and are named when too few levels are allowed, and that
+too few levels are refused. It pins the wire cost (met1 bar heights and met2
+piece lengths) and the levels of the test cells, of ``dac9_cell`` (115500 nm,
+3 extra channel levels) and of ``dac9_clock`` (12890 nm, none). DRC, LVS and
+extraction of ``dac9_cell`` and ``dac9_clock`` are in the dac9 datasheet.
 
 dac9_array
 ----------

@@ -8,7 +8,7 @@ from .magic import ParameterError
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m siacell", description="build layouts and netlists")
     parser.add_argument("cell", nargs="?", help="a gallery cell, dac9_array, or a cell of --cases")
-    parser.add_argument("--cases", metavar="FILE", help="TOML file of named [[row]] and [[array]] parameter sets")
+    parser.add_argument("--cases", metavar="FILE", help="TOML file of named [[row]], [[array]] and [[logic]] parameter sets")
     parser.add_argument("--list", action="store_true", help="print the cell names of --cases and stop")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)

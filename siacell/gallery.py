@@ -4,7 +4,8 @@ import tomllib
 from pathlib import Path
 
 from . import dac9
-from .magic import ParameterError, build
+from .logic_cell import VIA, LogicCell
+from .magic import ParameterError, Rect, build
 from .primitives import FetRow, row_cell
 from .spice import templates
 
@@ -22,7 +23,9 @@ ARRAYS = {
 CASE_KEYS = {
     "row": {"device", "w", "l", "fingers", "dummies"},
     "array": {"device", "w", "l", "units", "segments"},
+    "logic": {"schematic", "order"},
 }
+NEEDED_KEYS = {"row": ("device", "w", "l"), "array": ("device", "w", "l"), "logic": ("schematic", "order")}
 
 
 class CaseError(ValueError):
@@ -30,7 +33,7 @@ class CaseError(ValueError):
 
 
 def load_cases(path):
-    """Named parameter sets of a case file: [[row]] and [[array]] tables with a name each."""
+    """Named parameter sets of a case file: [[row]], [[array]] and [[logic]] tables with a name each."""
     path = Path(path)
     try:
         tables = tomllib.loads(path.read_text())
@@ -53,12 +56,25 @@ def load_cases(path):
             params = {key: value for key, value in entry.items() if key != "name"}
             if set(params) - keys:
                 raise CaseError(f"{where}: unknown keys {', '.join(sorted(set(params) - keys))}")
-            if not {"device", "w", "l"} <= set(params):
-                raise CaseError(f"{where}: device, w and l are needed")
+            needed = NEEDED_KEYS[kind]
+            if not set(needed) <= set(params):
+                raise CaseError(f"{where}: {', '.join(needed[:-1])} and {needed[-1]} are needed")
+            if kind == "logic":
+                _check_logic(where, params)
             cases[name] = (kind, params)
     if not cases:
         raise CaseError(f"{path}: no cases")
     return cases
+
+
+def _check_logic(where, params):
+    if not isinstance(params["schematic"], str):
+        raise CaseError(f"{where}: schematic is not a SPICE text")
+    order = params["order"]
+    if not isinstance(order, list) or not order or not all(
+            isinstance(pair, list) and len(pair) == 2 and all(isinstance(device, str) for device in pair)
+            for pair in order):
+        raise CaseError(f"{where}: order is not a list of [pfet, nfet] names (\"\" for none)")
 
 
 def build_array(name, outdir, params=None):
@@ -79,8 +95,42 @@ def build_row(name, outdir, params=None):
     return count
 
 
+def logic_case(name, params):
+    """The cell and manifest of a logic case: its schematic's ports on their tracks, the rails on met1."""
+    logic = LogicCell(name, params["schematic"], [tuple(device or None for device in pair)
+                                                  for pair in params["order"]])
+    drawn = logic.draw()
+    cell = drawn.cell
+    for net in logic.ports:
+        if net == logic.supply:
+            cell.port(net, "m1", drawn.supply)
+        elif net == logic.ground:
+            cell.port(net, "m1", drawn.ground)
+        elif net in drawn.tracks:
+            level, x1, x2 = drawn.tracks[net][0]
+            cell.port(net, "m2", Rect(x1, level - VIA // 2, x2, level + VIA // 2))
+        else:
+            raise ParameterError(f"{name}: the logic routes no track for port {net}")
+    manifest = {"cell": name, "grid_um": 0.005, "generator": "siacell.gallery.build_logic",
+                "parameters": {"order": params["order"]},
+                "primitives": [{"name": "logic", "kind": "logic", "ring": "logic_ring", "bbox": drawn.inner.um()}],
+                "rings": [{"name": "logic_ring", "kind": "ptap", "net": logic.ground, "outer": drawn.ring.um(),
+                           "inner": drawn.inner.um()}]}
+    return cell, manifest
+
+
+def build_logic(name, outdir, params):
+    cell, manifest = logic_case(name, params)
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    count = build(cell, manifest, outdir)
+    (outdir / f"{name}.spice").write_text(params["schematic"].strip() + "\n")
+    return count
+
+
 def build_case(cases, name, outdir):
     if name not in cases:
         raise ParameterError(f"cell = {name!r}: not in the cases")
     kind, params = cases[name]
-    return (build_row if kind == "row" else build_array)(name, outdir, params)
+    builders = {"row": build_row, "array": build_array, "logic": build_logic}
+    return builders[kind](name, outdir, params)

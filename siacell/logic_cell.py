@@ -151,6 +151,10 @@ def place(order):
     return rows
 
 
+def _listed(words):
+    return f"{', '.join(words[:-1])} and {words[-1]}"
+
+
 def _gap(a, b):
     """Vertical gap between two rectangles that share x, negative when they overlap."""
     return max(a.y1, b.y1) - min(a.y2, b.y2)
@@ -277,18 +281,21 @@ class LogicCell:
             return Rect(xc - BAR // 2, pin.anchor.y1, xc + BAR // 2, self.supply_rail.y1)
         return Rect(xc - BAR // 2, self.ground_top, xc + BAR // 2, pin.anchor.y2)
 
-    def route(self, ports):
+    def route(self, ports, jogs=False):
         """Track pieces for every net with two pins or more, or that is a port.
 
         A net takes one track level, or two joined by one of its own bars where its pins
-        cannot all reach one level past the other nets' strips and contacts."""
+        cannot all reach one level past the other nets' strips and contacts. With jogs, the two
+        levels may also be joined at a column where the net has no pin (a strip column, a gap
+        or either edge of the cell), which is how two inputs whose gates change rows cross."""
         pins = self.pins()
         rails = (self.supply, self.ground)
         fixed = {}
         for pin in pins:
             shape = self.rail_bar(pin) if pin.net in rails else pin.anchor
             fixed.setdefault(pin.column, []).append((pin.net, shape))
-        for column in range(min(fixed), max(fixed) + 1):
+        columns = range(min(fixed) - 1, max(fixed) + 2)
+        for column in columns:
             fixed.setdefault(column, []).append((self.supply, Rect(0, self.supply_rail.y1, NM_GRID, self.supply_rail.y2)))
             fixed.setdefault(column, []).append((self.ground, Rect(0, self.ground_top - RAIL, NM_GRID, self.ground_top)))
 
@@ -309,21 +316,44 @@ class LogicCell:
 
         def option(net, assigned, connector=None):
             """(cost, pieces, bars, vias) for pins assigned to levels."""
-            bars, vias, columns = [], [], {}
+            bars, vias, spans = [], [], {}
             for pin, level in assigned:
                 bars.append((pin.column, self.bar(pin, level)))
                 vias.append((pin.column, level))
-                columns.setdefault(level, []).append(self.x(pin.column))
+                spans.setdefault(level, []).append(self.x(pin.column))
             if connector is not None:
-                pin, low, high = connector
-                bars.append((pin.column, spanned(pin, low, high)))
+                column, bar, low, high = connector
+                bars.append((column, bar))
                 for level in (low, high):
-                    vias.append((pin.column, level))
-                    columns.setdefault(level, []).append(self.x(pin.column))
+                    vias.append((column, level))
+                    spans.setdefault(level, []).append(self.x(column))
             pieces = [(level, min(xs) - VIA // 2 - VIA_END, max(xs) + VIA // 2 + VIA_END)
-                      for level, xs in columns.items()]
+                      for level, xs in spans.items()]
             cost = sum(bar.height for _, bar in bars) + sum(x2 - x1 for _, x1, x2 in pieces)
             return cost, pieces, bars, vias
+
+        def jogged(net, found, reach):
+            """Two levels joined by a bar of the net's own at a column free of its pins, each
+            pin on the nearer level that it reaches."""
+            found_columns = {pin.column for pin in found}
+            choices = []
+            for index, low in enumerate(self.levels):
+                for high in self.levels[index + 1:]:
+                    assigned = []
+                    for pin in found:
+                        near = [level for level in (low, high) if pin in reach[level]]
+                        if not near:
+                            break
+                        assigned.append((pin, min(near, key=lambda level: abs(level - pin.anchor.y1))))
+                    if len(assigned) < len(found) or len({level for _, level in assigned}) < 2:
+                        continue
+                    span = range(min(found_columns) - 1, max(found_columns) + 2)
+                    for column in sorted({*span, columns[0], columns[-1]} - found_columns):
+                        xc = self.x(column)
+                        bar = Rect(xc - BAR // 2, low - VIA // 2 - VIA_END, xc + BAR // 2, high + VIA // 2 + VIA_END)
+                        if clear(net, bar, column):
+                            choices.append(option(net, assigned, (column, bar, low, high)))
+            return choices
 
         options = {}
         for net, found in wanted.items():
@@ -349,14 +379,25 @@ class LogicCell:
                             continue
                         near = [level for level in (low, high) if pin in reach[level]]
                         assigned.append((pin, min(near, key=lambda level: abs(level - pin.anchor.y1))))
-                    choices.append(option(net, assigned, (connector, low, high)))
+                    choices.append(option(net, assigned, (connector.column, spanned(connector, low, high), low, high)))
+            if jogs:
+                choices += jogged(net, found, reach)
             if not choices:
                 self.failure = f"no track level reaches every pin of {net}"
                 return None
             choices.sort(key=lambda choice: choice[0])
             options[net] = choices
 
+        # conflicts, judged once a pair of options
+        known = {}
+
         def conflict(net, first, other_net, second):
+            key = (id(first), id(second))
+            if key not in known:
+                known[key] = overlap(net, first, other_net, second)
+            return known[key]
+
+        def overlap(net, first, other_net, second):
             _, pieces, bars, _ = first
             _, other_pieces, other_bars, _ = second
             reach = TRACK_PITCH if frozenset((net, other_net)) in self.apart else 0
@@ -395,17 +436,61 @@ class LogicCell:
             return None
         return chosen
 
-    def draw(self, cell=None, x0=0, y0=0, max_levels=12):
-        """Draw into cell at (x0, y0); the smallest channel that routes is taken."""
+    def fit(self, max_levels=12):
+        """The smallest layout that routes, as (channel, above, below) track levels, and its routing.
+
+        At each size the nets are routed first without jogs, where a net changes level at a
+        column free of its pins, and then with them."""
+        ports = set(self.ports)
         for total in range(max_levels + 1):
             for channel in range(total, -1, -1):
                 for above in range(total - channel, -1, -1):
                     below = total - channel - above
                     self.layout(channel, above, below)
-                    routed = self.route(set(self.ports))
+                    routed = self.route(ports) or self.route(ports, jogs=True)
                     if routed:
-                        return self._draw(cell or Cell(self.name), routed, x0, y0)
-        raise ParameterError(f"{self.name}: no routing with {max_levels} track levels ({self.failure})")
+                        return (channel, above, below), routed
+        reason = "; ".join([self.failure, *self.crossings()])
+        raise ParameterError(f"{self.name}: no routing with {max_levels} track levels ({reason})")
+
+    def crossings(self):
+        """Gate nets that change rows against each other, with the order columns where they do.
+
+        A gate over another's lies above it in that column, so where such columns form a ring
+        some net of the ring must change level at a column free of its pins."""
+        above = {}
+        for column, (p, n) in enumerate(self.order, 1):
+            if p and n and p.gate != n.gate:
+                above.setdefault(p.gate, {}).setdefault(n.gate, []).append(column)
+
+        def below(net):
+            seen, todo = set(), [net]
+            while todo:
+                for lower in above.get(todo.pop(), {}):
+                    if lower not in seen:
+                        seen.add(lower)
+                        todo.append(lower)
+            return seen
+
+        under = {net: below(net) for net in above}
+        found, done = [], set()
+        for net in above:
+            if net in done or net not in under[net]:
+                continue
+            ring = {net} | {other for other in under[net] if net in under.get(other, ())}
+            done |= ring
+            columns = sorted(column for upper in ring for lower, where in above[upper].items()
+                             if lower in ring for column in where)
+            pairs = [self.order[column - 1] for column in columns]
+            nets = list(dict.fromkeys(device.gate for pair in pairs for device in pair))
+            places = [f"{column} ({p.name}, {n.name})" for column, (p, n) in zip(columns, pairs)]
+            found.append(f"{_listed(nets)} cross between order columns {_listed(places)}")
+        return found
+
+    def draw(self, cell=None, x0=0, y0=0, max_levels=12):
+        """Draw into cell at (x0, y0); the smallest channel that routes is taken."""
+        _, routed = self.fit(max_levels)
+        return self._draw(cell or Cell(self.name), routed, x0, y0)
 
     def _draw(self, cell, routed, x0, y0):
 

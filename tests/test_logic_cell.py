@@ -1,9 +1,12 @@
+import tomllib
+from functools import cache
+
 import pytest
 
-from siacell import dac9
+from siacell import dac9, gallery
 from siacell.logic_cell import M1_SPACE, LogicCell, _gap, read_netlist
 from siacell.magic import ParameterError
-from siacell.spice import templates
+from siacell.spice import ROOT, templates
 
 INVERTERS = """* two inverters
 .subckt pair A Y Z VDDD VSS
@@ -100,32 +103,56 @@ def test_body_and_rail_gates_refused():
         LogicCell("pair", INVERTERS.replace("XN2 Z Y VSS", "XN2 Z VDDD VSS"), [("P2", "N2")])
 
 
-def routes(cell):
-    for total in range(13):
-        for channel in range(total, -1, -1):
-            for above in range(total - channel, -1, -1):
-                cell.layout(channel, above, total - channel - above)
-                chosen = cell.route(set(cell.ports))
-                if chosen:
-                    return chosen
-    raise AssertionError(cell.failure)
+LOGIC_CASES = ROOT / "tests" / "cases" / "logic" / "cells.toml"
+CROSSED = gallery.load_cases(LOGIC_CASES)
 
 
-@pytest.mark.parametrize("name, text, order", [
-    ("gates", GATES, GATES_ORDER),
-    ("dac9_cell", templates.get_template("dac9_cell.spice.j2").render(dac9.CELL), dac9.CELL_ORDER),
-])
-def test_every_pin_on_its_track_and_bars_apart(name, text, order):
-    cell = LogicCell(name, text, order)
-    chosen = routes(cell)
+def dac9_cell():
+    return LogicCell("dac9_cell", templates.get_template("dac9_cell.spice.j2").render(dac9.CELL),
+                     dac9.CELL_ORDER, apart=[("GP", "GN")])
+
+
+def case_cell(name):
+    params = CROSSED[name][1]
+    return LogicCell(name, params["schematic"], [tuple(device or None for device in pair)
+                                                 for pair in params["order"]])
+
+
+CELLS = {
+    "pair": lambda: LogicCell("pair", INVERTERS, [("P1", "N1"), ("P2", "N2")]),
+    "gates": lambda: LogicCell("gates", GATES, GATES_ORDER),
+    "dac9_cell": dac9_cell,
+    "dac9_clock": lambda: LogicCell("dac9_clock", templates.get_template("dac9_clock.spice.j2").render(dac9.CLOCK),
+                                    dac9.CLOCK_ORDER),
+    **{name: lambda name=name: case_cell(name) for name in CROSSED},
+}
+
+
+@cache
+def fitted(name):
+    cell = CELLS[name]()
+    layout, chosen = cell.fit()
+    return cell, layout, chosen
+
+
+def jogs(cell, chosen):
+    """(net, column) of every bar at a column where its net has no pin."""
+    pinned = {(pin.net, pin.column) for pin in cell.pins()}
+    return [(net, column) for net, (_, _, bars, _) in chosen.items() for column, _ in bars
+            if (net, column) not in pinned]
+
+
+@pytest.mark.parametrize("name", ["gates", "dac9_cell", *CROSSED])
+def test_every_pin_on_its_track_and_bars_apart(name):
+    cell, _, chosen = fitted(name)
     for pin in cell.pins():
         if pin.net in (cell.supply, cell.ground) or pin.net not in chosen:
             continue
-        _, pieces, _, vias = chosen[pin.net]
-        levels = [level for column, level in vias if column == pin.column]
-        assert levels, f"{pin.net} has no via at column {pin.column}"
-        for level in levels:
-            assert any(level == piece and x1 < cell.x(pin.column) < x2 for piece, x1, x2 in pieces)
+        vias = chosen[pin.net][3]
+        assert any(column == pin.column for column, _ in vias), f"{pin.net} has no via at column {pin.column}"
+    for net, (_, pieces, _, vias) in chosen.items():
+        for column, level in vias:
+            assert any(level == piece and x1 < cell.x(column) < x2 for piece, x1, x2 in pieces), (net, column)
     bars = [(net, column, bar) for net, (_, _, found, _) in chosen.items() for column, bar in found]
     for index, (net, column, bar) in enumerate(bars):
         for other, other_column, other_bar in bars[index + 1:]:
@@ -142,13 +169,82 @@ def test_every_pin_on_its_track_and_bars_apart(name, text, order):
 
 def test_crossed_gate_pair_takes_two_levels():
     # D and F cross between the two rows, so one of them needs a second level
-    cell = LogicCell("gates", GATES, GATES_ORDER)
-    chosen = routes(cell)
+    _, _, chosen = fitted("gates")
     assert any(len(pieces) == 2 for _, pieces, _, _ in chosen.values())
 
 
+def test_uncrossed_cells_take_no_jog():
+    for name in ("pair", "gates", "dac9_cell", "dac9_clock"):
+        cell, _, chosen = fitted(name)
+        assert not jogs(cell, chosen), name
+
+
 def test_no_routing_in_too_few_levels():
-    cell = LogicCell("dac9_cell", templates.get_template("dac9_cell.spice.j2").render(dac9.CELL),
-                     dac9.CELL_ORDER)
-    with pytest.raises(ParameterError, match="no routing with 0 track levels"):
-        cell.draw(max_levels=0)
+    with pytest.raises(ParameterError, match=r"no routing with 0 track levels \(no tracks for every net\)$"):
+        dac9_cell().draw(max_levels=0)
+
+
+@pytest.mark.parametrize("name, crossings", [
+    ("crossed_nand2", ["B and A cross between order columns 1 (PB, NA) and 2 (PA, NB)"]),
+    ("crossed_nor2", ["A and B cross between order columns 1 (PA, NB) and 2 (PB, NA)"]),
+    ("crossed_nor2_lvt", ["B and A cross between order columns 1 (PB, NA) and 2 (PA, NB)"]),
+    ("crossed_nand3", ["C and A cross between order columns 1 (PC, NA) and 3 (PA, NC)"]),
+    ("crossed_aoi21", ["B, A1 and A2 cross between order columns 1 (PB, NA1), 2 (PA1, NA2) and 3 (PA2, NB)"]),
+])
+def test_crossed_inputs_change_level_at_a_free_column(name, crossings):
+    cell, layout, chosen = fitted(name)
+    assert cell.crossings() == crossings
+    assert jogs(cell, chosen)
+    cell.layout(*layout)
+    assert cell.route(set(cell.ports)) is None
+    assert cell.route(set(cell.ports), jogs=True)
+
+
+def test_netlist_order_has_no_crossing():
+    params = CROSSED["crossed_nand2"][1]
+    cell = LogicCell("crossed_nand2", params["schematic"], [("PA", "NA"), ("PB", "NB")])
+    assert cell.crossings() == []
+    assert not jogs(cell, cell.fit()[1])
+
+
+def test_refusal_names_the_crossed_inputs():
+    with pytest.raises(ParameterError, match=r"crossed_aoi21: no routing with 1 track levels \(no tracks for "
+                       r"every net; B, A1 and A2 cross between order columns 1 \(PB, NA1\), 2 \(PA1, NA2\) "
+                       r"and 3 \(PA2, NB\)\)"):
+        case_cell("crossed_aoi21").draw(max_levels=1)
+
+
+def test_logic_cases_are_signed_off():
+    config = tomllib.loads((ROOT / "signoff" / "drawn_cells.toml").read_text())
+    assert [cell["name"] for cell in config["cell"]] == list(CROSSED)
+    assert {kind for kind, _ in CROSSED.values()} == {"logic"}
+    assert not set(CROSSED) & set(gallery.load_cases(ROOT / "tests" / "cases" / "drawn" / "cells.toml"))
+
+
+def test_logic_case_labels_every_port():
+    cell, manifest = gallery.logic_case("crossed_nand3", CROSSED["crossed_nand3"][1])
+    assert {label.text: label.layer for label in cell.labels} == {
+        "A": "m2", "B": "m2", "C": "m2", "Y": "m2", "VDDD": "m1", "VSS": "m1"}
+    assert manifest["rings"][0]["net"] == "VSS"
+    assert manifest["primitives"][0]["ring"] == "logic_ring"
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('order = [["PA", "NA"]]\n', "schematic and order are needed"),
+    ('order = [["PA", "NA"]]\nschematic = 3\n', "schematic is not a SPICE text"),
+    ('order = [["PA"]]\nschematic = ""\n', "order is not a list"),
+    ('order = []\nschematic = ""\n', "order is not a list"),
+    ('order = [["PA", 1]]\nschematic = ""\n', "order is not a list"),
+    ('order = [["PA", "NA"]]\nschematic = ""\nfingers = 2\n', "unknown keys fingers"),
+])
+def test_garbled_logic_case(tmp_path, entry, message):
+    path = tmp_path / "cases.toml"
+    path.write_text('[[logic]]\nname = "bad"\n' + entry)
+    with pytest.raises(gallery.CaseError, match=message):
+        gallery.load_cases(path)
+
+
+def test_logic_case_without_its_subcircuit():
+    params = dict(CROSSED["crossed_nand2"][1])
+    with pytest.raises(ParameterError, match="no subcircuit other in the schematic"):
+        gallery.logic_case("other", params)
