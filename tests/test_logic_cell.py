@@ -167,6 +167,22 @@ def test_every_pin_on_its_track_and_bars_apart(name):
                     assert level != other_level or x2 + 140 <= a1 or a2 + 140 <= x1, (net, other)
 
 
+# wire cost (met1 bar heights and met2 piece lengths, nm), extra track levels and every level
+@pytest.mark.parametrize("name, cost, layout, levels", [
+    ("pair", 7770, (0, 0, 0), [-480, 0, 480, 960, 1440]),
+    ("gates", 28000, (1, 0, 0), [-480, 0, 480, 960, 1440]),
+    ("dac9_cell", 115500, (3, 0, 0), [-480, 0, 480, 960, 1440, 1920, 2400]),
+    ("dac9_clock", 12890, (0, 0, 0), [-480, 0, 480, 960, 1440]),
+    ("crossed_nand2", 17260, (0, 0, 0), [-480, 0, 480, 960, 1440]),
+    ("crossed_aoi21", 26740, (2, 0, 0), [-480, 0, 480, 960, 1440, 1920]),
+])
+def test_cost_and_levels(name, cost, layout, levels):
+    cell, found_layout, chosen = fitted(name)
+    assert sum(choice[0] for choice in chosen.values()) == cost
+    assert found_layout == layout
+    assert cell.levels == levels
+
+
 def test_crossed_gate_pair_takes_two_levels():
     # D and F cross between the two rows, so one of them needs a second level
     _, _, chosen = fitted("gates")
@@ -212,6 +228,31 @@ def test_refusal_names_the_crossed_inputs():
                        r"every net; B, A1 and A2 cross between order columns 1 \(PB, NA1\), 2 \(PA1, NA2\) "
                        r"and 3 \(PA2, NB\)\)"):
         case_cell("crossed_aoi21").draw(max_levels=1)
+
+
+# a pfet of 0.84 um and one of 0.42 um share the VDDD strip; the nfets the other way round
+UNEQUAL = """.subckt unequal A Y Z VDDD VSS
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP1 Y A VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN2 Z Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XP2 Z Y VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends unequal
+"""
+
+
+@pytest.mark.parametrize("order, p_heights, n_heights", [
+    ([("P1", "N1"), ("P2", "N2")], {0: 840, 2: 420, 4: 420}, {0: 420, 2: 420, 4: 840}),
+    ([("P2", "N2"), ("P1", "N1")], {0: 420, 2: 420, 4: 840}, {0: 840, 2: 420, 4: 420}),
+])
+def test_shared_strip_as_high_as_the_narrower_device(order, p_heights, n_heights):
+    cell = LogicCell("unequal", UNEQUAL, order)
+    assert {column: cell.strip_height("p", column) for column in (0, 2, 4)} == p_heights
+    assert {column: cell.strip_height("n", column) for column in (0, 2, 4)} == n_heights
+    cell.layout(0, 0, 0)
+    assert (cell.p_top - cell.yp, cell.yn - cell.n_bottom) == (840, 840)
+    strips = {(pin.side, pin.column): pin.anchor.height for pin in cell.pins() if pin.column % 2 == 0}
+    assert strips == {**{("p", column): height for column, height in p_heights.items()},
+                      **{("n", column): height for column, height in n_heights.items()}}
 
 
 def test_logic_cases_are_signed_off():
