@@ -8,22 +8,10 @@ from siacell import extracted, loop
 from siacell.loop import MeasurementError
 from siacell.extracted import rms_pct
 from siacell.pointer import Pointer, unrotated
+from test_loop import OffByOne
 
 VECTORS = json.loads((Path(__file__).parent / "cases" / "extracted" / "mismatch.json").read_text())
 UNIT_UA = 10.0
-
-
-class OffByOne:
-    """The pointer with P(n+1) = mod8(P(n) + c + 1)."""
-
-    def __init__(self, cells=8):
-        self.cells = cells
-        self.position = cells - 1
-
-    def step(self, code):
-        selected = [(k - self.position - 1) % self.cells < code for k in range(self.cells)]
-        self.position = (self.position + code + 1) % self.cells
-        return selected
 
 
 def write_signoff(folder, vectors, status="pass", rms_scale=None, digits=6):

@@ -15,7 +15,7 @@ Studies that CI does not run go through `signoff sim` on configurations of their
 
 The project needs the command `signoff`, which judges what the project builds: the kit's KLayout and Magic DRC, Magic extraction with netgen LVS, parasitic extraction, the specification's benches, the project's faults and the lock of the limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every item of the specification that is not met or not built yet.
 
-`make test` runs `signoff/dac9.toml` (the block), `signoff/primitives.toml` (the gallery) and `signoff/drawn_cells.toml`, a fixed list of generator parameter sets in `tests/cases/drawn/cells.toml` that guards the generators at the edges of their range.
+`make test` runs `signoff/dac9.toml` (the block), `signoff/primitives.toml` (the gallery) and `signoff/drawn_cells.toml`, a fixed list of generator parameter sets in `tests/cases/drawn/cells.toml` that guards the generators at the edges of their range, and the logic cells of `tests/cases/logic/cells.toml`, whose column orders cross their inputs.
 
 The limits (`signoff/*.limits.toml`) are copies of locked files and are never edited here.
 
