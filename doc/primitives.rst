@@ -46,28 +46,33 @@ is an odd number of grid steps, the right side gets the extra 5 nm.
 ==============  =============================================  ================
 parameter       meaning                                        refused when
 ==============  =============================================  ================
-``device``      ``pfet_01v8_lvt`` or ``nfet_01v8_lvt``         another name
+``device``      ``pfet_01v8_lvt``, ``nfet_01v8_lvt`` or        another name
+                ``pfet_01v8``
 ``w``           width of one finger, um                        outside W min to W max,
                                                                off grid, not a number
 ``l``           gate length, um                                outside L min to L max,
                                                                off grid, not a number
-``fingers``     active fingers                                 under 1, odd with dummies,
-                                                               not a whole number
+``fingers``     active fingers                                 under 1, not a whole number
 ``dummies``     dummy fingers at each end                      negative, not a whole number
 ==============  =============================================  ================
 
 As a cell of its own (``row_cell``) the row has its strips alternate between
 source and drain, starting with a source. A row with an even number of fingers
-ends on a source strip. A row with an odd number of fingers is drawn only
-without dummies, and ends on a drain strip. With dummies it is refused
-(``fingers = 3: a row with dummies needs an even number``), because the dummy
-next to the last drain strip would be a device between drain and source. The
-dummy fingers have
-their heads at the bottom, tied in li1 to the source strips beside them. The
+ends on a source strip, and one with an odd number ends on a drain strip. The
+strips of the dummy fingers take the net of the end strip beside them, so the
+dummies past the drain end of an odd row have drain and source on D. Every
+dummy gate is on S, which holds the dummy off. The dummy fingers have their
+heads at the bottom, tied in li1 to the source strip beside them. Past a drain
+end the li1 runs under the drain strip to the last active source strip. The
 active heads are at the top, joined by an li1 strap that ends in a met1 pad at
 the left. Sources run down to a met1 bus below the row and drains up to one
 above it. A guard ring of the row's body kind (n+ tap in n-well for a pfet,
 p+ tap for an nfet) surrounds it.
+
+The schematic (``fet_row.spice.j2``) holds the active fingers and the dummies
+on D. A dummy with drain, gate and source on S drops out of LVS and is left
+out. The manifest gives the drain, gate and source net of every finger,
+dummies included.
 
 =====  ==============================
 port   net
@@ -121,12 +126,16 @@ drops a via to its unit's line. A line and its via pad need a gate pitch of
 0.83 um, so for L under 0.49 um the source and drain strips are widened to
 0.83 um - L, rounded up to 10 nm (0.48 um at L = 0.35 um), and every pfet
 length of the kit can be drawn. The lines leave the array through the top,
-where a met1 track joins the lines of each unit.
+where a met1 track joins the lines of each unit. The li1 gate strap of a row
+ends 0.08 um past the poly contact of the last unit gate (li.5). For L under
+0.33 um the poly head is wider than the gate and its contact reaches past the
+gate's right edge.
 
 ==============  ==============================================  ===============================
 parameter       meaning                                         refused when
 ==============  ==============================================  ===============================
-``device``      ``pfet_01v8_lvt`` (the ring is an n-tap ring)   an nfet
+``device``      ``pfet_01v8_lvt`` or ``pfet_01v8`` (the ring    an nfet
+                is an n-tap ring)
 ``w``, ``l``    finger size; a segment is two fingers           as the row
 ``units``       unit count                                      under 2
 ``segments``    segments per unit                               odd or under 2 (mirror pattern)
@@ -176,7 +185,7 @@ A fixed list of parameter sets is drawn on every build and judged by
 ``signoff run signoff/drawn_cells.toml`` at DRC, LVS, extraction and a drive
 bench, and ``make checks`` runs the guard-ring check on every one and the
 centroid check on the arrays. The list holds both device kinds, odd and even
-fingers, rows with and without dummies, the smallest legal sizes, the longest
+fingers, each with and without dummies, the smallest legal sizes, the longest
 nfet, widths and lengths on odd multiples of 5 nm, the pfet arrays at the
 shortest gate, and the failing cases of a review that drew generator
 parameters at random. Any cell of the list is built with ``python3 -m siacell
@@ -217,21 +226,27 @@ cell                     kind  W/L um, fingers      area     LVS    wiring  curr
 ``drawn_row_n_l8``       nfet  1/8, 2, 1 d          252.4    2      16.4    14.5          0.21       0.13-0.37
 ``drawn_row_ps_min``     pfs   0.42/0.15, 1         32.7     1      6.5     15.3          5.03       3.81-6.81
 ``drawn_row_ps_4f``      pfs   1.0/0.15, 4, 1 d     54.0     4      11.8    143.9         6.03       4.88-7.24
+``drawn_row_n_3f_d1``    nfet  1/0.15, 3, 1 d       48.8     4      2.7     526.2         7.98       5.75-10.12
+``drawn_row_p_5f_d2``    pfet  1.505/0.5, 5, 2 d    89.1     7      19.6    239.1         5.15       3.62-7.47
+``drawn_row_ps_1f_d1``   pfs   0.42/0.15, 1, 1 d    39.4     2      8.1     15.3          4.86       3.67-6.54
 ``drawn_array_p_w1005``  pfet  1.005/1, 2 x 2       302.0    4      46.3    60.8          1.92       1.35-2.95
 ``drawn_array_p_l1005``  pfet  1/1.005, 4 x 2       428.5    8      68.9    59.7-60.2     1.97-2.72  1.39-4.19
 ``drawn_array_p_min``    pfet  0.42/0.35, 2 x 2     199.9    4      34.2    77.0          6.72       4.46-9.87
 ``drawn_array_p_l355``   pfet  0.425/0.355, 3 x 4   304.3    12     57.9    150.2-153.9   6.85-9.04  4.56-13.11
+``drawn_array_ps_l15``   pfs   0.42/0.15, 2 x 2     203.2    4      34.5    60.0          6.88       5.27-9.29
+``drawn_array_ps_l295``  pfs   6.865/0.295, 3 x 2   599.4    6      104.9   228.9-231.4   3.24-4.29  2.82-5.67
 =======================  ====  ===================  =======  =====  ======  ============  =========  ==========
 
 Rows without "d" have no dummies. Arrays are units x segments. "pfs" is the
-standard-threshold ``pfet_01v8`` of the logic cells. The loss is
+standard-threshold ``pfet_01v8`` of the logic cells. The LVS count of an odd
+row with dummies includes its dummies on D. The loss is
 largest where a short, fully-on gate carries a large current per contact, and
 it is a stress condition. A unit of dac9 carries 9.6 uA (tran at tt, in the
 dac9 datasheet), about 600 times less than ``drawn_row_n_3f``.
 
 The fault ``odd_row_source_end`` of ``signoff/drawn_cells.toml`` puts back
-the fault that the review found: the last strip of an odd row without dummies
-goes to the source bus. DRC and the guard-ring check pass such a row, and LVS
+the fault that the review found: the last active strip of an odd row goes to
+the source bus. DRC and the guard-ring check pass such a row, and LVS
 of ``drawn_row_n_3f`` fails it ("nfet_01v8_lvt: 2 in the layout, 1 in the
 schematic").
 

@@ -64,6 +64,7 @@ class CommonCentroidArray:
         row_pitch = row.w_nm + ROW_GAP
         width = row.width()
         devices = []
+        last_heads = {}
 
         # rows of segments
         for r in range(self.rows):
@@ -72,6 +73,7 @@ class CommonCentroidArray:
             for column in range(self.columns):
                 heads += 2 * ["top" if self.unit_at(r, column) is not None else "bottom"]
             pcs = row.draw(cell, 0, y0, heads)
+            last_heads[r] = pcs[2 * self.columns - 3]
 
             for column in range(self.columns):
                 unit = self.unit_at(r, column)
@@ -121,16 +123,15 @@ class CommonCentroidArray:
                 cell.paint("nsc", cut)
                 cell.paint("mcon", cut)
 
-        # gate straps of the unit rows to the gate line at the left
+        # gate straps of the unit rows to the gate line at the left; a head wider than the
+        # gate puts the last contact past the gate's edge, so the strap ends past the contact
         gate_x = -RING_CLEAR // 2 - STRAP
         for r in range(1, self.rows - 1):
-            y0 = r * row_pitch
-            strap_y = y0 + row.w_nm + HEAD_GAP
-            last = row.gate(0, y0, 2 * self.columns - 3)
-            strap = Rect(gate_x - VIA // 2, strap_y, last.x2, strap_y + CONTACT)
+            last = last_heads[r]
+            strap = Rect(gate_x - VIA // 2, last.y1, last.x2 + LI_END, last.y2)
             cell.paint("li", strap)
-            cell.paint("mcon", Rect(gate_x - CONTACT // 2, strap_y, gate_x + CONTACT // 2, strap_y + CONTACT))
-            via1(cell, gate_x, strap_y + CONTACT // 2)
+            cell.paint("mcon", Rect(gate_x - CONTACT // 2, last.y1, gate_x + CONTACT // 2, last.y2))
+            via1(cell, gate_x, last.y1 + CONTACT // 2)
         gate_low = outer.y1 - 2 * STRAP
         gate_high = (self.rows - 2) * row_pitch + row.w_nm + HEAD_GAP + CONTACT // 2 + VIA
         cell.paint("m2", Rect(gate_x - STRAP // 2, gate_low, gate_x + STRAP // 2, gate_high))

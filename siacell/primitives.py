@@ -231,16 +231,39 @@ def centroids(pattern):
     return {unit: (sx / n, sy / n) for unit, (sx, sy, n) in sorted(sums.items())}
 
 
+def strip_nets(row):
+    """The net of each strip of a row cell from the left, "S" or "D": the active strips
+    alternate from a source, and the dummy strips at each end take the net of the end strip."""
+    total = row.total
+    nets = []
+    for index in range(total + 1):
+        drain = row.dummies < index <= total - row.dummies and (index - row.dummies) % 2
+        nets.append("D" if drain else "S")
+    return nets[:total - row.dummies + 1] + [nets[total - row.dummies]] * row.dummies
+
+
+def row_devices(row):
+    """Drain, gate and source nets of each finger of a row cell; dummy gates are on S."""
+    nets = strip_nets(row)
+    active = range(row.dummies, row.total - row.dummies)
+    devices = []
+    for index in range(row.total):
+        left, right = nets[index], nets[index + 1]
+        if index in active:
+            devices.append({"role": "unit", "drain": "D", "gate": "G", "source": "S"})
+        else:
+            devices.append({"role": "dummy", "drain": left, "gate": "S", "source": right})
+    return devices
+
+
 def row_cell(name, row, ring_width=0.5):
-    """A FET row as a cell of its own: ports D, G, S and B, dummies tied to S, in its guard ring."""
+    """A FET row as a cell of its own: ports D, G, S and B, dummy gates on S, in its guard ring."""
     from .magic import Cell
 
-    # an odd row ends on a drain strip, which a dummy beside it would tie to the source
-    if row.dummies and row.fingers % 2:
-        raise ParameterError(f"fingers = {row.fingers}: a row with dummies needs an even number")
     cell = Cell(name)
     total = row.total
     active = range(row.dummies, total - row.dummies)
+    nets = strip_nets(row)
     heads = ["top" if index in active else "bottom" for index in range(total)]
     pcs = row.draw(cell, 0, 0, heads)
     top = row.w_nm
@@ -250,19 +273,20 @@ def row_cell(name, row, ring_width=0.5):
     for index in range(total + 1):
         xc = row.sd_centre(0, index)
         strip = row.strip_m1(xc, 0)
-        drain = row.dummies < index <= total - row.dummies and (index - row.dummies) % 2
-        if drain:
+        if nets[index] == "D":
             cell.paint("m1", Rect(strip.x1, strip.y1, strip.x2, drain_bus.y2))
         else:
             cell.paint("m1", Rect(strip.x1, source_bus.y1, strip.x2, strip.y2))
 
-    # dummy gates to the source strip beside them
+    # dummy gates in li1 to the source strip beside them; past a drain end the li1 runs
+    # under the drain strip to the last active source
     half = CONTACT // 2
     for index in range(total):
         if index in active:
             continue
         pc = pcs[index]
-        xc = row.sd_centre(0, index)
+        source = index if nets[index] == "S" else active.stop - 1
+        xc = row.sd_centre(0, source)
         cell.paint("li", Rect(xc - half, pc.y1, row.sd_centre(0, index + 1) + half, pc.y2))
         cell.paint("li", Rect(xc - half, pc.y1, xc + half, CONTACT_INSET + 100))
 
@@ -292,9 +316,8 @@ def row_cell(name, row, ring_width=0.5):
         "parameters": {"device": row.device, "w": row.w, "l": row.l, "fingers": row.fingers,
                        "dummies": row.dummies},
         "primitives": [{"name": "row", "kind": "fet_row", "ring": "ring", "bbox": cell.bbox().um()}],
-        "devices": [{"name": f"f{index}", "primitive": "row", "device": row.device,
-                     "role": "unit" if index in active else "dummy", "w": row.w, "l": row.l,
-                     "gates": [row.gate(0, 0, index).um()]} for index in range(total)],
+        "devices": [dict(nets, name=f"f{index}", primitive="row", device=row.device, w=row.w, l=row.l,
+                         gates=[row.gate(0, 0, index).um()]) for index, nets in enumerate(row_devices(row))],
         "rings": [{"name": "ring", "kind": kind, "net": "B", "outer": outer.um(), "inner": inner.um()}],
     }
     return cell, manifest

@@ -1,13 +1,16 @@
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from siacell import dac9, gallery
 from siacell.__main__ import main
-from siacell.array import CommonCentroidArray
+from siacell.array import ROW_GAP, CommonCentroidArray
 from siacell.magic import ParameterError, Rect, nm
-from siacell.primitives import FetRow, GuardRing, centroids, check_pattern, mirror_pattern, row_cell
+from siacell.primitives import (CONTACT_INSET, HEAD_GAP, LI_END, FetRow, GuardRing, centroids, check_pattern,
+                                mirror_pattern, row_cell, strip_nets)
+from siacell.spice import templates
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -117,10 +120,14 @@ def test_drawn_cases_are_the_signoff_cells():
 def test_drawn_cases_cover_the_review():
     cases = gallery.load_cases(CASES / "cells.toml")
     kinds = {(kind, params["device"]) for kind, params in cases.values()}
-    assert {("row", "pfet_01v8_lvt"), ("row", "nfet_01v8_lvt"), ("row", "pfet_01v8"), ("array", "pfet_01v8_lvt")} <= kinds
+    assert {("row", "pfet_01v8_lvt"), ("row", "nfet_01v8_lvt"), ("row", "pfet_01v8"), ("array", "pfet_01v8_lvt"),
+            ("array", "pfet_01v8")} <= kinds
     rows = [params for kind, params in cases.values() if kind == "row"]
     assert any(row["fingers"] % 2 and row["dummies"] == 0 for row in rows)
     assert any(row["fingers"] % 2 == 0 and row["dummies"] > 0 for row in rows)
+    assert any(row["fingers"] % 2 and row["dummies"] > 1 for row in rows)
+    assert any(row["fingers"] == 1 and row["dummies"] > 0 for row in rows)
+    assert any(params["l"] < 0.33 for kind, params in cases.values() if kind == "array")
     assert any(round(params["l"] * 1000) % 10 == 5 for kind, params in cases.values() if kind == "array")
     assert any(round(params["w"] * 1000) % 10 == 5 for kind, params in cases.values() if kind == "array")
     assert any(round(row["l"] * 1000) % 10 == 5 for row in rows)
@@ -197,3 +204,90 @@ def test_short_array_gates_get_wide_strips():
     for l, strip in [(0.35, 480), (0.355, 480), (0.49, 340), (0.5, 340)]:
         generator = CommonCentroidArray(**array(l=l, w=1.0))
         assert generator.row.sd == strip and generator.row.pitch >= 830
+
+
+def strip_buses(cell, row):
+    """"D" or "S" for each strip, by the bus that its met1 reaches."""
+    drain_bus = next(label.rect for label in cell.labels if label.text == "D")
+    source_bus = next(label.rect for label in cell.labels if label.text == "S")
+    buses = []
+    for index in range(row.total + 1):
+        strip = row.strip_m1(row.sd_centre(0, index), 0)
+        reach = [rect for layer, rect in cell.shapes if layer == "m1" and rect.x1 == strip.x1 and rect.x2 == strip.x2]
+        ends = {"D" for rect in reach if rect.y2 == drain_bus.y2} | {"S" for rect in reach if rect.y1 == source_bus.y1}
+        assert len(ends) == 1, index
+        buses.append(ends.pop())
+    return buses
+
+
+def li_strips(cell, row, contact):
+    """Strips whose li1 column the li1 at a poly contact reaches."""
+    li = db.Region([db.Box(rect.x1, rect.y1, rect.x2, rect.y2) for layer, rect in cell.shapes if layer == "li"])
+    reached = li.merged().interacting(db.Region(db.Box(contact.x1, contact.y1, contact.x2, contact.y2)))
+    middle = row.w_nm // 2
+    return [index for index in range(row.total + 1)
+            if not reached.interacting(db.Region(db.Box(row.sd_centre(0, index) - 5, middle - 5,
+                                                        row.sd_centre(0, index) + 5, middle + 5))).is_empty()]
+
+
+@pytest.mark.parametrize("fingers, dummies, nets", [
+    (3, 1, "SSDSDD"), (5, 2, "SSSDSDSDDD"), (1, 1, "SSDD"), (4, 1, "SSDSDSS"), (3, 0, "SDSD")])
+def test_row_dummies_take_the_end_strip(fingers, dummies, nets):
+    row = FetRow("nfet_01v8_lvt", 1.0, 0.15, fingers, dummies=dummies)
+    cell, manifest = row_cell("row", row)
+    assert "".join(strip_nets(row)) == nets
+    assert "".join(strip_buses(cell, row)) == nets
+    for index, device in enumerate(manifest["devices"]):
+        if device["role"] == "unit":
+            assert (device["drain"], device["gate"], device["source"]) == ("D", "G", "S")
+        else:
+            assert device["drain"] == device["source"] == nets[index] == nets[index + 1]
+            assert device["gate"] == "S"
+    assert [device["role"] for device in manifest["devices"]] == ["dummy"] * dummies + ["unit"] * fingers + ["dummy"] * dummies
+
+
+@pytest.mark.parametrize("fingers, dummies", [(3, 1), (5, 2), (1, 1), (4, 2)])
+def test_row_dummy_gates_reach_only_source_strips(fingers, dummies):
+    row = FetRow("pfet_01v8", 0.42, 0.15, fingers, dummies=dummies)
+    cell, manifest = row_cell("row", row)
+    contacts = sorted((rect for layer, rect in cell.shapes if layer == "pc"), key=lambda rect: rect.x1)
+    nets = strip_nets(row)
+    for index, device in enumerate(manifest["devices"]):
+        if device["role"] == "dummy":
+            reached = li_strips(cell, row, contacts[index])
+            assert reached and {nets[strip] for strip in reached} == {"S"}, index
+    # past a drain end the nearest source is the last active strip but one
+    if fingers % 2 and dummies:
+        assert row.total - dummies - 1 in li_strips(cell, row, contacts[-1])
+
+
+@pytest.mark.parametrize("fingers, dummies", [(3, 1), (5, 2), (1, 1), (4, 1), (3, 0)])
+def test_row_schematic_matches_its_manifest(fingers, dummies):
+    # a dummy with drain, gate and source on S drops out of LVS, so the schematic leaves it out
+    params = dict(device="nfet_01v8_lvt", w=1.0, l=0.15, fingers=fingers, dummies=dummies)
+    _, manifest = row_cell("row", FetRow(**params))
+    text = templates.get_template("fet_row.spice.j2").render(params, name="row")
+    drawn = sorted((device["drain"], device["gate"], device["source"]) for device in manifest["devices"]
+                   if {device["drain"], device["gate"], device["source"]} != {"S"})
+    written = sorted(tuple(line.split()[1:4]) for line in text.splitlines() if line.startswith("X"))
+    assert written == drawn
+    assert all(line.split()[4] == "B" for line in text.splitlines() if line.startswith("X"))
+
+
+@pytest.mark.parametrize("l", [0.15, 0.295, 0.325, 0.33, 0.35])
+def test_array_gate_strap_encloses_the_last_contact(l):
+    # li.5: the strap is as tall as the poly contact, so it must pass 0.08 um beyond both ends
+    generator = CommonCentroidArray(name="short", device="pfet_01v8", w=0.42, l=l, units=2, segments=2)
+    cell = generator.draw()
+    row = generator.row
+    li = [rect for layer, rect in cell.shapes if layer == "li"]
+    for r in range(1, generator.rows - 1):
+        y0 = r * (row.w_nm + ROW_GAP)
+        contacts = [rect for layer, rect in cell.shapes if layer == "pc" and rect.y1 == y0 + row.w_nm + HEAD_GAP]
+        last = max(contacts, key=lambda rect: rect.x2)
+        gate = row.gate(0, y0, 2 * generator.columns - 3)
+        assert (last.x2 + LI_END > gate.x2) == (l < 0.33)
+        straps = [rect for rect in li if (rect.y1, rect.y2) == (last.y1, last.y2) and rect.x1 < last.x1 < rect.x2]
+        assert len(straps) == 1
+        assert straps[0].x2 - last.x2 == LI_END
+        assert all(contact.x1 - straps[0].x1 >= LI_END for contact in contacts)

@@ -102,6 +102,31 @@ l = 0.15
 fingers = 4
 dummies = 1
 
+# odd fingers with dummies: the dummies past the drain end sit on the drain
+[[row]]
+name = "drawn_row_n_3f_d1"
+device = "nfet_01v8_lvt"
+w = 1.0
+l = 0.15
+fingers = 3
+dummies = 1
+
+[[row]]
+name = "drawn_row_p_5f_d2"
+device = "pfet_01v8_lvt"
+w = 1.505
+l = 0.5
+fingers = 5
+dummies = 2
+
+[[row]]
+name = "drawn_row_ps_1f_d1"
+device = "pfet_01v8"
+w = 0.42
+l = 0.15
+fingers = 1
+dummies = 1
+
 # arrays with widths and lengths on odd multiples of 5 nm
 [[array]]
 name = "drawn_array_p_w1005"
@@ -135,3 +160,20 @@ w = 0.425
 l = 0.355
 units = 3
 segments = 4
+
+# standard-threshold pfet arrays with gates shorter than the poly head
+[[array]]
+name = "drawn_array_ps_l15"
+device = "pfet_01v8"
+w = 0.42
+l = 0.15
+units = 2
+segments = 2
+
+[[array]]
+name = "drawn_array_ps_l295"
+device = "pfet_01v8"
+w = 6.865
+l = 0.295
+units = 3
+segments = 2

@@ -84,8 +84,8 @@ device = "pfet_01v8_lvt"
 w = 0.855
 l = 0.895
 fingers = 1
-dummies = 1
-refused = "fingers = 1: a row with dummies needs an even number"
+dummies = 1.0
+refused = "dummies = 1.0 is not a whole number"
 
 [[row]]
 device = "nfet_01v8_lvt"
