@@ -264,10 +264,10 @@ The probe command gives:
 figure                        ss_cold  sf_cold  ss_hot
 ============================  =======  =======  ======
 enable errors (of 42)         35       36       0
-latch errors                  6        8        0
+latch errors                  5        9        0
 register errors               30       30       0
 periods with a register move  0        0        31
-enable settle (ns)            9.85     9.80     5.84
+enable settle (ns)            9.79     9.80     5.86
 clock to Q (ns)               none     none     2.45
 ============================  =======  =======  ======
 
@@ -297,7 +297,7 @@ The three flip-flops of the register leave reset at P = 7, and no register
 bit crosses mid-supply after any edge. The register errors are the 30 periods
 in which the model's P differs from 7. The decode is combinational from P and
 C, so the enables follow the code as if P stayed at 7, and they arrive late as
-well. They settle up to 9.85 ns (ss_cold) and 9.80 ns (sf_cold) after the
+well. They settle up to 9.79 ns (ss_cold) and 9.80 ns (sf_cold) after the
 previous edge, and in some periods only after the edge that should take them,
 so the cells take a partly settled word. At ss_cold OUTP still shows codes,
 with a full scale of 176.7 mV, but 35 of the 42 periods select other cells
@@ -305,9 +305,10 @@ than the model, so the rotation and the mismatch shaping are lost. At sf_cold
 the enables of the code-0 periods have not all fallen by the end of the third
 period, which leaves cells on in the zero-scale reference of tran.
 
-The latch errors (6 at ss_cold and 8 at sf_cold) all fall on cells whose
-enable crossed mid-supply at most 1.6 ns before the edge (0.8 ns at
-ss_cold), so they follow from late enables.
+The latch errors (5 at ss_cold and 9 at sf_cold) all fall in periods whose
+last enable crossed mid-supply at most 0.8 ns (ss_cold) and 2.1 ns (sf_cold)
+before the edge, so they follow from late enables and, at sf_cold, from the
+cells' weak pull-ups as well.
 
 The flip-flop bench shows the cause. A single dfstp_1 with an ideal clock and
 D fails in the same way at ss_cold and sf_cold, with Q held high after every
@@ -323,7 +324,7 @@ supply of the kit's Liberty corners for ``sky130_fd_sc_hd`` is 1.28 V
 (``ss_n40C_1v28``), so at 1.08 V the cells run below every supply that the
 library was characterised for.
 
-At ss_hot the enables settle within 5.84 ns and the register switches within
+At ss_hot the enables settle within 5.86 ns and the register switches within
 2.45 ns, the least timing slack of the three corners of the specification.
 
 Leakage bench
