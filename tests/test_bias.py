@@ -86,7 +86,6 @@ def test_segments_follow_the_keys(changes, segments):
     ({"mirror_dummies": 0}, "mirror_dummies = 0: at least 1"),
     ({"mirror_w": 10.01}, "mirror_w / mirror_fingers = 2.5025 um is off the 0.005 um grid"),
     ({"mirror_l": 9.0}, "mirror_l = 9.0 um is over the 8.0 um of nfet_01v8_lvt"),
-    ({"diode_dummies": 1}, "diode_fingers = 1: a row with dummies needs an even number"),
     ({"decap_l": 0.3}, "decap_l = 0.3 um is under the 0.35 um of pfet_01v8_lvt"),
     ({"ring_width": 0.3}, "ring_width = 0.3 um is too narrow"),
 ])
@@ -105,3 +104,14 @@ def test_build_is_clean(tmp_path):
     report = guard_ring.inspect(tmp_path / "dac9_bias.gds", tmp_path / "dac9_bias.manifest.json")
     assert report.faults == []
     assert (report.guarded, report.loops) == (10, 3)
+
+
+def test_odd_diode_row_with_dummies(tmp_path):
+    changes = params(diode_dummies=1)
+    assert bias.build(tmp_path, changes) == 0
+    lines = (tmp_path / "dac9_bias.spice").read_text().splitlines()
+    assert "XPD0 VBP VDDA VBP VDDA sky130_fd_pr__pfet_01v8_lvt w=5.0 l=5.0" in lines
+    assert not any(line.startswith("XPD") for line in bias.schematic(params(diode_fingers=2, diode_dummies=1))
+                   .splitlines())
+    report = guard_ring.inspect(tmp_path / "dac9_bias.gds", tmp_path / "dac9_bias.manifest.json")
+    assert report.faults == []

@@ -8,6 +8,12 @@ XN1 VBP IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w={{ "%g" % finger_w }} l={{ mi
 {%- for finger in range(diode_fingers) %}
 XP{{ finger }} VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={{ diode_w }} l={{ diode_l }}
 {%- endfor %}
+{#- past the drain end of an odd diode row its dummies sit on VBP, gates on VDDA #}
+{%- if diode_fingers is odd %}
+{%- for dummy in range(diode_dummies) %}
+XPD{{ dummy }} VBP VDDA VBP VDDA sky130_fd_pr__pfet_01v8_lvt w={{ diode_w }} l={{ diode_l }}
+{%- endfor %}
+{%- endif %}
 * decoupling, VBP to VDDA
 XC0 VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={{ decap_w }} l={{ decap_l }}
 .ends {{ name }}
