@@ -1,7 +1,6 @@
 """The dac9 bias cell: the nfet mirror pair, the pfet diode that gives VBP, and its decoupling."""
 
 from contextlib import contextmanager
-from pathlib import Path
 
 from . import dac9, magic
 from .magic import NM_GRID, Cell, ParameterError, Rect, nm
@@ -314,7 +313,4 @@ def schematic(params=dac9.BIAS):
 def build(outdir, params=dac9.BIAS):
     """Layout, manifest and schematic in outdir; returns Magic's drc count."""
     cell, manifest = draw(params)
-    outdir = Path(outdir)
-    count = magic.build(cell, manifest, outdir)
-    (outdir / f"{params['name']}.spice").write_text(schematic(params))
-    return count
+    return magic.build(cell, manifest, outdir, schematic(params))

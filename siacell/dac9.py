@@ -25,11 +25,7 @@ def array_schematic(params=ARRAY):
 def build_array(outdir, params=ARRAY):
     array = CommonCentroidArray(**params)
     cell = array.draw()
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
-    count = build(cell, array.manifest, outdir)
-    (outdir / f"{array.name}.spice").write_text(array_schematic(params))
-    return count
+    return build(cell, array.manifest, outdir, array_schematic(params))
 
 
 CELL = {

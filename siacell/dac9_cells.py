@@ -1,9 +1,7 @@
 """Layouts of the unit cell and the clock tree of dac9."""
 
-from pathlib import Path
-
 from . import dac9
-from .logic_cell import BAR, NWELL_PTAP, VIA, VIA_END, LogicCell
+from .logic_cell import BAR, NWELL_PTAP, VIA, VIA_END, LogicCell, label_tracks, logic_manifest
 from .magic import NM_GRID, ParameterError, Rect, build
 from .primitives import CONTACT, HEAD_GAP, LI_END, M1_END, NWELL_TAP, GuardRing, FetRow, via1
 from .spice import templates
@@ -29,43 +27,16 @@ def schematic(template, params):
     return templates.get_template(template).render(params).strip() + "\n"
 
 
-def _write(cell, manifest, outdir, text):
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
-    count = build(cell, manifest, outdir)
-    (outdir / f"{cell.name}.spice").write_text(text)
-    return count
-
-
-def _manifest(name, generator, params, logic, rings):
-    primitives = [{"name": "logic", "kind": "logic", "ring": "logic_ring", "bbox": logic.inner.um()}]
-    entries = [{"name": "logic_ring", "kind": "ptap", "net": "VSS", "outer": logic.ring.um(),
-                "inner": logic.inner.um()}]
-    for primitive, ring, kind, net, outer, inner in rings:
-        primitives.append({"name": primitive, "kind": "fet_row", "ring": ring, "bbox": inner.um()})
-        entries.append({"name": ring, "kind": kind, "net": net, "outer": outer.um(), "inner": inner.um()})
-    return {"cell": name, "grid_um": 0.005, "generator": generator, "parameters": params,
-            "primitives": primitives, "rings": entries}
-
-
-def _label_tracks(cell, logic, ports):
-    for net in ports:
-        if net not in logic.tracks:
-            raise ParameterError(f"{cell.name}: the logic routes no track for port {net}")
-        level, x1, x2 = logic.tracks[net][0]
-        cell.port(net, "m2", Rect(x1, level - VIA // 2, x2, level + VIA // 2))
-
-
 def clock_cell(params=dac9.CLOCK, order=dac9.CLOCK_ORDER):
     name = params["name"]
     text = schematic("dac9_clock.spice.j2", params)
     logic = LogicCell(name, text, order)
     drawn = logic.draw()
     cell = drawn.cell
-    _label_tracks(cell, drawn, ["CLK", "CLK0", "CLK1"])
+    label_tracks(cell, drawn, ["CLK", "CLK0", "CLK1"])
     cell.port("VDDD", "m1", drawn.supply)
     cell.port("VSS", "m1", drawn.ground)
-    manifest = _manifest(name, "siacell.dac9_cells.clock_cell", params, drawn, [])
+    manifest = logic_manifest(name, "siacell.dac9_cells.clock_cell", params, drawn)
     return cell, manifest, text
 
 
@@ -131,12 +102,12 @@ def unit_cell(params=dac9.CELL, order=dac9.CELL_ORDER):
     cell.port("D", "m2", Rect(drain.x1, drain.y1, drain.x2, drain.y1 + VIA))
     cell.port("OUTP", "m3", rails["OUTP"])
     cell.port("OUTN", "m3", rails["OUTN"])
-    _label_tracks(cell, drawn, ["EN", "CLK", "RST_N"])
+    label_tracks(cell, drawn, ["EN", "CLK", "RST_N"])
     cell.port("VDDA", "m1", Rect(outer.x1, outer.y1, outer.x2, inner.y1))
     cell.port("VDDD", "m1", drawn.supply)
     cell.port("VSS", "m1", drawn.ground)
-    manifest = _manifest(name, "siacell.dac9_cells.unit_cell", params, drawn,
-                         [("switches", "switch_ring", "ntap", "VDDA", outer, inner)])
+    manifest = logic_manifest(name, "siacell.dac9_cells.unit_cell", params, drawn,
+                              rings=[("switches", "switch_ring", "ntap", "VDDA", outer, inner)])
     return cell, manifest, text
 
 
@@ -161,9 +132,9 @@ def _level_over(pieces, x):
 
 def build_clock(outdir, params=dac9.CLOCK):
     cell, manifest, text = clock_cell(params)
-    return _write(cell, manifest, outdir, text)
+    return build(cell, manifest, outdir, text)
 
 
 def build_unit(outdir, params=dac9.CELL):
     cell, manifest, text = unit_cell(params)
-    return _write(cell, manifest, outdir, text)
+    return build(cell, manifest, outdir, text)

@@ -4,8 +4,8 @@ import tomllib
 from pathlib import Path
 
 from . import dac9
-from .logic_cell import VIA, LogicCell
-from .magic import ParameterError, Rect, build
+from .logic_cell import LogicCell, label_tracks, logic_manifest
+from .magic import ParameterError, build
 from .primitives import FetRow, row_cell
 from .spice import templates
 
@@ -86,13 +86,9 @@ def build_row(name, outdir, params=None):
     params = ROWS[name] if params is None else params
     row = FetRow(**params)
     cell, manifest = row_cell(name, row)
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
-    count = build(cell, manifest, outdir)
     schematic = templates.get_template("fet_row.spice.j2").render(
         dict(params, name=name, dummies=row.dummies))
-    (outdir / f"{name}.spice").write_text(schematic)
-    return count
+    return build(cell, manifest, outdir, schematic)
 
 
 def logic_case(name, params):
@@ -101,31 +97,20 @@ def logic_case(name, params):
                                                   for pair in params["order"]])
     drawn = logic.draw()
     cell = drawn.cell
+    rails = {logic.supply: drawn.supply, logic.ground: drawn.ground}
     for net in logic.ports:
-        if net == logic.supply:
-            cell.port(net, "m1", drawn.supply)
-        elif net == logic.ground:
-            cell.port(net, "m1", drawn.ground)
-        elif net in drawn.tracks:
-            level, x1, x2 = drawn.tracks[net][0]
-            cell.port(net, "m2", Rect(x1, level - VIA // 2, x2, level + VIA // 2))
+        if net in rails:
+            cell.port(net, "m1", rails[net])
         else:
-            raise ParameterError(f"{name}: the logic routes no track for port {net}")
-    manifest = {"cell": name, "grid_um": 0.005, "generator": "siacell.gallery.build_logic",
-                "parameters": {"order": params["order"]},
-                "primitives": [{"name": "logic", "kind": "logic", "ring": "logic_ring", "bbox": drawn.inner.um()}],
-                "rings": [{"name": "logic_ring", "kind": "ptap", "net": logic.ground, "outer": drawn.ring.um(),
-                           "inner": drawn.inner.um()}]}
+            label_tracks(cell, drawn, [net])
+    manifest = logic_manifest(name, "siacell.gallery.build_logic", {"order": params["order"]}, drawn,
+                              ground=logic.ground)
     return cell, manifest
 
 
 def build_logic(name, outdir, params):
     cell, manifest = logic_case(name, params)
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
-    count = build(cell, manifest, outdir)
-    (outdir / f"{name}.spice").write_text(params["schematic"].strip() + "\n")
-    return count
+    return build(cell, manifest, outdir, params["schematic"].strip() + "\n")
 
 
 def build_case(cases, name, outdir):

@@ -151,6 +151,27 @@ def place(order):
     return rows
 
 
+def label_tracks(cell, drawn, ports):
+    """Port labels on met2 over the first track piece of each net."""
+    for net in ports:
+        if net not in drawn.tracks:
+            raise ParameterError(f"{cell.name}: the logic routes no track for port {net}")
+        level, x1, x2 = drawn.tracks[net][0]
+        cell.port(net, "m2", Rect(x1, level - VIA // 2, x2, level + VIA // 2))
+
+
+def logic_manifest(name, generator, params, drawn, ground="VSS", rings=()):
+    """The manifest of a drawn logic cell in its ptap ring, with the fet rows and rings beside it."""
+    primitives = [{"name": "logic", "kind": "logic", "ring": "logic_ring", "bbox": drawn.inner.um()}]
+    entries = [{"name": "logic_ring", "kind": "ptap", "net": ground, "outer": drawn.ring.um(),
+                "inner": drawn.inner.um()}]
+    for primitive, ring, kind, net, outer, inner in rings:
+        primitives.append({"name": primitive, "kind": "fet_row", "ring": ring, "bbox": inner.um()})
+        entries.append({"name": ring, "kind": kind, "net": net, "outer": outer.um(), "inner": inner.um()})
+    return {"cell": name, "grid_um": 0.005, "generator": generator, "parameters": params,
+            "primitives": primitives, "rings": entries}
+
+
 def _listed(words):
     return f"{', '.join(words[:-1])} and {words[-1]}"
 

@@ -129,8 +129,8 @@ def magicrc():
     return kit_file("libs.tech", "magic", "sky130A.magicrc")
 
 
-def build(cell, manifest, outdir):
-    """Write the Tcl, run Magic in batch, then write the manifest."""
+def build(cell, manifest, outdir, schematic=None):
+    """Write the Tcl, run Magic in batch, then write the manifest and the schematic, if given."""
     if shutil.which("magic") is None:
         raise FileNotFoundError("magic is not on PATH")
     outdir = Path(outdir)
@@ -154,4 +154,6 @@ def build(cell, manifest, outdir):
         raise RuntimeError(f"magic printed no drc count for {cell.name}")
     manifest = dict(manifest, magic_drc_count=count)
     (outdir / f"{cell.name}.manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    if schematic is not None:
+        (outdir / f"{cell.name}.spice").write_text(schematic)
     return count
