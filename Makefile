@@ -28,7 +28,7 @@ INSTALLED := build/.installed
 
 BENCH_DECKS := $(addprefix build/dac9/,margins.sp probe.sp flip_flop.sp timing.sp leakage.sp) build/dac9_cell/cell.sp build/dac9_cell/reset.sp
 
-all: $(foreach cell,$(CELLS) $(DRAWN) $(LOGIC),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice $(BENCH_DECKS) build/drawn/drive.sp
+all: $(foreach cell,$(CELLS) $(DRAWN) $(LOGIC),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice build/dac9_logic/dac9_logic.gds $(BENCH_DECKS) build/drawn/drive.sp
 
 # the packages that pyproject.toml names; siacell itself runs from this folder, so a
 # copy of the project never repoints an installed siacell at itself
@@ -64,6 +64,12 @@ build/dac9_logic/dac9_pointer.v: rtl/dac9_pointer.v flow/synth.tcl | $(INSTALLED
 
 build/dac9_logic/dac9_logic.spice: build/dac9_logic/dac9_pointer.v siacell/netlist.py siacell/spice.py | $(INSTALLED)
 	$(PYTHON) -m siacell.netlist $< $@
+
+build/dac9_logic/dac9_logic.gds build/dac9_logic/dac9_logic.manifest.json &: build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice flow/pointer.tcl flow/pointer_gds.py | $(INSTALLED)
+	mkdir -p build/dac9_logic/flow
+	openroad -exit -no_init -threads 2 -log build/dac9_logic/flow/pointer.log flow/pointer.tcl > /dev/null
+	$(PYTHON) flow/pointer_gds.py build/dac9_logic/flow/dac9_pointer.def build/dac9_logic/dac9_logic.spice \
+		build/dac9_logic/dac9_logic.gds build/dac9_logic/dac9_logic.manifest.json
 
 logic: build/dac9_logic/dac9_pointer.v
 
