@@ -67,6 +67,69 @@ are not used. The netlist has 52 cells of 420.4 um2, among them three
 are the decode and the 3-bit adder. The plan budgeted about 30 gates, and the
 supply current of the larger netlist is measured on the schematic of dac9.
 
+Macro
+-----
+
+The synthesised netlist is placed and routed by OpenROAD into the macro
+``dac9_logic``, a flat block that lies above the row of eight unit cells.
+``make build/dac9_logic/dac9_logic.gds`` runs ``flow/pointer.tcl`` (``openroad
+-exit -no_init -threads 2``) and then ``flow/pointer_gds.py``, which streams the
+routed DEF with the kit's ``sky130_fd_sc_hd`` layouts into the GDS, renames the
+top cell and the port labels to those of the schematic, draws every pin shape
+on its metal and writes ``build/dac9_logic/dac9_logic.manifest.json``. The
+flow's DEF, database, netlist and log are kept in ``build/dac9_logic/flow``.
+Two runs of the rule gave byte-identical DEF and GDS. The routing figures below are those of
+``build/dac9_logic/flow/pointer.log``.
+
+==========================  ==================================================
+die                         69.92 x 16.32 um (1141.1 um2), origin at the
+                            lower-left corner
+core                        four rows of 140 ``unithd`` sites, 64.40 x 10.88 um
+                            from (2.76, 2.72)
+cells                       52 logic cells of 420.4 um2, 60.0% of the core;
+                            12 ``tapvpwrvgnd_1`` and 55 fill cells
+routing                     met1 696 um, met2 388 um, met3 69 um, 398 vias,
+                            no violation
+rails                       met1, 0.48 um, along the rows
+straps                      met2, 0.48 um, from the south to the north edge:
+                            VDDD at x = 8.74 and 43.70 um, VSS at x = 26.22
+                            and 61.18 um
+==========================  ==================================================
+
+Every port is a met2 pin of 0.28 x 1.0 um on the die edge, labelled with the
+schematic's name. The eight enables lie on the south edge, one in the middle
+of each eighth of the width, so that they face the unit cells below. The
+straps lie midway between enables and reach the south edge, where the top
+level joins them. The north pins below were placed by the pin placer, apart
+from CLK, which is fixed on the met2 track nearest the middle.
+
+=======  ======  =============  ===========
+pin      edge    x centre (um)  layer
+=======  ======  =============  ===========
+EN0-7    south   4.37 + 8.74 k  met2
+C0       north   25.07          met2
+C1       north   28.75          met2
+CLK      north   34.73          met2
+RST_N    north   59.11          met2
+C3       north   60.03          met2
+C2       north   62.79          met2
+=======  ======  =============  ===========
+
+The netlist must stay that of the schematic, so the flow has no buffering,
+resizing, repair or clock-tree step. The three flip-flops take CLK directly
+from its pin. Decap cells are not used, because they contain transistors that
+the schematic lacks, and the fill cells (``fill_1`` to ``fill_8``) contain
+none. The supply nets are named VDDD and VSS, with VPWR and VPB joined to VDDD
+and VGND and VNB to VSS. Nothing of the macro is on met4 or met5, which the
+top level routes over it. The build fails on a routing violation, on a label
+that names no port of the schematic, on a port without a label, on a shape
+above met3 and on a manifest whose pins leave the edges that the top level
+expects.
+
+``signoff run signoff/dac9.toml --only drc,lvs,pex`` passes for
+``dac9_logic``: no violation in the KLayout deck or in Magic's full rules,
+482 devices and 16 ports match, and 352.5 fF of wiring.
+
 Tests
 -----
 
@@ -92,3 +155,10 @@ A missing netlist, a wrong kit name and a failing or empty simulation each
 fail the test rather than skip it. The synthesis test requires exactly three
 flip-flops and only ``sky130_fd_sc_hd`` cells. The shaping of the rotation is
 proved in the loop described in the mismatch shaping document.
+
+``tests/test_pointer_macro.py`` runs the post step of the macro on a small
+GDS drawn in the test, with a missing label, a garbled label, a label off its
+pin, a pin with two names and shapes above met3, and checks the manifest's
+pin sides and supply straps one step past each limit. It also reads the built
+manifest, with the enables in ascending order on the south edge and every pin
+on the die edge.
