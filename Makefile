@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SOURCES := $(wildcard siacell/*.py siacell/templates/*.j2 benches/*.py benches/*.j2)
 GENERATORS := $(addprefix siacell/,__main__.py tech.py magic.py spice.py primitives.py array.py dac9.py gallery.py \
-	logic_cell.py dac9_cells.py bias.py) \
+	logic_cell.py dac9_cells.py bias.py top.py) \
 	$(wildcard siacell/templates/*.spice.j2)
 ARRAYS := dac9_array array_p_small
 BLOCK_CELLS := dac9_bias dac9_cell dac9_clock
@@ -28,7 +28,7 @@ INSTALLED := build/.installed
 
 BENCH_DECKS := $(addprefix build/dac9/,margins.sp probe.sp flip_flop.sp timing.sp leakage.sp) build/dac9_cell/cell.sp build/dac9_cell/reset.sp
 
-all: $(foreach cell,$(CELLS) $(DRAWN) $(LOGIC),build/$(cell)/$(cell).gds) build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice build/dac9_logic/dac9_logic.gds $(BENCH_DECKS) build/drawn/drive.sp
+all: $(foreach cell,$(CELLS) $(DRAWN) $(LOGIC),build/$(cell)/$(cell).gds) build/dac9/dac9.gds build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice build/dac9_logic/dac9_logic.gds $(BENCH_DECKS) build/drawn/drive.sp
 
 # the packages that pyproject.toml names; siacell itself runs from this folder, so a
 # copy of the project never repoints an installed siacell at itself
@@ -72,6 +72,11 @@ build/dac9_logic/dac9_logic.gds build/dac9_logic/dac9_logic.manifest.json &: bui
 		build/dac9_logic/dac9_logic.gds build/dac9_logic/dac9_logic.manifest.json
 
 logic: build/dac9_logic/dac9_pointer.v
+
+# the top level places the subcells' views as built
+build/dac9/dac9.gds: $(GENERATORS) $(foreach cell,dac9_array $(BLOCK_CELLS),build/$(cell)/$(cell).gds) \
+		build/dac9_logic/dac9_logic.gds | $(INSTALLED)
+	$(PYTHON) -m siacell dac9
 
 build/dac9/dac9.spice: $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -c "from siacell import dac9; dac9.build_schematic('build/dac9')"

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import bias, dac9, dac9_cells, gallery
+from . import bias, dac9, dac9_cells, gallery, top
 from .magic import ParameterError
 
 
@@ -14,7 +14,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     builders = {"dac9_array": dac9.build_array, dac9.BIAS["name"]: bias.build,
                 dac9.CELL["name"]: dac9_cells.build_unit,
-                dac9.CLOCK["name"]: dac9_cells.build_clock}
+                dac9.CLOCK["name"]: dac9_cells.build_clock,
+                dac9.TOP["name"]: lambda outdir: top.build_top(outdir, args.out)}
     cells = [*builders, *gallery.ROWS, *gallery.ARRAYS]
     try:
         cases = gallery.load_cases(args.cases) if args.cases else {}

@@ -70,10 +70,28 @@ class Label:
 
 
 @dataclass
+class Instance:
+    cell: str
+    x: int
+    y: int
+    mirror: bool = False    # about the cell's own y axis
+
+
+@dataclass
 class Cell:
     name: str
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    paths: list = field(default_factory=list)       # folders of .mag subcells
+    gds_cells: list = field(default_factory=list)   # gds files of subcells, kept as read
+
+    def place(self, cell, x, y, mirror=False):
+        """An instance of cell with its origin at (x, y)."""
+        for value in (x, y):
+            if value % NM_GRID:
+                raise ParameterError(f"{cell} placed at {value} nm, off the {GRID} um grid")
+        self.instances.append(Instance(cell, x, y, mirror))
 
     def paint(self, layer, rect):
         if rect.width <= 0 or rect.height <= 0:
@@ -94,13 +112,20 @@ class Cell:
 
     def tcl(self):
         # shapes are painted in order: later layers take the area of earlier ones
-        lines = [
-            "drc off",
-            "snap internal",
+        lines = ["drc off", "snap internal"]
+        lines += [f"addpath {path}" for path in self.paths]
+        if self.gds_cells:
+            lines.append("gds readonly true")
+            lines += [f"gds read {path}" for path in self.gds_cells]
+        lines += [
             f"load {self.name} -silent",
             "select top cell",
             "erase *",
         ]
+        for instance in self.instances:
+            lines.append(f"box values {um(instance.x)} {um(instance.y)} {um(instance.x)} {um(instance.y)}")
+            flip = " h" if instance.mirror else ""
+            lines.append(f"getcell {instance.cell}{flip} child 0 0")
         for layer, rect in self.shapes:
             lines.append(f"box values {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}")
             lines.append(f"paint {layer}")
