@@ -125,6 +125,15 @@ def deck(periods=None, delay=CODE_DELAY, title=TITLE, bench="tran", code_time=ns
     return "\n".join(lines) + "\n"
 
 
+def flat_name(name):
+    """The column of an inner net on a flat extracted netlist: v(xdut.xcell0.gp) is
+    v(xdut.xcell0_gp), the levels below the device under test joined by underscores."""
+    if not (name.startswith("v(") and name.endswith(")")):
+        return name
+    first, *rest = name[2:-1].split(".", 1)
+    return f"v({first}.{rest[0].replace('.', '_')})" if rest else name
+
+
 class Waveform:
     COLUMNS = ["time", "v(outp)", "v(outn)", "i(vdda)", "i(vddd)", "v(vddd)"] + [
         f"v(xdut.xcell{unit}.gp)" for unit in range(UNITS)]
@@ -141,7 +150,8 @@ class Waveform:
         if not lines:
             raise WaveformError(f"{path} is empty")
         header = [name.lower() for name in lines[0].split()]
-        missing = [name for name in columns if name not in header]
+        found = {name: name if name in header else flat_name(name) for name in columns}
+        missing = [name for name in columns if found[name] not in header]
         if missing:
             raise WaveformError(f"{path} lacks the columns {', '.join(missing)}")
         try:
@@ -152,7 +162,7 @@ class Waveform:
             raise WaveformError(f"{path}: ragged or short table")
         if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, header.index("time")]) <= 0):
             raise WaveformError(f"{path}: non-finite values or time not increasing")
-        self.columns = {name: data[:, header.index(name)] for name in columns}
+        self.columns = {name: data[:, header.index(found[name])] for name in columns}
         self.time = self.columns["time"] * 1e9
 
     def at(self, name, time):

@@ -58,39 +58,185 @@ OUTP     output     C x I_unit
 OUTN     output     (8 - C) x I_unit
 =======  =========  ==========================================================
 
+Layout
+------
+
+.. image:: dac9_layout.png
+   :alt: dac9 layout
+
+The picture is rendered from the GDS that ``make`` builds, with the kit's
+KLayout layer colours::
+
+   python3 -m siacell.render build/dac9/dac9.gds doc/dac9_layout.png --width 1000
+
+``python3 -m siacell dac9`` (``siacell/top.py``) writes the Magic Tcl of the
+top level, which places the subcells as built and routes them. From the
+bottom up:
+
+=====================  ====================================================================
+part                   place and wiring
+=====================  ====================================================================
+``dac9_bias``          bottom left, mirrored so that VBP faces the array; VBP on met2 to the
+                       array's gate line, VDDA on met1 to the array's ring, its p+ ring the
+                       VSS port, IREF a met2 port on the left edge
+``dac9_array``         bottom right, 2 um from the bias; its ring is the VDDA port's ring
+drain channel          eight met3 tracks, one a unit, from each cell's D down to the nearer
+                       of its unit's two drain lines, which run up on met2 past the array's
+                       drain bars
+unit-cell row          ``dac9_cell`` 0 to 3, ``dac9_clock``, then ``dac9_cell`` 4 to 7
+                       mirrored, in ring order, 0.27 um apart with p+ tap, li1 and met1
+                       across the gaps; OUTP and OUTN run the whole row on met3 to the
+                       right edge, VDDA on met1 along the switch rings and down to the
+                       array's ring at both ends, VDDD on met2 over the rails, RST_N on
+                       met2 along the cells' reset bars, VSS up the left edge on met3
+enable channel         ten met2 tracks (CLK0, CLK1, EN0 to EN7) between the row and the
+                       macro, met3 from the macro's pins and the tree's outputs to the
+                       tracks and down into each cell's EN and CLK bar
+``dac9_logic``         above the channel, centred on the row and moved by whole sites
+                       until every met3 line clears its neighbours; its supply straps
+                       come down to the row on met3
+inputs                 C0 to C3, CLK and RST_N on met2 straight up from the macro's north
+                       pins to the top edge; CLK and RST_N cross the macro on met4 to the
+                       tree's input and to the row's reset line
+=====================  ====================================================================
+
+The block is 155.61 x 104.89 um (16,323 um2, ``dac9.area_um2`` of ``signoff
+run signoff/dac9.toml``), against the specification's 20,000 um2. Every port
+is labelled on metal in the top cell. DRC (the kit's KLayout deck and Magic's
+full rules) and LVS (764 devices and 12 ports, no subcell left as a black
+box) are clean in the same run.
+
 Specification
 -------------
 
-The figures are from ``signoff run signoff/dac9.toml`` (the ``tran`` bench on
-the schematic at the three sign-off corners, the ``mismatch`` bench on the
-extracted array), as it leaves them in ``build/signoff/dac9/spec/values.csv``.
-The tran bench loads each output with 2.5 kohm parallel 100 fF and changes C at
-the CLK edge, the hold limit of the block.
+The figures are from ``signoff run signoff/dac9.toml``: the ``tran`` bench on
+the extracted block (Magic's extraction with wiring capacitance, the
+configuration's default for ``dac9``) at the three sign-off corners and the
+``mismatch`` bench on the extracted array, as the run leaves them in
+``build/signoff/dac9/spec/values.csv``. The schematic's figures are those of
+``signoff sim signoff/dac9.toml tran --schematic``. The tran bench loads each
+output with 2.5 kohm parallel 100 fF and changes C at the CLK edge, the hold
+limit of the block.
 
-===============  ===================  ==========  ==========  ==========  ===========
+===============  ===================  ==========  ==========  ==========  ==================
 row              limit                tt          ss_hot      ff_cold     view
-===============  ===================  ==========  ==========  ==========  ===========
+===============  ===================  ==========  ==========  ==========  ==================
+unit_current     8.5 to 11.5 uA       9.928       (9.871)     10.064      extracted block
+settling         4.0 ns at most       3.286       (4.771)     2.366       extracted block
+update_rate      0.5 LSB at most      0.0034      (1.006)     0.0032      extracted block
+supply_current   120 uA at most       143.80      (136.30)    150.14      extracted block
+selection        0 periods            0           15          0           extracted block
+unit_mismatch    1.0 % at most        0.642                               extracted array,
+                                                                          worst of 30
+area             20,000 um2 at most   16,323                              layout
 unit_current     8.5 to 11.5 uA       9.610       9.699       9.607       schematic
 settling         4.0 ns at most       1.489       2.028       1.183       schematic
 update_rate      0.5 LSB at most      0.0013      0.0024      0.0011      schematic
 supply_current   120 uA at most       101.46      100.31      103.85      schematic
-unit_mismatch    1.0 % at most        0.642                               extracted array, worst of 30
-area             20,000 um2 at most                                       not drawn
-===============  ===================  ==========  ==========  ==========  ===========
+===============  ===================  ==========  ==========  ==========  ==================
+
+At ss_hot the post script fails the run on its 15 selection errors, so signoff
+has no figure there; the figures in brackets are read from the same waveform
+(``build/signoff/dac9/spec/tran/ss_hot/tran.txt``) with the post script's
+``measure``, and those that the wrong periods touch (the lowest unit current,
+the update error) mean nothing. The full-scale steps lie before the first wrong
+period, so the 4.771 ns settling at ss_hot is a real miss. On the extracted
+block the row meets unit_current, update_rate and selection at tt and ff_cold
+and area; it misses supply_current at every corner and settling and selection
+at ss_hot (see Extracted block).
 
 unit_current is the lowest of the eight units. On the schematic the units
-differ only through the output voltage, by 0.4 nA. The settling figure is the
+differ only through the output voltage, by 0.4 nA; on the extracted block by
+3 nA at tt. The settling figure is the
 worse of the 0-to-8 and 8-to-0 steps (at tt 1.489 ns rising and 1.341 ns
 falling).
 
 The configuration adds rows of its own. ``selection_errors`` is binding: in
 every period of the tran sequence the eight switch states must agree with the
-pointer model, so a stopped or skipping pointer fails by name. They agree at
-every corner (0 of 42 periods), and the tran post script also fails the run on
-a difference. ``vdda_current`` and ``vddd_current`` are stretch rows with the
+pointer model, so a stopped or skipping pointer fails by name. On the
+schematic they agree at every corner (0 of 42 periods); on the extracted block
+they agree at tt and ff_cold and differ in 15 periods at ss_hot. The tran post
+script also fails the run on a difference. ``vdda_current`` and ``vddd_current`` are stretch rows with the
 two parts of ``supply_current`` (see Supply current), and ``unit_ua_0`` to
 ``unit_ua_7`` are stretch rows that list the eight unit currents of every
 Monte Carlo sample for the extracted shaping proof.
+
+Extracted block
+---------------
+
+Signoff extracts the flattened block with Magic (``parasitics = "c"``, wiring
+capacitance without resistance: the cells keep their own RC extraction in the
+cell bench, and an RC extraction of the whole block gave 55,583 resistors,
+43,489 of them on VDDA in the array, and its tran run at tt was stopped
+unfinished after 12 minutes, where the capacitance-only netlist ran the three
+corners side by side in 6.5 minutes). The pex check gives 1,642 fF of wiring.
+The table groups the extracted capacitance of each net, ground and coupling
+together, from ``build/signoff/dac9/netlists/dac9.spice``.
+
+=======================  =========  ==================================================
+nets                     C (fF)     note
+=======================  =========  ==================================================
+D0 to D7                 215.2      18.1 (D4) to 37.3 (D0); 15.4 to 29.6 of each is the
+                                    array's own drain lines and bars
+inside the pointer       282.0      wires and the cells' inner nodes of ``dac9_logic``
+inside the unit cells    185.8      eight cells, 23 fF each
+EN0 to EN7               71.6       7.2 to 10.6 fF each, macro pin to the cell
+RST_N                    69.4       the row's reset line, static in operation
+CLK0, CLK1               60.2       30.8 and 29.4 fF, from the tree to four cells each
+C0 to C3                 57.0       driven from outside
+OUTP, OUTN               26.2, 25.3 the met3 rails across the row
+VBP                      219.1      the array's gate line, static
+=======================  =========  ==================================================
+
+**Supply.** VDDA draws 80.95, 80.59 and 82.02 uA at tt, ss_hot and ff_cold
+(78.2 uA on the schematic): the extracted array's units carry 9.93 uA at tt
+against 9.61 uA. VDDD draws 62.85, 55.71 and 68.12 uA, against 22.68 to 25.05
+uA on the schematic. In reset, with the clock running and no cell switching,
+VDDD draws 21.27, 19.27 and 23.36 uA (5 to 15 ns of the same runs): at ff_cold
+the clock wires alone take 60.2 fF x 1.32 V x 100 MHz = 7.9 uA, and the rest is
+the tree, the cells' clock nodes and the pointer's registers. Switching at
+code 4 adds 45 uA at ff_cold: eight cells at 23 fC a switching event (cell
+bench) give 18.4 uA, the enables 71.6 fF x 1.32 V x 50 MHz = 4.7 uA, and the
+pointer's decode the rest. The supply row is out of reach for the block as
+drawn; ``siacell:study:supply_budget`` holds the plan of the cuts.
+
+**Timing at ss_hot.** The pointer's registers take CLK at the pin and the
+cells take their enables at CLK0 and CLK1, 1.0 ns later at ss_hot through the
+tree. A probe deck (the tran deck with the enables and the register nets
+written, 90 ns and 445 ns at ss_hot, run by ngspice on the extracted netlist)
+gave 2.2 ns from CLK to a falling register output and 4.4 ns to a rising one,
+against 2.45 ns on the schematic, and up to 6.5 ns more through the decode to
+an enable. At code 4 the enable of cell 1 crossed mid-supply 0.94 ns after the
+edge, 0.1 ns before CLK0, and cell 1 kept its old state in every other period.
+Four attempts:
+
+==========================================  ==========================  ==========================
+attempt                                     periods wrong at ss_hot     cost
+==========================================  ==========================  ==========================
+pointer macro of four rows, 69.92 x 16.32   22 of 42                    339 fF inside the pointer
+um (the first layout)
+seven rows, 44.16 x 24.48 um (as built)     15 of 42                    282 fF inside the pointer
+``dfstp_2`` registers                       0.2 ns less from clock to   more register area
+                                            Q (90 ns probe)
+a delay target for ABC (``abc -D``, 2500    the same netlist
+to 500 ps)
+logic cells of drive 2 only (``-dont_use    1 of 42 (a different,       VDDD 7.5 uA more at tt,
+*_0 -dont_use *_1``), 49 cells, 548 um2     code-change period)         8.3 uA more at ff_cold
+==========================================  ==========================  ==========================
+
+The first and last rows are ``signoff sim signoff/dac9.toml tran --corner
+tt,ss_hot,ff_cold -j 3`` on scratch copies of the project; the others used
+the probe deck. The built design keeps the drive-1 logic, because the supply
+row is 30 uA over already; the pointer is to be redrawn for the supply and
+the slow corners together (``signoff/pending``, the rows
+``dac9:spec:selection_errors`` and ``siacell:study:slow_cold_pointer``).
+
+**Settling.** At tt the full-scale step crosses mid-supply at GP 1.25 ns after
+the CLK edge (tree and cell) and OUTP rises from 10 to 90% in 1.54 ns, where
+the output RC alone (2.5 kohm and 126 fF) gives 0.70 ns: the unit drain has to
+move by the difference of the two switches' source voltages, which costs 10 uA
+for D0's 37 fF about 0.7 ns. At ss_hot the step settles in 4.77 ns, over the
+row. The drain lines of the array are the larger part of that capacitance.
 
 Code timing
 -----------

@@ -56,6 +56,17 @@ n    code  cells on        P after
 4    5     3 4 5 6 7       7
 ===  ====  ==============  =========
 
+The ``tran`` bench of ``signoff/dac9.toml`` takes this sequence in periods 17
+to 21, after a reset and 14 other codes, and compares the eight switch states
+of every period with this model. ``signoff run signoff/dac9.toml`` runs it on
+the extracted block (the layout of dac9 as Magic extracts it, with the placed
+and routed pointer macro), which is the extracted-block part of the proof: at
+tt and ff_cold all 42 periods agree, the five of this table among them. At
+ss_hot 15 periods differ, the fifth of this table among them (cell 7 on),
+because the pointer's enables settle after the cells' clock there (dac9
+datasheet, section "Extracted block"). The co-simulation of the pointer with
+the cells is not built yet.
+
 Synthesis
 ---------
 
@@ -82,18 +93,18 @@ Two runs of the rule gave byte-identical DEF and GDS. The routing figures below 
 ``build/dac9_logic/flow/pointer.log``.
 
 ==========================  ==================================================
-die                         69.92 x 16.32 um (1141.1 um2), origin at the
+die                         44.16 x 24.48 um (1081.0 um2), origin at the
                             lower-left corner
-core                        four rows of 140 ``unithd`` sites, 64.40 x 10.88 um
-                            from (2.76, 2.72)
-cells                       52 logic cells of 420.4 um2, 60.0% of the core;
-                            12 ``tapvpwrvgnd_1`` and 55 fill cells
-routing                     met1 696 um, met2 388 um, met3 69 um, 398 vias,
+core                        seven rows of 84 ``unithd`` sites, 38.64 x 19.04
+                            um from (2.76, 2.72)
+cells                       52 logic cells of 420.4 um2, 57.1% of the core;
+                            9 ``tapvpwrvgnd_1`` and 77 fill cells
+routing                     met1 485 um, met2 377 um, met3 9 um, 376 vias,
                             no violation
 rails                       met1, 0.48 um, along the rows
 straps                      met2, 0.48 um, from the south to the north edge:
-                            VDDD at x = 8.74 and 43.70 um, VSS at x = 26.22
-                            and 61.18 um
+                            VDDD at x = 5.52 and 27.60 um, VSS at x = 16.56
+                            and 38.64 um
 ==========================  ==================================================
 
 Every port is a met2 pin of 0.28 x 1.0 um on the die edge, labelled with the
@@ -106,14 +117,22 @@ from CLK, which is fixed on the met2 track nearest the middle.
 =======  ======  =============  ===========
 pin      edge    x centre (um)  layer
 =======  ======  =============  ===========
-EN0-7    south   4.37 + 8.74 k  met2
-C0       north   25.07          met2
-C1       north   28.75          met2
-CLK      north   34.73          met2
-RST_N    north   59.11          met2
-C3       north   60.03          met2
-C2       north   62.79          met2
+EN0-7    south   2.99 + 5.52 k  met2
+CLK      north   21.85          met2
+C0       north   30.59          met2
+RST_N    north   35.19          met2
+C2       north   36.11          met2
+C3       north   37.03          met2
+C1       north   37.95          met2
 =======  ======  =============  ===========
+
+The first macro was a strip of four rows, 69.92 x 16.32 um, as wide as
+possible under the cells. On the extracted block it held 339 fF of wiring
+(1,153 um of routing), and at ss_hot the pointer fell behind: 22 of 42 periods
+of the tran bench selected other cells (``signoff sim signoff/dac9.toml tran
+--corner tt,ss_hot,ff_cold -j 3`` on that layout). The die of seven rows has
+872 um of routing and 282 fF of wiring, and 15 periods fail at ss_hot (the
+same command). The cause is in the datasheet, section "Extracted block".
 
 The netlist must stay that of the schematic, so the flow has no buffering,
 resizing, repair or clock-tree step. The three flip-flops take CLK directly
@@ -126,9 +145,9 @@ that names no port of the schematic, on a port without a label, on a shape
 above met3 and on a manifest whose pins leave the edges that the top level
 expects.
 
-``signoff run signoff/dac9.toml --only drc,lvs,pex`` passes for
-``dac9_logic``: no violation in the KLayout deck or in Magic's full rules,
-482 devices and 16 ports match, and 352.5 fF of wiring.
+``signoff run signoff/dac9.toml --only drc,lvs`` passes for ``dac9_logic``:
+no violation in the KLayout deck or in Magic's full rules, and 482 devices and
+16 ports match.
 
 Tests
 -----

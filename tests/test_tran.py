@@ -192,6 +192,30 @@ def test_bad_table(tmp_path, clean, kind):
         Waveform(path)
 
 
+def test_flat_names_of_an_extracted_netlist(tmp_path, clean):
+    lines = clean.read_text().splitlines()
+    lines[0] = lines[0].replace("v(xdut.xcell3.gp)", "v(xdut.xcell3_gp)")
+    path = tmp_path / "tran.txt"
+    path.write_text("\n".join(lines) + "\n")
+    assert tran.measure(Waveform(path)) == tran.measure(Waveform(clean))
+
+
+def test_flat_name_of_another_net_is_missing(tmp_path, clean):
+    lines = clean.read_text().splitlines()
+    lines[0] = lines[0].replace("v(xdut.xcell3.gp)", "v(xdut.xcell3_gn)")
+    path = tmp_path / "tran.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="xcell3.gp"):
+        Waveform(path)
+
+
+def test_flat_name():
+    assert tran.flat_name("v(xdut.xcell0.gp)") == "v(xdut.xcell0_gp)"
+    assert tran.flat_name("v(xdut.x1.x2.n)") == "v(xdut.x1_x2_n)"
+    assert tran.flat_name("v(xdut.gp)") == "v(xdut.gp)"
+    assert tran.flat_name("i(vddd)") == "i(vddd)"
+
+
 def test_command_line_without_table(tmp_path):
     command = [sys.executable, "-m", "benches.tran"]
     result = subprocess.run(command, cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},

@@ -30,20 +30,21 @@ The limits (`signoff/*.limits.toml`) are copies of locked files and are never ed
 | KLayout | 0.30 | 0.30.8 (program), 0.30.12 (Python module, from PyPI) |
 | Yosys | | 0.69 |
 | Icarus Verilog | | 13.0 |
+| OpenROAD | | 26Q2, with the sky130hd platform of the flow in `$FLOW_HOME` (its track file only) |
 | cocotb | | 2.1.0 (from PyPI) |
 | Jinja2 | | 3.1.6 |
 | process kit | sky130A | sky130A under `$PDK_ROOT` |
 
-Magic, netgen, KLayout, ngspice, Yosys, Icarus Verilog and `signoff` come with the machine; `.ci/run` checks for them and installs the rest.
+Magic, netgen, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD and `signoff` come with the machine; `.ci/run` checks for them and installs the rest.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `siacell/` | technology constants, kit paths and the ngspice call (`spice.py`), Magic Tcl writer, primitives, array generator, logic-cell generator, the dac9 cells and bias, behavioural loop, own checks |
+| `siacell/` | technology constants, kit paths and the ngspice call (`spice.py`), Magic Tcl writer, primitives, array generator, logic-cell generator, the dac9 cells and bias, the dac9 top level (`top.py`), behavioural loop, own checks, a PNG of a layout (`render.py`) |
 | `siacell/templates/` | Jinja2 SPICE templates of the cells |
 | `rtl/` | Verilog of the dac9 pointer |
-| `flow/` | Yosys script of the pointer |
+| `flow/` | Yosys script of the pointer, the OpenROAD script that places and routes it into the macro `dac9_logic`, and the KLayout step that streams the macro's GDS with the kit's cells |
 | `benches/` | bench decks and their post scripts, one module a bench (`python3 -m benches.NAME`) |
 | `signoff/` | sign-off and study configurations, copies of the locked limits, `pending` |
 | `tests/` | pytest tests, `tests/cases/` (inputs written here), `tests/faults/` (deliberate test bugs) |
