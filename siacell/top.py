@@ -26,6 +26,7 @@ M2_LINE = 320
 M3_LINE = 330
 M4_LINE = 400
 M3_CLEAR = 300          # met3.2
+M3_PITCH = 750          # centre to centre of two met3 lines, met3.2 with margin
 M2_CLEAR = 140          # met2.2
 STUB = 800              # macro pin to its via, outside the die
 TOP_MARGIN = 2800       # macro's north edge to the block's
@@ -411,11 +412,11 @@ class Top:
 
     def _free_x(self, x):
         """The x nearest x, within the row, where a met3 line from the row to the channel top is clear."""
-        clear = M3_CLEAR + 60 + M3_LINE
         taken = [line.x for line in self.lines if line.layer == "m3"]
         for step in range(0, 40000, NM_GRID * 10):
             for candidate in (x + step, x - step):
-                if self.row_x1 + 2000 < candidate < self.row_x2 - 2000 and all(abs(candidate - t) >= clear + 60 for t in taken):
+                if self.row_x1 + 2000 < candidate < self.row_x2 - 2000 and all(abs(candidate - t) >= M3_PITCH
+                                                                                for t in taken):
                     return candidate
         raise ParameterError("no free place for the RST_N line into the row")
 
@@ -474,12 +475,13 @@ def place(macro, tries=SHIFT_TRIES):
     clears every vertical line."""
     parts = subcells()
     for step in range(tries):
-        for shift in ((step + 1) // 2 * (1 if step % 2 else -1) * SITE,):
-            top = Top(macro, macro_shift=shift)
-            try:
-                return top, top.draw(parts)
-            except ClearanceError as error:
-                last = error
+        # 0, +1, -1, +2, -2 ... sites
+        shift = (step + 1) // 2 * (1 if step % 2 else -1) * SITE
+        top = Top(macro, macro_shift=shift)
+        try:
+            return top, top.draw(parts)
+        except ClearanceError as error:
+            last = error
     raise ParameterError(f"no macro place within {tries} shifts clears the wires: {last}")
 
 
