@@ -68,7 +68,7 @@ build/dac9_logic/dac9_logic.spice: build/dac9_logic/dac9_pointer.v siacell/netli
 build/dac9_logic/dac9_logic.gds build/dac9_logic/dac9_logic.manifest.json &: build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice flow/pointer.tcl flow/pointer_gds.py | $(INSTALLED)
 	mkdir -p build/dac9_logic/flow
 	openroad -exit -no_init -threads 2 -log build/dac9_logic/flow/pointer.log flow/pointer.tcl > /dev/null
-	$(PYTHON) flow/pointer_gds.py build/dac9_logic/flow/dac9_pointer.def build/dac9_logic/dac9_logic.spice \
+	PYTHONPATH=$(CURDIR) $(PYTHON) flow/pointer_gds.py build/dac9_logic/flow/dac9_pointer.def build/dac9_logic/dac9_logic.spice \
 		build/dac9_logic/dac9_logic.gds build/dac9_logic/dac9_logic.manifest.json
 
 logic: build/dac9_logic/dac9_pointer.v

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from siacell import netlist
+
 TOP = "dac9_logic"
 BOUNDARY = (235, 4)
 LABEL = 5
@@ -31,11 +33,11 @@ class PointerGdsError(Exception):
 
 
 def port_name(label):
-    """A DEF port label as siacell.netlist names the schematic's ports (c[0] is C0)."""
+    """A DEF port label by the schematic's name of that port bit (c[0] is C0)."""
     match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)(?:\[(\d+)\])?", label)
     if not match:
         return None
-    return match.group(1).upper() + (match.group(2) or "")
+    return netlist.port_name(match.group(1), None if match.group(2) is None else int(match.group(2)))
 
 
 def schematic_ports(path, cell=TOP):

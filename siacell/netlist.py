@@ -273,6 +273,11 @@ def node_name(name, index):
     return base if index is None else f"{base}_{index}"
 
 
+def port_name(port, index=None):
+    """The schematic's name of a Verilog port bit: c[0] is C0, clk is CLK."""
+    return port.upper() if index is None else f"{port.upper()}{index}"
+
+
 def port_bits(module):
     bits = []
     for port in module.ports:
@@ -280,10 +285,10 @@ def port_bits(module):
             raise NetlistError(f"port {port} has no direction")
         span = module.ranges[port]
         if span is None:
-            bits.append(((port, None), port.upper()))
+            bits.append(((port, None), port_name(port)))
         else:
             for index in range(min(span), max(span) + 1):
-                bits.append(((port, index), f"{port.upper()}{index}"))
+                bits.append(((port, index), port_name(port, index)))
     return bits
 
 

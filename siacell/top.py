@@ -15,7 +15,7 @@ from .array import CommonCentroidArray
 from .bias import draw as draw_bias
 from .dac9_cells import M3, VIA2, via2
 from .magic import NM_GRID, Cell, ParameterError, Rect, build
-from .primitives import via1
+from .primitives import STRAP, via1
 
 SLOT_GAP = 270          # ring to ring between row slots, difftap.3; nwells stay 1.53 um apart
 SIDE_GAP = 2000         # bias ring to array ring, nwell.2a with margin
@@ -84,7 +84,7 @@ def _ring(manifest, name):
 
 
 class Placed:
-    """A subcell's ports and ring, moved to where the top level places it."""
+    """A subcell's points and ports, moved to where the top level places it."""
 
     def __init__(self, cell, x, y, mirror=False):
         self.cell, self.x, self.y, self.mirror = cell, x, y, mirror
@@ -226,7 +226,7 @@ class Top:
         y = self.row_y
         # tap, li1 and met1 across the gaps between rings, for one VSS and one p+ implant
         for (_, right, top_a), (next_left, _, top_b) in zip(self.slot_edges, self.slot_edges[1:]):
-            bridge = Rect(right, y - 1340, next_left, y + min(top_a, top_b))
+            bridge = Rect(right, y + cell_ring.y1, next_left, y + min(top_a, top_b))
             self.cell.paint("psd", bridge)
             self.cell.paint("li", bridge)
             self.cell.paint("m1", bridge)
@@ -237,16 +237,17 @@ class Top:
         for column in range(1, gen.columns - 1):
             for unit in gen.column_lines(column):
                 lines.setdefault(unit, []).append(gen.line_x(column, unit))
-        bar_top = {unit: self.array.port(f"D{unit}").y2 + 400 for unit in lines}
+        # a unit's drain bar lies on its port label, a strap wide
+        bar_low = {unit: self.array.port(f"D{unit}").y2 for unit in lines}
         first = self.row_y + unit_port_low(self.cells[0].cell) - ROW_DRAIN_CLEAR
         for k in range(self.units):
             drain = self.cells[k].port("D")
-            xd = (drain.x1 + drain.x2) // 2 // NM_GRID * NM_GRID
+            xd = _centre(drain)[0]
             xa = min((self.array.point(x, 0)[0] for x in lines[k]), key=lambda x: abs(x - xd))
             yt = first - k * D_PITCH
             self.line(f"D{k}", "m2", xd, yt - VIA2 // 2, drain.y2, M2_LINE)
             via2(self.cell, xd, yt)
-            self.line(f"D{k}", "m2", xa, bar_top[k] - 400, yt + VIA2 // 2, 400)
+            self.line(f"D{k}", "m2", xa, bar_low[k], yt + VIA2 // 2, STRAP)
             via2(self.cell, xa, yt)
             self.cell.paint("m3", Rect(min(xa, xd) - M3 // 2, yt - M3 // 2, max(xa, xd) + M3 // 2, yt + M3 // 2))
 
@@ -269,8 +270,8 @@ class Top:
         vbp = self.array.port("VBP")
         gate_x = (vbp.x1 + vbp.x2) // 2
         source = self.bias.port("VBP")
-        ys = (source.y1 + source.y2) // 2 // NM_GRID * NM_GRID
-        cell.paint("m2", Rect(min(source.x1, source.x2), ys - 200, gate_x + 200, ys + 200))
+        ys = _centre(source)[1]
+        cell.paint("m2", Rect(source.x1, ys - STRAP // 2, gate_x + STRAP // 2, ys + STRAP // 2))
         # VDDD on met2 over the cells' rails, one via each rail end
         rail = self.cells[0].port("VDDD")
         self.vddd_y = (rail.y1 + rail.y2) // 2
@@ -288,7 +289,7 @@ class Top:
         rst = self.cells[0].port("RST_N")
         self.rst_y = (rst.y1 + rst.y2) // 2
         last = self.cells[self.units - 1].port("RST_N")
-        cell.paint("m2", Rect(rst.x1, rst.y1, max(last.x1, last.x2), rst.y2))
+        cell.paint("m2", Rect(rst.x1, rst.y1, last.x2, rst.y2))
         # OUTP and OUTN across the slots and out to the right
         self.block_x2 = max(self.row_x2, self.array_box.x2) + 1000
         for net in ("OUTP", "OUTN"):
@@ -297,7 +298,7 @@ class Top:
         # VSS of the bias up the left edge to the row's first ring
         outer, inner = _ring(self.parts["bias_manifest"], "pair_ring")
         vss = self.bias.rect(Rect(inner.x2, outer.y1, outer.x2, outer.y2))
-        xv = (vss.x1 + vss.x2) // 2 // NM_GRID * NM_GRID
+        xv = _centre(vss)[0]
         yv = vss.y1 + 3000
         via1(cell, xv, yv, m1_along="y")
         via2(cell, xv, yv)
@@ -324,15 +325,11 @@ class Top:
         self.stub_y = self.macro_y - STUB
         spans = {net: [] for net in tracks}
 
-        def macro_pin(name, edge):
-            rect = _edge_pin(self.macro_pins, name, edge, self.macro_h)
-            return Rect(rect.x1 + self.macro_x, rect.y1 + self.macro_y, rect.x2 + self.macro_x, rect.y2 + self.macro_y)
-
         # enables: macro pin, stub, met3 down to its track, met3 down into the cell
         for k in range(self.units):
             net = f"EN{k}"
-            pin = macro_pin(net, "south")
-            xp = (pin.x1 + pin.x2) // 2 // NM_GRID * NM_GRID
+            pin = self._on_macro(_edge_pin(self.macro_pins, net, "south", self.macro_h))
+            xp = _centre(pin)[0]
             cell.paint("m2", Rect(pin.x1, self.stub_y - VIA2 // 2, pin.x2, pin.y1 + 100))
             via2(cell, xp, self.stub_y)
             yt = self.track_y[net]
@@ -365,8 +362,8 @@ class Top:
             for layer, rect in self.macro_pins[name]:
                 if layer != "met2" or rect.y1 != 0:
                     continue
-                pin = Rect(rect.x1 + self.macro_x, rect.y1 + self.macro_y, rect.x2 + self.macro_x, rect.y2 + self.macro_y)
-                xp = (pin.x1 + pin.x2) // 2 // NM_GRID * NM_GRID
+                pin = self._on_macro(rect)
+                xp = _centre(pin)[0]
                 cell.paint("m2", Rect(pin.x1, self.stub_y - VIA2 // 2, pin.x2, pin.y1 + 100))
                 via2(cell, xp, self.stub_y)
                 if name == "VDDD":
@@ -374,8 +371,7 @@ class Top:
                     via2(cell, xp, yl)
                 else:
                     yl = y + self.ring_top - 250
-                    if not any(p.port("VSS").x1 <= xp <= p.port("VSS").x2 or p.port("VSS").x2 <= xp <= p.port("VSS").x1
-                               for p in self.cells.values()):
+                    if not any(p.port("VSS").x1 <= xp <= p.port("VSS").x2 for p in self.cells.values()):
                         raise ClearanceError(f"macro VSS strap at x = {xp / 1000} um is over no unit cell")
                     via2(cell, xp, yl)
                     via1(cell, xp, yl, m1_along="x")
@@ -386,8 +382,7 @@ class Top:
         cell = self.cell
         ytop = self.macro_y + self.macro_h
         for name in ("C0", "C1", "C2", "C3", "CLK", "RST_N"):
-            pin = _edge_pin(self.macro_pins, name, "north", self.macro_h)
-            pin = Rect(pin.x1 + self.macro_x, pin.y1 + self.macro_y, pin.x2 + self.macro_x, pin.y2 + self.macro_y)
+            pin = self._on_macro(_edge_pin(self.macro_pins, name, "north", self.macro_h))
             stub = Rect(pin.x1, pin.y2 - 100, pin.x2, self.top_y)
             cell.paint("m2", stub)
             setattr(self, f"pin_{name}", stub)
@@ -397,7 +392,7 @@ class Top:
         for name, target, y_jog in (("CLK", clock_in, ytop + 1000),
                                     ("RST_N", None, ytop + 2000)):
             stub = getattr(self, f"pin_{name}")
-            xs = (stub.x1 + stub.x2) // 2 // NM_GRID * NM_GRID
+            xs = _centre(stub)[0]
             via2(cell, xs, y_jog)
             via3(cell, xs, y_jog)
             if target is None:
@@ -409,6 +404,9 @@ class Top:
             via3(cell, xt, turn)
             via2(cell, xt, yt)
             self.line(name, "m3", xt, yt - M3 // 2, turn + 350, M3_LINE)
+
+    def _on_macro(self, rect):
+        return Rect(rect.x1 + self.macro_x, rect.y1 + self.macro_y, rect.x2 + self.macro_x, rect.y2 + self.macro_y)
 
     def _free_x(self, x):
         """The x nearest x, within the row, where a met3 line from the row to the channel top is clear."""
@@ -432,8 +430,8 @@ class Top:
             stub = getattr(self, f"pin_{name}")
             cell.port(name, "m2", Rect(stub.x1, self.top_y - 300, stub.x2, self.top_y))
         iref = self.bias.port("IREF")
-        xi, yi = min(iref.x1, iref.x2), (iref.y1 + iref.y2) // 2 // NM_GRID * NM_GRID
-        cell.port("IREF", "m2", Rect(xi, yi - 100, xi + 200, yi + 100))
+        yi = _centre(iref)[1]
+        cell.port("IREF", "m2", Rect(iref.x1, yi - 100, iref.x1 + 200, yi + 100))
         for net in ("OUTP", "OUTN"):
             rail = self.cells[0].port(net)
             cell.port(net, "m3", Rect(self.block_x2 - 500, rail.y1, self.block_x2, rail.y2))
