@@ -47,8 +47,8 @@ CELL = {
 # the latch so that each column's gate is one clock phase
 CELL_ORDER = [
     ("IMP", "IMN"), ("GMPB", "GMNB"), ("GMPA", "GMNA"), ("TMFP", "TMN"), ("TMP", "TMFN"), ("ICP", "ICN"),
-    ("DPPB", "DPNB"), ("DPPA", "DPNA"), ("DPPD", "DPND"),
-    ("DNPA", "DNNA"), ("DNPB", "DNNB"), ("DNPC", "DNNC"), ("DNPD", "DNND"), ("IRP", "IRN"),
+    ("DPPB", "DPNB"), (None, "DPNA"), ("DPPD", "DPND"),
+    (None, "DNNA"), ("DNPB", "DNNB"), ("DNPC", "DNNC"), ("DNPD", "DNND"), ("IRP", "IRN"),
 ]
 
 BIAS = {

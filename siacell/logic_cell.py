@@ -11,7 +11,8 @@ from .primitives import VIA_M1_END as VIA_END
 from .tech import DEVICES
 
 HALF_PITCH = 400        # strip to gate centres, so that two 260 nm bars keep met1 spacing
-BAR = 260               # met1 bar, as wide as magic's via1 area
+BAR = 260               # met1 pad, as wide as magic's via1 area
+WIRE = 140              # met1 and met2 between pads, m1.1 and m2.1, for less coupling to the next column
 TRACK_PITCH = 480       # met2 tracks; opposing bar ends at one column stay 140 nm apart
 M1_SPACE = 140          # m1.2
 M2_SPACE = 140          # m2.2
@@ -152,11 +153,13 @@ def place(order):
 
 
 def label_tracks(cell, drawn, ports):
-    """Port labels on met2 over the first track piece of each net."""
+    """Port labels on met2 over the first track piece of each net, drawn full width there."""
     for net in ports:
         if net not in drawn.tracks:
             raise ParameterError(f"{cell.name}: the logic routes no track for port {net}")
         level, x1, x2 = drawn.tracks[net][0]
+        # full width under the label, where the level above drops a via anywhere along it
+        cell.paint("m2", Rect(x1, level - VIA // 2, x2, level + VIA // 2))
         cell.port(net, "m2", Rect(x1, level - VIA // 2, x2, level + VIA // 2))
 
 
@@ -601,16 +604,37 @@ class LogicCell:
         paint("m1", supply)
         for pin in self.pins():
             if pin.net in (self.supply, self.ground):
-                paint("m1", self.rail_bar(pin))
+                bar = self.rail_bar(pin)
+                xc = (bar.x1 + bar.x2) // 2
+                paint("m1", Rect(xc - WIRE // 2, bar.y1, xc + WIRE // 2, bar.y2))
 
         # tracks and their bars
+        # a bar is thin between its pads, and full width where two pads come closer than m1.2
+        wide = {}
+        for pin in self.pins():
+            wide.setdefault(pin.column, []).append((pin.anchor.y1, pin.anchor.y2))
+        for _, (_, _, _, vias) in routed.items():
+            for column, level in vias:
+                wide.setdefault(column, []).append((level - VIA // 2 - VIA_END, level + VIA // 2 + VIA_END))
         for net, (_, pieces, bars, vias) in routed.items():
             for level, x1, x2 in pieces:
-                paint("m2", Rect(x1, level - VIA // 2, x2, level + VIA // 2))
-            for _, bar in bars:
-                paint("m1", bar)
+                paint("m2", Rect(x1, level - WIRE // 2, x2, level + WIRE // 2))
+                pads = sorted(self.x(column) for column, at in vias if at == level and x1 <= self.x(column) <= x2)
+                for left_pad, right_pad in zip(pads, pads[1:]):
+                    low, high = left_pad + VIA // 2 + VIA_END, right_pad - VIA // 2 - VIA_END
+                    if 0 < high - low < M2_SPACE:
+                        paint("m2", Rect(low, level - VIA // 2, high, level + VIA // 2))
+            for column, bar in bars:
+                xc = (bar.x1 + bar.x2) // 2
+                paint("m1", Rect(xc - WIRE // 2, bar.y1, xc + WIRE // 2, bar.y2))
+                spans = sorted((y1, y2) for y1, y2 in wide.get(column, []) if y1 < bar.y2 and y2 > bar.y1)
+                for (_, low), (high, _) in zip(spans, spans[1:]):
+                    if 0 < high - low < M1_SPACE:
+                        paint("m1", Rect(xc - BAR // 2, low, xc + BAR // 2, high))
             for column, level in vias:
                 xc = self.x(column)
+                paint("m1", Rect(xc - BAR // 2, level - VIA // 2 - VIA_END, xc + BAR // 2, level + VIA // 2 + VIA_END))
+                paint("m2", Rect(xc - VIA // 2 - VIA_END, level - VIA // 2, xc + VIA // 2 + VIA_END, level + VIA // 2))
                 paint("via1", Rect(xc - VIA // 2, level - VIA // 2, xc + VIA // 2, level + VIA // 2))
 
         # well over the p row and the supply tap

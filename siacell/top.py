@@ -21,7 +21,7 @@ SLOT_GAP = 270          # ring to ring between row slots, difftap.3; nwells stay
 SIDE_GAP = 2000         # bias ring to array ring, nwell.2a with margin
 ROW_LEFT = 2000         # block edge to the row, room for the VSS line beside it
 D_PITCH = 700           # met3 tracks of the drains
-TRACK_PITCH = 600       # met2 tracks above the row
+TRACK_PITCH = 1000      # met2 tracks above the row, spread for less coupling between enables
 M2_LINE = 320
 M3_LINE = 330
 M4_LINE = 400
@@ -285,11 +285,16 @@ class Top:
         xc, yc = self.clock.point(local.x2 - 350, _centre(local)[1])
         via1(cell, xc, yc, m1_along="x")
         cell.paint("m2", Rect(xc - 140, yc, xc + 140, self.vddd_strap.y1 + 10))
-        # RST_N on met2 along the cells' bars
-        rst = self.cells[0].port("RST_N")
-        self.rst_y = (rst.y1 + rst.y2) // 2
-        last = self.cells[self.units - 1].port("RST_N")
-        cell.paint("m2", Rect(rst.x1, rst.y1, last.x2, rst.y2))
+        # RST_N on met2 along the cells' bars, a line each side of the clock cell, whose VDDD
+        # goes up to the strap through the row's RST_N level
+        half = self.units // 2
+        self.rst_halves = []
+        for first, last in ((0, half - 1), (half, self.units - 1)):
+            ends = [self.cells[k].port("RST_N") for k in (first, last)]
+            line = Rect(min(r.x1 for r in ends), ends[0].y1, max(r.x2 for r in ends), ends[0].y2)
+            cell.paint("m2", line)
+            self.rst_halves.append(line)
+        self.rst_y = (line.y1 + line.y2) // 2
         # OUTP and OUTN across the slots and out to the right
         self.block_x2 = max(self.row_x2, self.array_box.x2) + 1000
         for net in ("OUTP", "OUTN"):
@@ -396,7 +401,8 @@ class Top:
             via2(cell, xs, y_jog)
             via3(cell, xs, y_jog)
             if target is None:
-                target = (self._free_x(xs), self.rst_y)
+                near = min(self.rst_halves, key=lambda line: abs((line.x1 + line.x2) // 2 - xs))
+                target = (self._free_x(xs, near), self.rst_y)
             xt, yt = target
             self.line(name, "m4", xs, turn - M4_LINE // 2, y_jog, M4_LINE)
             cell.paint("m4", Rect(min(xs, xt) - M4_LINE // 2, turn - M4_LINE // 2, max(xs, xt) + M4_LINE // 2,
@@ -404,17 +410,26 @@ class Top:
             via3(cell, xt, turn)
             via2(cell, xt, yt)
             self.line(name, "m3", xt, yt - M3 // 2, turn + 350, M3_LINE)
+        # the two RST_N lines joined on met4 over the clock cell
+        left, right = self.rst_halves
+        ends = [self._free_x(left.x2, left), self._free_x(right.x1, right)]
+        for x in ends:
+            via2(cell, x, self.rst_y)
+            via3(cell, x, self.rst_y)
+            self.line("RST_N", "m3", x, self.rst_y - M3 // 2, self.rst_y + M3 // 2, M3_LINE)
+        cell.paint("m4", Rect(ends[0] - M4_LINE // 2, self.rst_y - M4_LINE // 2, ends[1] + M4_LINE // 2,
+                              self.rst_y + M4_LINE // 2))
 
     def _on_macro(self, rect):
         return Rect(rect.x1 + self.macro_x, rect.y1 + self.macro_y, rect.x2 + self.macro_x, rect.y2 + self.macro_y)
 
-    def _free_x(self, x):
-        """The x nearest x, within the row, where a met3 line from the row to the channel top is clear."""
+    def _free_x(self, x, within):
+        """The x nearest x, over the met2 line within, where a met3 line from the row to the channel top is clear."""
         taken = [line.x for line in self.lines if line.layer == "m3"]
         for step in range(0, 40000, NM_GRID * 10):
             for candidate in (x + step, x - step):
-                if self.row_x1 + 2000 < candidate < self.row_x2 - 2000 and all(abs(candidate - t) >= M3_PITCH
-                                                                                for t in taken):
+                if within.x1 + 2000 < candidate < within.x2 - 2000 and all(abs(candidate - t) >= M3_PITCH
+                                                                            for t in taken):
                     return candidate
         raise ParameterError("no free place for the RST_N line into the row")
 

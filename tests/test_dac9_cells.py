@@ -51,7 +51,7 @@ def test_unit_schematic_is_the_template(unit):
 def test_unit_logic_pfets_are_standard_threshold(unit):
     cell, _, text = unit
     assert {"pfet", "pfetlvt", "nfetlvt"} <= {layer for layer, _ in cell.shapes}
-    assert text.count("sky130_fd_pr__pfet_01v8 ") == 14
+    assert text.count("sky130_fd_pr__pfet_01v8 ") == 12
     assert text.count("sky130_fd_pr__pfet_01v8_lvt ") == 2
 
 
@@ -59,7 +59,7 @@ def test_unit_with_lvt_logic():
     params = dict(dac9.CELL, p_device="pfet_01v8_lvt", p_l=0.35, clock_p_l=0.35)
     cell, _, text = dac9_cells.unit_cell(params)
     assert "pfet" not in {layer for layer, _ in cell.shapes}
-    assert text.count("sky130_fd_pr__pfet_01v8_lvt ") == 16
+    assert text.count("sky130_fd_pr__pfet_01v8_lvt ") == 14
 
 
 def test_unit_switch_too_narrow_for_two_rails():

@@ -171,7 +171,7 @@ def test_every_pin_on_its_track_and_bars_apart(name):
 @pytest.mark.parametrize("name, cost, layout, levels", [
     ("pair", 7770, (0, 0, 0), [-480, 0, 480, 960, 1440]),
     ("gates", 28000, (1, 0, 0), [-480, 0, 480, 960, 1440]),
-    ("dac9_cell", 115500, (3, 0, 0), [-480, 0, 480, 960, 1440, 1920, 2400]),
+    ("dac9_cell", 105390, (0, 2, 0), [-480, 0, 480, 960, 1440, 1920, 2400]),
     ("dac9_clock", 12890, (0, 0, 0), [-480, 0, 480, 960, 1440]),
     ("crossed_nand2", 17260, (0, 0, 0), [-480, 0, 480, 960, 1440]),
     ("crossed_aoi21", 26740, (2, 0, 0), [-480, 0, 480, 960, 1440, 1920]),
@@ -196,7 +196,7 @@ def test_uncrossed_cells_take_no_jog():
 
 
 def test_no_routing_in_too_few_levels():
-    with pytest.raises(ParameterError, match=r"no routing with 0 track levels \(no tracks for every net\)$"):
+    with pytest.raises(ParameterError, match=r"no routing with 0 track levels \(no tracks for every net within 3000 steps\)$"):
         dac9_cell().draw(max_levels=0)
 
 

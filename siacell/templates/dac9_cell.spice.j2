@@ -35,18 +35,17 @@ XSN OUTN GN D VDDA sky130_fd_pr__pfet_01v8_lvt w={{ switch_w }} l={{ switch_l }}
 {{- inv("IM", "B", "BF") }}
 {{- tg("TMF", "BF", "A", "CLK", "CLKB") }}
 
-* driver, a set-reset latch that CLK sets from the master, make-before-break so the unit drain never collapses
+* driver, a set-reset latch that CLK sets from the master, make-before-break so the unit drain never collapses;
+* no clocked pull-up: the gate that is to fall at the next edge floats high from the master's change to that edge
 {{- nmos("DPNA", "GP", "CLK", "DP_a") }}
 {{- nmos("DPNB", "DP_a", "BF", "VSS") }}
 {{- nmos("DPND", "GP", "GN", "VSS") }}
-{{- pmos("DPPA", "DP_m", "CLK", "VDDD", driver_p_w) }}
 {{- pmos("DPPB", "DP_m", "BF", "VDDD", driver_p_w) }}
 {{- pmos("DPPD", "GP", "GN", "DP_m", driver_p_w) }}
 {{- nmos("DNNA", "GN", "CLK", "DN_a") }}
 {{- nmos("DNNB", "DN_a", "B", "VSS") }}
 {{- nmos("DNNC", "GN", "GP", "VSS") }}
 {{- nmos("DNND", "GN", "RST", "VSS") }}
-{{- pmos("DNPA", "DN_m", "CLK", "VDDD", driver_p_w) }}
 {{- pmos("DNPB", "DN_m", "B", "VDDD", driver_p_w) }}
 {{- pmos("DNPC", "DN_r", "GP", "DN_m", driver_p_w) }}
 {{- pmos("DNPD", "GN", "RST", "DN_r", driver_p_w) }}
