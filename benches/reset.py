@@ -13,7 +13,8 @@ OFFSETS = (0.5, 2.5, 4.5)   # ns after a rising edge, the release of each case
 CASE_PERIODS = 4            # one on, two in reset, one after the release
 ASSERT_PHASE = 0.75         # of a period after a rising edge: CLK is low and the master follows EN
 SETTLE = tran.PERIOD / 4    # ns for the gates to reach their state after a change
-COLUMNS = cell.COLUMNS
+COLUMNS = ["time", "v(clk)", "v(vddd)", "v(xdut.gp)", "v(xdut.gn)", "v(d)",
+           "i(vddd)", "i(vdda)", "i(voutp)", "i(voutn)"]
 
 
 class ResetError(ValueError):

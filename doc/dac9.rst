@@ -173,20 +173,21 @@ corners side by side in 6.5 minutes). The pex check gives 1,642 fF of wiring.
 The table groups the extracted capacitance of each net, ground and coupling
 together, from ``build/signoff/dac9/netlists/dac9.spice``.
 
-=======================  =========  ==================================================
-nets                     C (fF)     note
-=======================  =========  ==================================================
-D0 to D7                 215.2      18.1 (D4) to 37.3 (D0); 15.4 to 29.6 of each is the
-                                    array's own drain lines and bars
-inside the pointer       282.0      wires and the cells' inner nodes of ``dac9_logic``
-inside the unit cells    185.8      eight cells, 23 fF each
-EN0 to EN7               71.6       7.2 to 10.6 fF each, macro pin to the cell
-RST_N                    69.4       the row's reset line, static in operation
-CLK0, CLK1               60.2       30.8 and 29.4 fF, from the tree to four cells each
-C0 to C3                 57.0       driven from outside
-OUTP, OUTN               26.2, 25.3 the met3 rails across the row
-VBP                      219.1      the array's gate line, static
-=======================  =========  ==================================================
+=======================  ==========  ==================================================
+nets                     C (fF)      note
+=======================  ==========  ==================================================
+D0 to D7                 215.2       18.1 (D4) to 37.3 (D0); 15.4 to 29.6 of each is the
+                                     array's own drain lines and bars
+inside the pointer       282.0       wires and the cells' inner nodes of ``dac9_logic``
+inside the unit cells    185.8       eight cells, 23 fF each
+EN0 to EN7               71.6        7.2 to 10.6 fF each, macro pin to the cell
+RST_N                    69.4        the row's reset line, static in operation
+CLK0, CLK1               60.2        30.8 and 29.4 fF, from the tree to four cells each,
+                                     with the cells' own CLK wiring (4 x 4.99 fF)
+C0 to C3                 57.0        driven from outside
+OUTP, OUTN               26.2, 25.3  the met3 rails across the row
+VBP                      219.1       the array's gate line, static
+=======================  ==========  ==================================================
 
 **Supply.** VDDA draws 80.95, 80.59 and 82.02 uA at tt, ss_hot and ff_cold
 (78.2 uA on the schematic): the extracted array's units carry 9.93 uA at tt
@@ -195,8 +196,9 @@ uA on the schematic. In reset, with the clock running and no cell switching,
 VDDD draws 21.27, 19.27 and 23.36 uA (5 to 15 ns of the same runs): at ff_cold
 the clock wires alone take 60.2 fF x 1.32 V x 100 MHz = 7.9 uA, and the rest is
 the tree, the cells' clock nodes and the pointer's registers. Switching at
-code 4 adds 45 uA at ff_cold: eight cells at 23 fC a switching event (cell
-bench) give 18.4 uA, the enables 71.6 fF x 1.32 V x 50 MHz = 4.7 uA, and the
+code 4 adds 45 uA at ff_cold: eight cells at 22.2 fC a switching event (the
+cell bench's switching period less its period with EN held) give 17.8 uA, the
+enables 71.6 fF x 1.32 V x 50 MHz = 4.7 uA, and the
 pointer's decode the rest. The supply row is out of reach for the block as
 drawn; ``siacell:study:supply_budget`` holds the plan of the cuts.
 
@@ -332,54 +334,109 @@ VSS      met1    bottom side of the logic ring
 =======  ======  ================================================================
 
 The bench ``cell`` (``benches/cell.py``, deck ``build/dac9_cell/cell.sp``)
-loads the extracted cell with one unit source as it is drawn in the array
-(eight kit pfets of 5/5 um on VBP from the extracted bias cell) and holds OUTP
-and OUTN at 0.1 V, their level at code 4. CLK runs at 100 MHz from an ideal
-source with 100 ps edges, and EN toggles in every period, so the cell turns on
-and off at alternate rising edges. Over the last two periods it prints the
-delay from the CLK edge to the crossing of GP and GN, the largest excursion of
-the unit drain from its level before the edge, and the charge drawn from VDDD
-in each period. CLK and EN come from the bench's sources, so their charge is
-not in the figure. The three figures are stretch rows of
-``signoff/dac9.toml`` (``cell_delay``, ``drain_excursion``, ``vddd_charge``).
-The table gives both transitions (on, then off) at the sign-off corners, from
-``signoff run signoff/dac9.toml`` on the extracted cell and from ``signoff sim
-signoff/dac9.toml cell --schematic`` on the schematic.
+places the extracted cell as it sits in the block. Its drain D carries one
+unit source as drawn in the array (eight kit pfets of 5/5 um on VBP from the
+extracted bias cell) and a capacitor of 29.6 fF to VDDA for the array's own
+drain line and bars of D0, the worst unit drain (see "Extracted block"). Of
+those 29.6 fF, 11.9 fF go to VDDA and 7.1 fF to VBP, which the bias decap
+holds to VDDA, 8.1 fF to the other drain lines and 2.5 fF to the substrate, so
+the capacitor goes to VDDA. D moves by less than 0.1 V, so the choice of rail
+only decides which source returns the displacement current. OUTP and OUTN are
+held at 0.1 V, their level at code 4.
 
-================================  ==============  ==============  ==============
-figure                            tt              ss_hot          ff_cold
-================================  ==============  ==============  ==============
-CLK to crossing, ns, extracted    0.635, 0.475    1.047, 0.868    0.387, 0.286
-CLK to crossing, ns, schematic    0.285, 0.201    0.479, 0.374    0.168, 0.119
-drain excursion, mV, extracted    -100.9, -70.5   -95.0, -63.3    -93.2, -62.3
-drain excursion, mV, schematic    -80.0, -46.8    -86.3, -49.9    -64.3, -34.7
-VDDD charge, fC, extracted        30.07, 23.62    28.08, 22.19    32.20, 25.12
-VDDD charge, fC, schematic        10.38, 7.42     9.73, 7.01      11.25, 7.90
-================================  ==============  ==============  ==============
+CLK reaches the cell through the extracted ``dac9_clock``, which an ideal
+100 MHz source with 100 ps edges drives at its CLK. Each branch carries four
+extracted cells and a capacitor for its top-level wire. CLK0 and CLK1 are
+30.8 and 29.4 fF in the extracted block, but that includes the CLK wiring of
+the four cells (4.99 fF each in their own extraction) and of the tree
+(0.54 fF), which the extracted cells here carry themselves, so the capacitors
+are 10.3 and 8.9 fF. On CLK0 sit the cell under test, a second cell with EN
+held high and two cells with EN held low, and on CLK1 four more cells with EN
+held low. The held cells take the unit current at D from an ideal source.
+The cell under test has VDDD to itself, the cell with EN held high has a
+supply of its own (VDDH), and the tree and the six other cells share a third
+(VDDT). EN of the cell under test toggles in every period, so it turns on and
+off at alternate rising edges, and the current into its CLK pin runs through a
+0 V source.
 
-The drain dips rather than rises: the gates cross at 8 to 43 mV, so both
-switches conduct at the crossing. Turning on is the slower transition, because
-GN then rises through three series pfets and GP, when turning off, through
-two. Extraction more than doubles the delay and triples the charge, which is
-the wiring of the cell (40.05 fF in all, against about 9 fC of gate charge a
-period on the schematic). Of the excursion on the extracted cell, 41% (on) and
-56% (off) at tt come from the GP-GN coupling: the falling gate pushes the
-other, still conducting, gate below 0 V, and the drain follows it down.
+Over the last two periods the post script prints the following figures for
+both transitions. The rows are stretch rows of ``signoff/dac9.toml``.
 
-Each figure was compared once with a hand calculation on the extracted
-netlist of this layout and the bench runs above. The charge is the sum over
-the nets that VDDD charges of n x C x VDD, with C the net's extracted wiring
-plus the gate capacitance of its devices (Cox x W x L and overlap, an upper
-bound) or their ngspice operating-point capacitance averaged over the two
-periods, and the junctions of the extracted source and drain areas. CLK, EN
-and A are left out, because the bench's sources charge them. The delay is a
-stage estimate t = C x dV / I: the first gate falls through its two-nfet
-stack, and the other gate, pushed below 0 V by the coupling, climbs back to
-the crossing through its pfet stack. The excursion is the quasi-static
-cross_v + Vsg(I/2) - Vsg(I) of the switch at the bench's unit current.
+=======================  =========================  ====================================================
+row                      figure                     meaning
+=======================  =========================  ====================================================
+``cell_delay``           ``clk_to_cross_ns``        from the cell's CLK pin at half the supply to the
+                                                    crossing of GP and GN, the slower transition
+``tree_to_cross``        ``tree_to_cross_ns``       as above, from the tree's CLK input
+``tree_delay``           ``tree_delay_ns``          from the tree's CLK input to the cell's CLK pin
+``cell_clock_rise``      ``clk_rise_ns``            10 to 90% rise time at the cell's CLK pin
+``drain_excursion``      ``drain_excursion_mv``     largest departure of D from its level before the edge
+``vddd_charge``          ``vddd_charge_fc``         charge from VDDD in a period, the mean of the two
+``vddd_held_charge``     ``vddd_held_charge_fc``    charge from VDDH in a period, the clock alone
+``cell_clock_charge``    ``clk_charge_fc``          charge into the CLK pin within 2.5 ns of its rising
+                                                    edge, the mean of the two edges
+``tree_charge``          ``vddt_charge_fc``         charge from VDDT in a period
+=======================  =========================  ====================================================
+
+``cell_delay`` keeps its meaning from the cell's own CLK pin, so that it
+describes the cell, and the tree's part is in ``tree_delay``. The table gives
+the figures at the sign-off corners, both transitions (on, then off) where
+there are two, from ``signoff sim signoff/dac9.toml cell --corner
+tt,ss_hot,ff_cold`` on the extracted cells and the same with ``--schematic``
+on the schematics (with the same wire and drain-line capacitors).
+
+========================================  ==============  ==============  ==============
+figure                                    tt              ss_hot          ff_cold
+========================================  ==============  ==============  ==============
+CLK to crossing, ns, extracted            1.024, 0.921    1.853, 1.734    0.574, 0.510
+CLK to crossing, ns, schematic            0.423, 0.378    0.795, 0.740    0.229, 0.203
+tree CLK to crossing, ns, extracted       1.744, 1.639    2.902, 2.779    1.073, 1.008
+tree CLK to crossing, ns, schematic       0.812, 0.765    1.365, 1.307    0.500, 0.472
+tree delay, ns, extracted                 0.719           1.048           0.500
+CLK rise time, ns, extracted              1.442           2.088           0.988
+CLK rise time, ns, schematic              0.667           0.971           0.453
+drain excursion, mV, extracted            -52.0, -30.4    -55.2, -30.7    -39.7, -21.5
+drain excursion, mV, schematic            -31.3, -15.0    -38.4, -17.4    -21.7, -9.7
+VDDD charge, fC, extracted                29.49, 22.63    27.72, 21.17    31.51, 24.10
+VDDD charge, fC, schematic                10.16, 7.03     9.58, 6.64      11.01, 7.56
+VDDD charge with EN held, fC, extracted   5.23            4.87            5.58
+VDDD charge with EN held, fC, schematic   1.46            1.37            1.59
+CLK pin charge, fC, extracted             10.81, 10.21    9.85, 9.17      11.85, 11.36
+CLK pin charge, fC, schematic             3.71, 3.63      3.32, 3.20      4.19, 4.12
+VDDT charge, fC, extracted                149.96          135.75          164.97
+========================================  ==============  ==============  ==============
+
+The drain dips rather than rises: the gates cross at 11 to 65 mV, so both
+switches conduct at the crossing, and the GP-GN coupling pushes the gate that
+is still low below 0 V, which the drain follows. Turning on is the slower
+transition, because GN then rises through three series pfets and GP, when
+turning off, through two. Extraction more than doubles the delay and triples
+the charge, which is the wiring of the cell (40.05 fF in all). The branch
+inverters of the tree drive about 45 fF each, the wire and four CLK pins, so
+the edge at the cells is slow (1.44 ns at tt) and adds about 0.4 ns to the
+cell's own delay: with an ideal 100 ps edge at its CLK pin and only the unit
+source on D, the same extracted cell gives 0.635 and 0.475 ns and -100.9 and
+-70.5 mV at tt (the bench column of the table below). The drain line halves
+the excursion. With CW0 and CW1 of the deck set to the block's whole 30.8 and
+29.4 fF, the tree reaches the crossing 0.40 ns later at tt (2.148 ns), and
+the cell's charges change by 1% or less.
+
+Each figure was once compared with a hand calculation on the extracted
+netlist of this layout, with the cell driven by an ideal 100 ps edge at CLK
+and with only the unit source on D. The charge is the sum over the nets that
+VDDD charges of n x C x VDD, with C the net's extracted wiring plus the gate
+capacitance of its devices (Cox x W x L and overlap, an upper bound) or their
+ngspice operating-point capacitance averaged over the two periods, and the
+junctions of the extracted source and drain areas. CLK, EN and A are left out,
+because the bench's sources charge them. The delay is a stage estimate
+t = C x dV / I: the first gate falls through its two-nfet stack, and the other
+gate, pushed below 0 V by the coupling, climbs back to the crossing through
+its pfet stack. The excursion is the quasi-static cross_v + Vsg(I/2) - Vsg(I)
+of the switch at the bench's unit current.
 
 =========================  ============================  ==============  ================
-figure                     hand, tt / ss_hot / ff_cold   bench           bench / hand
+figure                     hand, tt / ss_hot / ff_cold   bench, ideal    bench / hand
+                                                         CLK edge
 =========================  ============================  ==============  ================
 charge, Cox, fC            29.46 / 26.85 / 31.97         26.84 / 25.13   0.90 to 0.94
                                                          / 28.66
@@ -401,8 +458,8 @@ waveforms it gives 0.72 to 0.91 of the bench. The same hand model on the
 schematic bench agrees within 0.65 to 1.21.
 
 The bench ``reset`` (``benches/reset.py``, deck ``build/dac9_cell/reset.sp``)
-runs the same cell, unit source and bias with EN held high, so the master
-holds 1 whenever RST_N falls. RST_N falls in a low phase of CLK and is
+runs the same cell, unit source and bias with EN held high, an ideal clock
+at CLK and no drain line, so the master holds 1 whenever RST_N falls. RST_N falls in a low phase of CLK and is
 released in a high phase, 0.5, 2.5 and 4.5 ns after the rising edge, in three
 cases of one run. In each case the cell must be on before reset, on OUTN in
 reset, still on OUTN from the release to the next rising edge, and on after
@@ -503,7 +560,7 @@ the top level's own extraction will replace.
 part                                        basis                                             ff_cold
 ==========================================  ================================================  ==========
 schematic block                             tran                                              103.85 uA
-wiring and diffusion of the eight cells     cell bench, 28.66 fC extracted against 9.57 fC    +15.26 uA
+wiring and diffusion of the eight cells     cell bench, 27.80 fC extracted against 9.29 fC    +14.81 uA
                                             on the schematic, a cell and period
 CLK wiring inside the cells                 4.99 fF a cell, n = 1 (the bench drives CLK)      +5.27 uA
 EN wiring inside the cells                  1.37 fF a cell, n = 0.5                           +0.72 uA
@@ -511,10 +568,10 @@ wiring of the clock tree cell               ROOT, CLK0 and CLK1, 2.91 fF, n = 1 
 clock from the tree to the cells            about 174 um, 17 fF, n = 1                        +2.30 uA
 enables from the macro to the cells         eight of about 60 um, 48 fF, n = 0.5              +3.17 uA
 routing inside the pointer macro            about 48 fF with 0.3 of it switching a period     +1.90 uA
-total                                                                                         132.9 uA
+total                                                                                         132.4 uA
 ==========================================  ================================================  ==========
 
-The estimate exceeds the specification's 120 uA by about 13 uA, so the
+The estimate exceeds the specification's 120 uA by about 12 uA, so the
 supply row is not expected to hold on the extracted block as drawn. It is an
 open item of ``signoff/pending`` (``siacell:study:supply_budget``). The design
 was changed before this estimate: the standard-threshold pull-ups, the
@@ -524,6 +581,64 @@ ff_cold (114.71 uA with the first cell and bias) and halved the charge of the
 extracted cell (61.5 fC a period with the first cell as drawn). The largest
 parts left are the wiring of the cells (21 uA with their CLK and EN nets) and
 the pointer (13.2 uA on the schematic).
+
+**Charge of the unit cell by net.** ``benches/net_charge.py`` gives the
+capacitance of named nets of a cell extracted by Magic and the charge C x VDD
+that each takes from 0 V to the supply. The wiring is the sum of the C lines
+with one end on the net (to VSS and to other nets). A capacitor between two
+pieces of the same net holds no charge and is left out, and a coupling between
+two nets of the list is counted in each. The gate capacitance of a device
+whose gate is on the net is Cox x W x L of its channel and the overlap at both
+ends, from the model parameters toxe, epsrox, dlc, dwc, xl, xw, cgso and cgdo.
+The junction of a source or drain on the net is cjs x AS plus cjsws on the
+perimeter that PS holds outside the gate edge and cjswgs along the gate edge
+(permod = 1). Junctions are taken at zero bias and at the model's nominal
+temperature. A reverse-biased junction has less capacitance, so the figure is
+an upper bound. The parameters come from the kit's ngspice models of the
+corner (``libs.tech/ngspice/corners/ff.spice`` and the files it includes), in
+the bin that ngspice picks (lmin <= L < lmax and wmin <= W < wmax). For the
+devices of ``dac9_cell`` at ff these are bin 87 of nfet_01v8_lvt and bin 107
+of pfet_01v8 (0.42/0.15 um) and bin 31 of pfet_01v8_lvt (the 2/0.35 um
+switches). The table is that of ``signoff extract signoff/dac9.toml
+dac9_cell`` followed by ``python3 -m benches.net_charge
+build/extracted/dac9_cell.spice dac9_cell --vdd 1.32 --corner ff --nets
+GP,GN,A,B,BF,CLKB,CLK,DP_m,DN_m,DP_a,DN_a,DN_r,RST``.
+
+====  =========  ========  ============  ========  ===================
+net   wiring fF  gates fF  junctions fF  total fF  charge fC at 1.32 V
+====  =========  ========  ============  ========  ===================
+GP    3.29       6.79      0.99          11.07     14.61
+GN    3.49       6.79      1.13          11.41     15.06
+A     2.06       1.14      0.96          4.16      5.49
+B     4.27       2.27      0.82          7.36      9.72
+BF    3.61       1.14      1.35          6.10      8.05
+CLKB  2.23       1.14      0.67          4.04      5.33
+CLK   4.99       4.55      0.00          9.54      12.59
+DP_m  0.89       0.00      0.87          1.76      2.32
+DN_m  0.80       0.00      0.87          1.67      2.20
+DP_a  0.19       0.00      0.46          0.65      0.86
+DN_a  0.20       0.00      0.46          0.66      0.87
+DN_r  0.16       0.00      0.51          0.67      0.89
+RST   1.38       1.14      0.67          3.20      4.22
+sum   27.57      24.95     9.76          62.28     82.22
+====  =========  ========  ============  ========  ===================
+
+The table is compared with the ``cell`` bench at ff_cold (see "Unit cell").
+CLKB rises once in every period, whether the cell switches or not, and its
+5.33 fC stand against 5.58 fC from VDDH with EN held high (1.05). In a pair of
+periods that turns the cell on and off, each of GP, GN, B, BF, DP_m, DN_m,
+DP_a, DN_a and DN_r rises once from VDDD, 54.58 fC in all or 27.29 fC a
+period. The bench draws 27.80 fC from VDDD in a switching period, 22.22 fC
+more than with EN held, which is 0.81 of the estimate. The estimate is high
+because the gate capacitance is an upper bound, the junctions see reverse
+bias, and the stack nodes do not swing the whole supply (DP_a and DN_a are
+charged through an nfet to VDDD less a threshold). A is charged from EN
+through the master's transmission gate and RST is static, so neither draws
+from VDDD. CLK is charged by the tree, and its 12.59 fC stand against the
+11.60 fC that the bench integrates into the cell's CLK pin at a rising edge
+(0.92). The test ``tests/test_net_charge.py`` also charges one net of a small
+extracted case from a source on the kit's ff models and finds the integral
+within 2% of the table (4.87 against 4.81 fC).
 
 Faults
 ------
