@@ -31,9 +31,9 @@ SWITCH_WINDOW = tran.PERIOD / 2     # ns after the CLK crossing
 DRAIN_LINE_FF = 29.6
 # CLK0 and CLK1 of the extracted block hold the clock wiring inside four cells and the tree as
 # well, so only the rest goes in as a capacitor beside the extracted cells
-BRANCH_FF = (23.7, 23.1)
+BRANCH_FF = (24.0, 23.3)
 CELL_CLOCK_FF = 3.51
-TREE_BRANCH_FF = 0.52
+TREE_BRANCH_FF = 0.78
 BRANCH_CELLS = 4
 # held cells beside the device under test and the one with EN held high, as (name, branch)
 LOADS = [("L0", 0), ("L1", 0)] + [(f"L{index}", 1) for index in range(2, 2 + BRANCH_CELLS)]

@@ -72,8 +72,8 @@ CLOCK = {
     "name": "dac9_clock",
     "root_n_w": 0.42,
     "root_p_w": 0.84,
-    "branch_n_w": 0.42,
-    "branch_p_w": 0.84,
+    "branch_n_w": 0.84,
+    "branch_p_w": 1.68,
     "n_l": 0.15,
     "p_l": 0.35,
 }

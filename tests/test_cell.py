@@ -126,7 +126,7 @@ def test_deck():
     assert "XDUT d outp outn en clkd rst_n vdda vddd 0 dac9_cell" in lines
     assert "VCLKD clk0 clkd 0" in lines
     assert "XCLOCK clk clk0 clk1 vddt 0 dac9_clock" in lines
-    assert "CW0 clk0 0 9.14f" in lines and "CW1 clk1 0 8.54f" in lines
+    assert "CW0 clk0 0 9.18f" in lines and "CW1 clk1 0 8.48f" in lines
     assert "CD d vdda 29.6f" in lines
     assert "XHELD dh outl outl enh clk0 rst_n vddl vddh 0 dac9_cell" in lines
     assert "VENH enh 0 {vdd}" in lines
@@ -155,7 +155,7 @@ def test_four_cells_on_each_branch():
 
 
 def test_wires_are_the_branches_less_the_cells():
-    assert cell.wires() == [pytest.approx(23.7 - 4 * 3.51 - 0.52), pytest.approx(23.1 - 4 * 3.51 - 0.52)]
+    assert cell.wires() == [pytest.approx(24.0 - 4 * 3.51 - 0.78), pytest.approx(23.3 - 4 * 3.51 - 0.78)]
 
 
 def test_clean_cell(tmp_path):
