@@ -265,7 +265,7 @@ devices of a column share their gate net, one poly line runs through both rows
 with a single contact between them. Otherwise each gate has its own contact
 next to its row.
 
-Strips and gates lie on a grid of 0.4 um, so that two met1 bars of 0.26 um
+Strips and gates lie on a grid of 0.4 um, so that two met1 pads of 0.26 um
 (the width of Magic's via1 area) keep met1.2 between any two neighbouring
 columns. Neighbouring devices of a row share the strip between them where
 their terminal nets agree. Each device can be flipped, and the orientation of
@@ -283,6 +283,16 @@ transmission gates do) takes two levels, joined through one of its own bars.
 The channel between the rows starts at 0.68 um (1.21 um where a column has two
 gate contacts) and grows, with levels above and below the rows, until the
 search succeeds within 3000 steps.
+
+Bars and tracks are drawn at the minimum width of their metal (0.14 um) and
+widen to 0.26 um only at their vias, and where two pads of one net come closer
+than the metal's spacing, so that no notch is left. Between pads, a bar then
+stands 0.26 um from the bars of the next columns rather than 0.14 um, and a
+track 0.34 um from the next level. The track that carries a port's label is
+drawn full width, because the level above may drop a via anywhere along it.
+On ``dac9_cell`` the thin wiring took the VDDD charge per period at ff_cold
+from 27.43 to 25.76 fC (``signoff sim signoff/dac9.toml cell --corner
+ff_cold``, with the ideal clock the cell bench had then).
 
 Any order of the devices is accepted, including one that crosses inputs. Where
 the gate of A stands over the gate of B in one column and under it in another,
