@@ -27,7 +27,14 @@ the enable from the rising edge of CLK. The driver is a set-reset latch of two
 complex gates. While CLK is high it pulls the gate of one switch low through a
 series stack from the master (GP through CLK and BF, GN through CLK and B). A
 gate rises only once the other gate is low, so one switch is always on and the
-unit drain never collapses. RST_N clears the driver at once (GN low, GP high),
+unit drain never collapses. Only the pull-downs are clocked. The gate that is
+to fall at the next edge therefore floats high from the master's change, at
+most half a period before that edge, until the edge pulls it down. At ff,
+1.32 V and 125 C it droops by at most 65 mV over that time (GP from 1.320 to
+1.255 V, GN to 1.284 V, in the cell bench of ``signoff sim signoff/dac9.toml
+cell --corner ff_cold --at temp=125``), far from turning its switch on. The
+two clocked pull-up pfets that would hold it, one for each gate, would cost
+every cell two more gates on CLK. RST_N clears the driver at once (GN low, GP high),
 so every cell steers to OUTN in reset, and clears the master through the NAND,
 so that a release while CLK is high does not set the driver from an old
 enable. The pull-ups are pfet_01v8 of 0.42/0.15 um and the pull-downs
