@@ -10,13 +10,13 @@ V{{ name | upper }} {{ name }} 0 pulse(0 {vdd} {{ ns(start + length / 4) }} {{ n
 * made by python3 -m benches.flip_flop deck; the post script reads {{ file }} and {{ devices_file }}
 
 VDDD vddd 0 {vdd}
-VSET set_b 0 pwl(0 0 {{ ns(release) }} 0 {{ ns(release + slew) }} {vdd})
+VRESET reset_b 0 pwl(0 0 {{ ns(release) }} 0 {{ ns(release + slew) }} {vdd})
 {{- clock("clk", period, first_edge) }}
 {{- data("d", period, first_edge + period) }}
 {{- clock("clks", slow_period, slow_period / 2) }}
 {{- data("ds", slow_period, slow_period / 2) }}
-XFAST clk d set_b 0 0 vddd vddd q {{ cell }}
-XSLOW clks ds set_b 0 0 vddd vddd qs {{ cell }}
+XFAST clk d reset_b 0 0 vddd vddd q {{ cell }}
+XSLOW clks ds reset_b 0 0 vddd vddd qs {{ cell }}
 
 * one pfet and one nfet of the kinds in the cell, fully on
 VON on 0 {vdd}

@@ -14,9 +14,8 @@ from siacell.spice import CELL_LIBRARY, ROOT, NetlistError, cell_library, subcir
 FILE = "probe.txt"
 LOGIC = ROOT / "build" / "dac9_logic" / "dac9_logic.spice"
 FLIP_FLOP = f"{CELL_LIBRARY}__df"
-# yosys names each register bit after a net of the decode that it equals,
-# bit B of mod8(K - 1 - P) for decode K
-REGISTER_NET = re.compile(r"decode_(\d+)_distance_(\d+)")
+# the register of the RTL, p_n, holds ~P
+REGISTER_NET = re.compile(r"p_n_(\d+)")
 
 
 class ProbeError(ValueError):
@@ -26,11 +25,10 @@ class ProbeError(ValueError):
 @dataclass(frozen=True)
 class RegisterBit:
     net: str
-    cell: int           # K of decode_K_distance_B
-    bit: int            # B
+    bit: int
 
     def level(self, position, cells):
-        return ((self.cell - 1 - position) % cells) >> self.bit & 1
+        return (cells - 1 - position) >> self.bit & 1
 
 
 def register_bits(logic=LOGIC, library=None):
@@ -52,9 +50,11 @@ def register_bits(logic=LOGIC, library=None):
         match = REGISTER_NET.fullmatch(net)
         if not match:
             raise ProbeError(f"{logic}: cannot tell which bit of the pointer {net} holds")
-        bits.append(RegisterBit(net.lower(), int(match.group(1)), int(match.group(2))))
+        bits.append(RegisterBit(net.lower(), int(match.group(1))))
     if not bits:
         raise ProbeError(f"{logic} has no flip-flops")
+    if sorted(bit.bit for bit in bits) != list(range(len(bits))):
+        raise ProbeError(f"{logic}: the flip-flops hold bits {sorted(bit.bit for bit in bits)} of the pointer")
     return bits
 
 

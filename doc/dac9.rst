@@ -35,10 +35,10 @@ nfet_01v8_lvt of 0.42/0.15 um, because lvt pull-ups leak too much at 125 C
 (see "Outside the sign-off corners"). The clock reaches the eight cells
 through a root inverter and two branch inverters of four cells each, all lvt.
 
-The pointer (``rtl/dac9_pointer.v``, see the pointer reference) holds P in three
-``sky130_fd_sc_hd__dfstp_1`` registers and decodes the eight enables
+The pointer (``rtl/dac9_pointer.v``, see the pointer reference) holds ~P in three
+``sky130_fd_sc_hd__dfrtp_2`` registers and decodes the eight enables
 combinationally from P and C, so the code is taken at the edge at which the
-cells switch. It is synthesised by Yosys to 52 ``sky130_fd_sc_hd`` cells, which
+cells switch. It is synthesised by Yosys to 60 ``sky130_fd_sc_hd`` cells, which
 the schematic instantiates from the kit's SPICE.
 
 Ports

@@ -73,7 +73,7 @@ moves and a missed capture are figures, printed like any other.
 Every bench of this document runs with ``--schematic``, which keeps each cell
 on its schematic even where the library holds a layout. flip_flop needs it
 also so that the cell is the kit's SPICE netlist of
-``sky130_fd_sc_hd__dfstp_1``, which the pointer uses in tran, because the
+``sky130_fd_sc_hd__dfrtp_2``, which the pointer uses in tran, because the
 netlist extracted from the kit's layout names the master node differently.
 leakage needs it also because it instantiates ``dac9_array`` directly, which
 would otherwise be extracted.
@@ -227,10 +227,9 @@ The probe deck is the tran deck with a second ``wrdata``, which writes
 the pointer register and the gate GP of the OUTP switch of every cell, which
 the driver holds low while the cell is on. The register bits are the Q pins of
 the ``sky130_fd_sc_hd`` flip-flops in ``build/dac9_logic/dac9_logic.spice``.
-Yosys names each after a decode net that it equals (``decode_K_distance_B``,
-bit B of mod8(K - 1 - P)), and the post script takes the expected level from
-that name and the position P of the pointer model. For every period it
-compares
+They keep the name of the register of the RTL, which holds ~P (``p_n_B`` is
+bit B of 7 - P), and the post script takes the expected level from that name
+and the position P of the pointer model. For every period it compares
 
 * the enables 0.1 ns before the edge that takes the code with the model
   (enable errors)
@@ -245,12 +244,13 @@ register bit (clock to Q), and the number of periods in which a register bit
 moved. An enable that crosses only after the edge counts as an enable error
 and not in the settle time.
 
-The flip-flop deck holds one ``sky130_fd_sc_hd__dfstp_1`` clocked at 100 MHz
-and one at 10 MHz, with 100 ps edges, SET_B released at 20 ns and D toggling
-a quarter period after every other edge. The post script counts the edges
-after which Q differs from D of 0.1 ns before the edge, and prints the lowest
-and highest voltage of the master storage node (``a_476_47#`` in the kit's
-netlist of the cell) of the fast flip-flop after the first edge. The deck
+The flip-flop deck holds one ``sky130_fd_sc_hd__dfrtp_2``, the register cell
+of the pointer, clocked at 100 MHz and one at 10 MHz, with 100 ps edges,
+RESET_B released at 20 ns and D toggling a quarter period after every other
+edge. The post script counts the edges after which Q differs from D of 0.1 ns
+before the edge, and prints the lowest and highest voltage of the master
+storage node (``a_543_47#`` in the kit's netlist of the cell) of the fast
+flip-flop after the first edge. The deck
 also holds a pfet_01v8_hvt and an nfet_01v8 of 0.42/0.15 um, the devices of
 the hd cells, at \|VGS\| = \|VDS\| = VDD, and prints their threshold and drain
 current.
@@ -258,7 +258,8 @@ current.
 Slow and cold
 -------------
 
-The probe command gives:
+The probe and flip-flop figures of this section are of the former pointer,
+whose register was three ``sky130_fd_sc_hd__dfstp_1``. The probe command gave:
 
 ============================  =======  =======  ======
 figure                        ss_cold  sf_cold  ss_hot
@@ -271,7 +272,7 @@ enable settle (ns)            9.79     9.80     5.86
 clock to Q (ns)               none     none     2.45
 ============================  =======  =======  ======
 
-The flip-flop command gives:
+The flip-flop command gave:
 
 =======  =======  ======  =======  ==========  =========  =========  =========
 corner   misses   misses  master   pfet_01v8   pfet_01v8  nfet_01v8  nfet_01v8
@@ -323,6 +324,12 @@ runs tran without error, so the cells fail on their pull-ups. The lowest
 supply of the kit's Liberty corners for ``sky130_fd_sc_hd`` is 1.28 V
 (``ss_n40C_1v28``), so at 1.08 V the cells run below every supply that the
 library was characterised for.
+
+The register cell of the pointer as built, ``dfrtp_2``, fails in the same way.
+``signoff sim signoff/dac9_crossings.toml flip_flop --schematic --corner
+tt,ss_hot,ff_cold,ss_cold,sf_cold -j 1`` gives 28 misses of 57 edges at 100
+MHz at ss_cold and sf_cold, with the master node reaching 0.41 and 0.21 V, and
+no miss at 10 MHz or at the other three corners.
 
 At ss_hot the enables settle within 5.86 ns and the register switches within
 2.45 ns, the least timing slack of the three corners of the specification.

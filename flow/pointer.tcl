@@ -54,12 +54,14 @@ set clock_x [expr {0.23 + 0.46 * floor(($die_width / 2 - 0.23) / 0.46)}]
 place_pin -pin_name clk -layer met2 -pin_size $pin_size -location [list $clock_x $die_height] -force_to_die_boundary
 set north [list rst_n {c[0]} {c[1]} {c[2]} {c[3]}]
 set_io_pin_constraint -pin_names $north -region top:*
-place_pins -hor_layers met3 -ver_layers met2
+# two tracks between pins, because the top level lands a via on the CLK and RST_N
+# stubs whose met2 pad is wider than a pin
+place_pins -hor_layers met3 -ver_layers met2 -min_distance 2 -min_distance_in_tracks
 
 global_placement -density 0.7
 detailed_placement
 check_placement -verbose
-place_pins -hor_layers met3 -ver_layers met2
+place_pins -hor_layers met3 -ver_layers met2 -min_distance 2 -min_distance_in_tracks
 
 # the same pin size on both edges
 set block [ord::get_db_block]

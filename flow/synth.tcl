@@ -11,8 +11,14 @@ read_liberty -lib $liberty
 read_verilog rtl/dac9_pointer.v
 synth -top dac9_pointer -flatten
 
-dfflibmap -liberty $liberty -dont_use *lpflow*
+# registers of drive 2, because the three of them drive the decode and their own next value
+dfflibmap -liberty $liberty -dont_use *lpflow* -dont_use *__dfrtp_1
 abc -liberty $liberty -dont_use *lpflow*
+
+# the last stage and the register's next value keep their own hierarchy through abc,
+# then the netlist is made flat
+setattr -mod -unset keep_hierarchy
+flatten -noscopeinfo
 opt_clean -purge
 check -assert
 

@@ -11,7 +11,7 @@ def test_deck():
     lines = flip_flop.deck().splitlines()
     assert lines[0].startswith("dac9 flip-flop")
     assert "tran 5p 600n 0 0.02n" in lines
-    assert "XFAST clk d set_b 0 0 vddd vddd q sky130_fd_sc_hd__dfstp_1" in lines
+    assert "XFAST clk d reset_b 0 0 vddd vddd q sky130_fd_sc_hd__dfrtp_2" in lines
     assert "VD d 0 pulse(0 {vdd} 17.5n 0.1n 0.1n 9.9n 20n)" in lines
     wrdata = next(line for line in lines if line.startswith("wrdata"))
     assert wrdata.split()[2:] == flip_flop.COLUMNS[1:]
@@ -24,9 +24,9 @@ def square(time, length, start):
 
 
 def registered(time, data, length, first):
-    """Q of an ideal flip-flop: D of just before the last edge, high before the first."""
+    """Q of an ideal flip-flop: D of just before the last edge, low before the first."""
     edges = first + np.floor((time - first) / length) * length
-    return np.where(time < first, SUPPLY, np.interp(edges - 0.1, time, data))
+    return np.where(time < first, 0.0, np.interp(edges - 0.1, time, data))
 
 
 def synthetic(path, stuck=False, devices=DEVICES, stop=600.0):

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from benches import flip_flop
 from siacell import sim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,7 +64,7 @@ def test_missing_kit():
 
 def test_failing_case_raises(tmp_path):
     broken = tmp_path / "dac9_pointer.v"
-    broken.write_text(RTL.read_text().replace("p <= 3'd7;", "p <= 3'd0;"))
+    broken.write_text(RTL.read_text().replace("p_n <= 3'd0;", "p_n <= 3'd7;"))
     with pytest.raises(sim.SimulationError, match="1 of 1 tests failed"):
         run_pointer("broken", "paper_sequence", [broken])
 
@@ -81,3 +82,5 @@ def test_flip_flops():
     latches = [kind for kind in cells if re.match(r"sky130_fd_sc_hd__dl", kind)]
     assert len(flops) == 3, flops
     assert latches == []
+    # the flip-flop bench studies the register cell of the pointer
+    assert set(flops) == {flip_flop.CELL}
