@@ -95,8 +95,10 @@ unit-cell row          ``dac9_cell`` 0 to 3, ``dac9_clock``, then ``dac9_cell`` 
                        across the gaps; OUTP and OUTN run the whole row on met3 to the
                        right edge, VDDA on met1 along the switch rings and down to the
                        array's ring at both ends, VDDD on met2 over the rails, RST_N on
-                       met2 along the cells' reset bars, VSS up the left edge on met3
-enable channel         ten met2 tracks (CLK0, CLK1, EN0 to EN7) between the row and the
+                       met2 along the cells' reset bars, one line each side of the clock
+                       cell (whose VDDD goes up to the strap through that level) joined
+                       on met4 over it, VSS up the left edge on met3
+enable channel         ten met2 tracks at 1 um pitch (CLK0, CLK1, EN0 to EN7) between the row and the
                        macro, met3 from the macro's pins and the tree's outputs to the
                        tracks and down into each cell's EN and CLK bar
 ``dac9_logic``         above the channel, centred on the row and moved by whole sites
@@ -107,10 +109,10 @@ inputs                 C0 to C3, CLK and RST_N on met2 straight up from the macr
                        tree's input and to the row's reset line
 =====================  ====================================================================
 
-The block is 155.61 x 104.89 um (16,323 um2, ``dac9.area_um2`` of ``signoff
+The block is 153.67 x 108.67 um (16,698 um2, ``dac9.area_um2`` of ``signoff
 run signoff/dac9.toml``), against the specification's 20,000 um2. Every port
 is labelled on metal in the top cell. DRC (the kit's KLayout deck and Magic's
-full rules) and LVS (764 devices and 12 ports, no subcell left as a black
+full rules) and LVS (790 devices and 12 ports, no subcell left as a black
 box) are clean in the same run.
 
 Specification
@@ -128,29 +130,26 @@ limit of the block.
 ===============  ===================  ==========  ==========  ==========  ==================
 row              limit                tt          ss_hot      ff_cold     view
 ===============  ===================  ==========  ==========  ==========  ==================
-unit_current     8.5 to 11.5 uA       9.928       (9.871)     10.064      extracted block
-settling         4.0 ns at most       3.286       (4.771)     2.366       extracted block
-update_rate      0.5 LSB at most      0.0034      (1.006)     0.0032      extracted block
-supply_current   120 uA at most       143.80      (136.30)    150.14      extracted block
-selection        0 periods            0           15          0           extracted block
+unit_current     8.5 to 11.5 uA       9.931       9.688       10.064      extracted block
+settling         4.0 ns at most       2.713       3.865       2.010       extracted block
+update_rate      0.5 LSB at most      0.0034      0.0221      0.0032      extracted block
+supply_current   120 uA at most       130.02      125.89      135.17      extracted block
+selection        0 periods            0           0           0           extracted block
 unit_mismatch    1.0 % at most        0.642                               extracted array,
                                                                           worst of 30
-area             20,000 um2 at most   16,323                              layout
+area             20,000 um2 at most   16,698                              layout
 unit_current     8.5 to 11.5 uA       9.610       9.699       9.607       schematic
 settling         4.0 ns at most       1.489       2.028       1.183       schematic
 update_rate      0.5 LSB at most      0.0013      0.0024      0.0011      schematic
 supply_current   120 uA at most       101.46      100.31      103.85      schematic
 ===============  ===================  ==========  ==========  ==========  ==================
 
-At ss_hot the post script fails the run on its 15 selection errors, so signoff
-has no figure there; the figures in brackets are read from the same waveform
-(``build/signoff/dac9/spec/tran/ss_hot/tran.txt``) with the post script's
-``measure``, and those that the wrong periods touch (the lowest unit current,
-the update error) mean nothing. The full-scale steps lie before the first wrong
-period, so the 4.771 ns settling at ss_hot is a real miss. On the extracted
-block the row meets unit_current, update_rate and selection at tt and ff_cold
-and area; it misses supply_current at every corner and settling and selection
-at ss_hot (see Extracted block).
+On the extracted block every row holds at the three corners except
+supply_current, which stays over the specification's 120 uA at every corner
+and is out of reach for this topology (see Supply current). The schematic's
+rows are those of the design before the cell and pointer were redrawn for
+charge (see Supply current, Attempts), because the redrawn design was judged
+on its layout.
 
 unit_current is the lowest of the eight units. On the schematic the units
 differ only through the output voltage, by 0.4 nA; on the extracted block by
@@ -176,76 +175,82 @@ capacitance without resistance: the cells keep their own RC extraction in the
 cell bench, and an RC extraction of the whole block gave 55,583 resistors,
 43,489 of them on VDDA in the array, and its tran run at tt was stopped
 unfinished after 12 minutes, where the capacitance-only netlist ran the three
-corners side by side in 6.5 minutes). The pex check gives 1,642 fF of wiring.
+corners side by side in 6.5 minutes). The pex check gives 1,699 fF of wiring.
 The table groups the extracted capacitance of each net, ground and coupling
 together, from ``build/signoff/dac9/netlists/dac9.spice``.
 
 =======================  ==========  ==================================================
 nets                     C (fF)      note
 =======================  ==========  ==================================================
-D0 to D7                 215.2       18.1 (D4) to 37.3 (D0); 15.4 to 29.6 of each is the
+D0 to D7                 217.1       18.6 (D4) to 37.4 (D0); 15.4 to 29.6 of each is the
                                      array's own drain lines and bars
-inside the pointer       282.0       wires and the cells' inner nodes of ``dac9_logic``
-inside the unit cells    185.8       eight cells, 23 fF each
-EN0 to EN7               71.6        7.2 to 10.6 fF each, macro pin to the cell
-RST_N                    69.4        the row's reset line, static in operation
-CLK0, CLK1               60.2        30.8 and 29.4 fF, from the tree to four cells each,
-                                     with the cells' own CLK wiring (4 x 4.99 fF)
-C0 to C3                 57.0        driven from outside
-OUTP, OUTN               26.2, 25.3  the met3 rails across the row
+inside the pointer       397.0       the pex figure of ``dac9_logic``, 60 cells
+inside the unit cells    151.6       eight cells, 19 fF each
+EN0 to EN7               82.2        6.2 to 15.5 fF each, macro pin to the cell
+RST_N                    64.0        the row's reset line, static in operation
+CLK0, CLK1               47.4        24.0 and 23.4 fF, from the tree to four cells each,
+                                     with the cells' own CLK wiring (4 x 3.51 fF)
+C0 to C3                 60.7        driven from outside
+OUTP, OUTN               25.9, 25.1  the met3 rails across the row
 VBP                      219.1       the array's gate line, static
 =======================  ==========  ==================================================
 
 **Supply.** VDDA draws 80.95, 80.59 and 82.02 uA at tt, ss_hot and ff_cold
 (78.2 uA on the schematic): the extracted array's units carry 9.93 uA at tt
-against 9.61 uA. VDDD draws 62.85, 55.71 and 68.12 uA, against 22.68 to 25.05
-uA on the schematic. In reset, with the clock running and no cell switching,
-VDDD draws 21.27, 19.27 and 23.36 uA (5 to 15 ns of the same runs): at ff_cold
-the clock wires alone take 60.2 fF x 1.32 V x 100 MHz = 7.9 uA, and the rest is
-the tree, the cells' clock nodes and the pointer's registers. Switching at
-code 4 adds 45 uA at ff_cold: eight cells at 22.2 fC a switching event (the
-cell bench's switching period less its period with EN held) give 17.8 uA, the
-enables 71.6 fF x 1.32 V x 50 MHz = 4.7 uA, and the
-pointer's decode the rest. The supply row is out of reach for the block as
-drawn; ``siacell:study:supply_budget`` holds the plan of the cuts.
+against 9.61 uA. VDDD draws 49.07, 45.30 and 53.15 uA. "Supply current" splits
+it by part.
 
 **Timing at ss_hot.** The pointer's registers take CLK at the pin and the
-cells take their enables at CLK0 and CLK1, 1.0 ns later at ss_hot through the
-tree. A probe deck (the tran deck with the enables and the register nets
-written, 90 ns and 445 ns at ss_hot, run by ngspice on the extracted netlist)
-gave 2.2 ns from CLK to a falling register output and 4.4 ns to a rising one,
-against 2.45 ns on the schematic, and up to 6.5 ns more through the decode to
-an enable. At code 4 the enable of cell 1 crossed mid-supply 0.94 ns after the
-edge, 0.1 ns before CLK0, and cell 1 kept its old state in every other period.
-Four attempts:
+cells take their enables at CLK0 and CLK1, 0.66 ns later at ss_hot through the
+tree (the cell bench's tree delay). Every period selects the model's cells at
+the three corners. With the pointer of the first layout (``dfstp_1``
+registers holding P, 52 cells) the enables came up to 10.9 ns after the edge
+at ss_hot and 15 of 42 periods were wrong. The attempts on that pointer:
 
 ==========================================  ==========================  ==========================
 attempt                                     periods wrong at ss_hot     cost
 ==========================================  ==========================  ==========================
 pointer macro of four rows, 69.92 x 16.32   22 of 42                    339 fF inside the pointer
 um (the first layout)
-seven rows, 44.16 x 24.48 um (as built)     15 of 42                    282 fF inside the pointer
+seven rows, 44.16 x 24.48 um                15 of 42                    282 fF inside the pointer
 ``dfstp_2`` registers                       0.2 ns less from clock to   more register area
                                             Q (90 ns probe)
 a delay target for ABC (``abc -D``, 2500    the same netlist
 to 500 ps)
 logic cells of drive 2 only (``-dont_use    1 of 42 (a different,       VDDD 7.5 uA more at tt,
-*_0 -dont_use *_1``), 49 cells, 548 um2     code-change period)         8.3 uA more at ff_cold
+\*_0 -dont_use \*_1``), 49 cells, 548 um2   code-change period)         8.3 uA more at ff_cold
+~P in ``dfrtp_2``, a shallow decode with    0 of 42 (as built)          8 cells more, 397 fF inside
+its last rotation and the next value in                                 the pointer, 10 uA less at
+modules of their own, 60 cells                                          ff_cold
 ==========================================  ==========================  ==========================
 
-The first and last rows are ``signoff sim signoff/dac9.toml tran --corner
-tt,ss_hot,ff_cold -j 3`` on scratch copies of the project; the others used
-the probe deck. The built design keeps the drive-1 logic, because the supply
-row is 30 uA over already; the pointer is to be redrawn for the supply and
-the slow corners together (``signoff/pending``, the rows
-``dac9:spec:selection_errors`` and ``siacell:study:slow_cold_pointer``).
+The first, the last but one and the last rows are ``signoff sim
+signoff/dac9.toml tran --corner tt,ss_hot,ff_cold`` on scratch copies of the
+project (the last one is ``signoff run signoff/dac9.toml``); the others used
+the probe deck. The pointer reference gives the variants of the redrawn
+pointer on its own bench.
 
-**Settling.** At tt the full-scale step crosses mid-supply at GP 1.25 ns after
-the CLK edge (tree and cell) and OUTP rises from 10 to 90% in 1.54 ns, where
-the output RC alone (2.5 kohm and 126 fF) gives 0.70 ns: the unit drain has to
-move by the difference of the two switches' source voltages, which costs 10 uA
-for D0's 37 fF about 0.7 ns. At ss_hot the step settles in 4.77 ns, over the
-row. The drain lines of the array are the larger part of that capacitance.
+**Settling.** The full-scale step settles in 2.71, 3.87 and 2.01 ns at tt,
+ss_hot and ff_cold. At ss_hot it adds up as follows, with the parts from the
+cell bench (tree delay and CLK-to-crossing of the worse transition) and the
+output RC from the load (2.5 kohm with 100 fF and about 26 fF of rail, so
+0.32 ns and ln 16 of it for 0.5 LSB of an 8 LSB step); the rest is the unit
+drain's recovery. The drain must move by the difference of the two switches'
+source voltages. 10 uA into D0's 37.4 fF gives about 1.0 ns for 0.28 V.
+
+======================================  ========  ==========================================
+part                                    ss_hot    from
+======================================  ========  ==========================================
+clock path, CLK pin to the cell's pin   0.66 ns   cell bench, tree_delay
+cell, CLK pin to the gates' crossing    1.28 ns   cell bench, cell_delay (turning on)
+output RC to 0.5 LSB                    0.88 ns   2.5 kohm x 126 fF x ln 16
+drain recovery and the rest             1.05 ns   the difference
+settling (tran)                         3.87 ns   ``signoff run signoff/dac9.toml``
+======================================  ========  ==========================================
+
+Before the tree's branches were doubled the same step took 4.32 ns at
+ss_hot (read from the waveform of a run with 15 wrong periods, which lie
+after the step).
 
 Code timing
 -----------
@@ -299,9 +304,9 @@ signoff/dac9.toml``.
 ==============  =========================================  ==========  ===========  ========
 cell            contents                                   area um2    LVS          wiring
 ==============  =========================================  ==========  ===========  ========
-``dac9_cell``   switch pair, master latch, driver, local   199.2       30 devices   40.05 fF
+``dac9_cell``   switch pair, master latch, driver, local   194.9       28 devices   37.47 fF
                 clock and reset inverters
-``dac9_clock``  root inverter, two branch inverters        30.37       6 devices    5.02 fF
+``dac9_clock``  root inverter, two branch inverters        38.30       6 devices    5.88 fF
 ``dac9_bias``   nfet mirror pair, pfet diode, decap        1005.4      4 devices    70.53 fF
 ``dac9_array``  32 unit segments with dummies              5862.1      32 devices   822.6 fF
 ==============  =========================================  ==========  ===========  ========
@@ -311,8 +316,8 @@ LVS counts devices after parallel fingers are merged and dummies dropped.
 Unit cell
 ~~~~~~~~~
 
-``dac9_cell`` is 18.1 um wide and 10.8 um high, so eight cells side by side
-span 144 um above the 112 um of the array. Its logic is drawn by the logic-cell
+``dac9_cell`` is 17.3 um wide and 10.8 um high, so eight cells side by side
+span 138 um above the 112 um of the array. Its logic is drawn by the logic-cell
 generator (primitive reference, section "Logic cells") from the subcircuit and
 the column order ``CELL_ORDER``: the master's inverter and NAND, its
 transmission gates paired so that each column has one clock phase, the local
@@ -322,7 +327,7 @@ sits below it in an n+ ring of its own on VDDA, in a separate n-well more than
 1.27 um away (nwell.2a). The two switch gates are 1.5 um apart, and the router
 keeps the GP and GN tracks a level apart where they run side by side. Both
 cut the coupling between the two gates, which swing against each other and
-push the gate that is still low below 0 V. It is 0.87 fF as drawn, against
+push the gate that is still low below 0 V. It is 0.73 fF as drawn, against
 1.13 fF with the gates 0.69 um apart and the tracks on neighbouring levels.
 
 =======  ======  ================================================================
@@ -354,10 +359,10 @@ held at 0.1 V, their level at code 4.
 CLK reaches the cell through the extracted ``dac9_clock``, which an ideal
 100 MHz source with 100 ps edges drives at its CLK. Each branch carries four
 extracted cells and a capacitor for its top-level wire. CLK0 and CLK1 are
-30.8 and 29.4 fF in the extracted block, but that includes the CLK wiring of
-the four cells (4.99 fF each in their own extraction) and of the tree
-(0.54 fF), which the extracted cells here carry themselves, so the capacitors
-are 10.3 and 8.9 fF. On CLK0 sit the cell under test, a second cell with EN
+24.0 and 23.3 fF in the extracted block, but that includes the CLK wiring of
+the four cells (3.51 fF each in their own extraction) and of the tree
+(0.78 fF), which the extracted cells here carry themselves, so the capacitors
+are 9.18 and 8.48 fF. On CLK0 sit the cell under test, a second cell with EN
 held high and two cells with EN held low, and on CLK1 four more cells with EN
 held low. The held cells take the unit current at D from an ideal source.
 The cell under test has VDDD to itself, the cell with EN held high has a
@@ -389,48 +394,48 @@ row                      figure                     meaning
 describes the cell, and the tree's part is in ``tree_delay``. The table gives
 the figures at the sign-off corners, both transitions (on, then off) where
 there are two, from ``signoff sim signoff/dac9.toml cell --corner
-tt,ss_hot,ff_cold`` on the extracted cells and the same with ``--schematic``
-on the schematics (with the same wire and drain-line capacitors).
+tt,ss_hot,ff_cold`` on the extracted cells (the same figures as ``signoff run
+signoff/dac9.toml``) and the same with ``--schematic`` on the schematics
+(with the same wire and drain-line capacitors).
 
 ========================================  ==============  ==============  ==============
 figure                                    tt              ss_hot          ff_cold
 ========================================  ==============  ==============  ==============
-CLK to crossing, ns, extracted            1.024, 0.921    1.853, 1.734    0.574, 0.510
-CLK to crossing, ns, schematic            0.423, 0.378    0.795, 0.740    0.229, 0.203
-tree CLK to crossing, ns, extracted       1.744, 1.639    2.902, 2.779    1.073, 1.008
-tree CLK to crossing, ns, schematic       0.812, 0.765    1.365, 1.307    0.500, 0.472
-tree delay, ns, extracted                 0.719           1.048           0.500
-CLK rise time, ns, extracted              1.442           2.088           0.988
-CLK rise time, ns, schematic              0.667           0.971           0.453
-drain excursion, mV, extracted            -52.0, -30.4    -55.2, -30.7    -39.7, -21.5
-drain excursion, mV, schematic            -31.3, -15.0    -38.4, -17.4    -21.7, -9.7
-VDDD charge, fC, extracted                29.49, 22.63    27.72, 21.17    31.51, 24.10
-VDDD charge, fC, schematic                10.16, 7.03     9.58, 6.64      11.01, 7.56
-VDDD charge with EN held, fC, extracted   5.23            4.87            5.58
-VDDD charge with EN held, fC, schematic   1.46            1.37            1.59
-CLK pin charge, fC, extracted             10.81, 10.21    9.85, 9.17      11.85, 11.36
-CLK pin charge, fC, schematic             3.71, 3.63      3.32, 3.20      4.19, 4.12
-VDDT charge, fC, extracted                149.96          135.75          164.97
+CLK to crossing, ns, extracted            0.721, 0.650    1.280, 1.216    0.413, 0.372
+CLK to crossing, ns, schematic            0.330, 0.276    0.611, 0.540    0.184, 0.153
+tree CLK to crossing, ns, extracted       1.147, 1.076    1.941, 1.874    0.707, 0.665
+tree CLK to crossing, ns, schematic       0.595, 0.540    1.031, 0.959    0.365, 0.334
+tree delay, ns, extracted                 0.426           0.660           0.294
+CLK rise time, ns, extracted              0.629           0.917           0.439
+CLK rise time, ns, schematic              0.307           0.460           0.209
+drain excursion, mV, extracted            -51.5, -31.1    -58.3, -32.9    -38.7, -22.0
+drain excursion, mV, schematic            -33.6, -16.6    -42.3, -20.2    -23.1, -10.5
+VDDD charge, fC, extracted                28.03, 19.72    26.27, 18.58    29.97, 20.89
+VDDD charge, fC, schematic                10.17, 7.16     9.58, 6.75      11.04, 7.72
+VDDD charge with EN held, fC, extracted   4.42            4.13            4.71
+VDDD charge with EN held, fC, schematic   1.46            1.36            1.58
+CLK pin charge, fC, extracted             7.70, 7.31      7.11, 6.57      8.46, 8.14
+CLK pin charge, fC, schematic             2.76, 2.69      2.45, 2.34      3.13, 3.06
+VDDT charge, fC, extracted                129.88          118.14          142.58
 ========================================  ==============  ==============  ==============
 
 The drain dips rather than rises: the gates cross at 11 to 65 mV, so both
 switches conduct at the crossing, and the GP-GN coupling pushes the gate that
 is still low below 0 V, which the drain follows. Turning on is the slower
 transition, because GN then rises through three series pfets and GP, when
-turning off, through two. Extraction more than doubles the delay and triples
-the charge, which is the wiring of the cell (40.05 fF in all). The branch
-inverters of the tree drive about 45 fF each, the wire and four CLK pins, so
-the edge at the cells is slow (1.44 ns at tt) and adds about 0.4 ns to the
-cell's own delay: with an ideal 100 ps edge at its CLK pin and only the unit
-source on D, the same extracted cell gives 0.635 and 0.475 ns and -100.9 and
--70.5 mV at tt (the bench column of the table below). The drain line halves
-the excursion. With CW0 and CW1 of the deck set to the block's whole 30.8 and
-29.4 fF, the tree reaches the crossing 0.40 ns later at tt (2.148 ns), and
-the cell's charges change by 1% or less.
+turning off, through two. Extraction about doubles the delay and nearly
+triples the charge, which is the wiring and the junctions of the cell (see the
+net charge table in "Supply current"). The branch inverters of the tree drive
+the wire and four CLK pins, and the edge at the cells rises in 0.63 ns at tt.
+The drain line halves the excursion. With CW0 and CW1 of the deck set to the
+block's whole branch capacitance, which counts the cells' CLK wiring twice,
+the first cell's tree reached the crossing 0.40 ns later at tt and its
+charges changed by 1% or less.
 
 Each figure was once compared with a hand calculation on the extracted
-netlist of this layout, with the cell driven by an ideal 100 ps edge at CLK
-and with only the unit source on D. The charge is the sum over the nets that
+netlist of the first layout of the cell (with its clocked pull-ups), driven by
+an ideal 100 ps edge at CLK and with only the unit source on D. The charge of
+the cell as built is compared with the net charge table in "Supply current". The charge is the sum over the nets that
 VDDD charges of n x C x VDD, with C the net's extracted wiring plus the gate
 capacitance of its devices (Cox x W x L and overlap, an upper bound) or their
 ngspice operating-point capacitance averaged over the two periods, and the
@@ -524,8 +529,17 @@ Clock tree
 
 ``dac9_clock`` is drawn by the logic-cell generator from ``CLOCK_ORDER``: a
 branch inverter, the root inverter and the other branch inverter, in one p+
-ring, 6.1 um by 5.0 um. Its ports CLK, CLK0 and CLK1 are met2 tracks, VDDD the
-supply rail and VSS the bottom side of the ring.
+ring, 6.1 um by 5.8 um. Its ports CLK, CLK0 and CLK1 are met2 tracks, VDDD the
+supply rail and VSS the bottom side of the ring. The root inverter is
+0.42/0.15 um (nfet) and 0.84/0.35 um (pfet), each branch inverter 0.84/0.15 and
+1.68/0.35 um. Each branch drives four cells' CLK pins and about 9 fF of wire.
+The branches were doubled from the root's size for the edge at the cells.
+At ss_hot the cell bench's delay from the tree's input to the crossing of GP
+and GN fell from 2.41 to 1.94 ns and the 10 to 90% rise at the cell's pin from
+1.62 to 0.92 ns, which brings the block's settling at ss_hot under its row.
+This costs 1.1 uA at ff_cold (the tree's supply in the bench went from 131.7 to 142.6 fC a
+period), by ``signoff sim signoff/dac9.toml cell --corner ss_hot,ff_cold``
+before and after.
 
 Supply current
 --------------
@@ -554,40 +568,72 @@ the plan assumed about 30, draws more than its share. The unit current is 9.6
 uA rather than 10 uA on the schematic, because the pfet diode of the bias sits
 at its VSG (0.70 V at tt) while a unit sees about 0.55 V across it.
 
-Extraction adds the wiring of every node that switches. The estimate below is
-for the extracted block at ff_cold (1.32 V, 100 MHz), with I = n x C x V x f,
-n = 1 for a clock net and 0.5 for a net that toggles once a period. The cells
-are taken from the ``cell`` bench on the extracted and the schematic cell,
-the wiring inside the cells from their extraction, and the top level from the
-floorplan (a row of eight cells of 18 um above the array, the clock tree in
-the middle of the row, the pointer macro beside the array) at 0.1 fF/um, which
-the top level's own extraction will replace.
+The table above is the schematic of the first cell and pointer (``dfstp_1``
+registers, 52 cells, a driver with clocked pull-ups).
+
+**Split on the extracted block.** The block's VDDD cannot be fed part by part
+once it is extracted flat, so the split at ff_cold (1.32 V, 100 MHz) adds up
+the parts' own benches and the block's wires, with I = n x C x V x f, n = 1 for
+a clock net and 0.5 for a net that rises in every other period. The cell
+bench's figures are those of ``signoff run signoff/dac9.toml`` (the cell on
+the tree's edge with the drain line, see "Unit cell"). The pointer's is its
+own bench on the extracted macro (pointer reference, 20.78 uA with each enable
+loaded by 9 fF), less those loads. The wires are from the block's extraction
+(Extracted block).
 
 ==========================================  ================================================  ==========
 part                                        basis                                             ff_cold
 ==========================================  ================================================  ==========
-schematic block                             tran                                              103.85 uA
-wiring and diffusion of the eight cells     cell bench, 27.80 fC extracted against 9.29 fC    +14.81 uA
-                                            on the schematic, a cell and period
-CLK wiring inside the cells                 4.99 fF a cell, n = 1 (the bench drives CLK)      +5.27 uA
-EN wiring inside the cells                  1.37 fF a cell, n = 0.5                           +0.72 uA
-wiring of the clock tree cell               ROOT, CLK0 and CLK1, 2.91 fF, n = 1               +0.38 uA
-clock from the tree to the cells            about 174 um, 17 fF, n = 1                        +2.30 uA
-enables from the macro to the cells         eight of about 60 um, 48 fF, n = 0.5              +3.17 uA
-routing inside the pointer macro            about 48 fF with 0.3 of it switching a period     +1.90 uA
-total                                                                                         132.4 uA
+units and bias (VDDA)                       tran                                              82.02 uA
+eight cells' latches and drivers            8 x 25.43 fC a period (vddd_charge)               20.35 uA
+their CLK pins, through the tree            8 x 8.30 fC a rising edge (cell_clock_charge)     6.64 uA
+the tree and its two branch wires           tree_charge 142.58 fC less the eight CLK pins     4.79 uA
+                                            and six held cells' 4.71 fC
+enables, macro pin to the cell              82.2 fF, n = 0.5                                  5.43 uA
+the masters' A nodes, charged from EN       8 x 3.57 fF, n = 0.5 (net charge table)           1.89 uA
+pointer macro                               20.78 uA less 8 x 9 fF, n = 0.5                   16.03 uA
+VDDD, sum of the parts                                                                        55.13 uA
+VDDD, tran                                                                                    53.15 uA
 ==========================================  ================================================  ==========
 
-The estimate exceeds the specification's 120 uA by about 12 uA, so the
-supply row is not expected to hold on the extracted block as drawn. It is an
-open item of ``signoff/pending`` (``siacell:study:supply_budget``). The design
-was changed before this estimate: the standard-threshold pull-ups, the
-set-reset driver in place of a slave latch and a second local clock inverter,
-and a bias branch of half the current took 11.0 uA off the schematic at
-ff_cold (114.71 uA with the first cell and bias) and halved the charge of the
-extracted cell (61.5 fC a period with the first cell as drawn). The largest
-parts left are the wiring of the cells (21 uA with their CLK and EN nets) and
-the pointer (13.2 uA on the schematic).
+The parts add up to 1.04 of the tran figure. The in-macro part of each
+enable is counted twice (in the pointer's bench and in the block's EN nets),
+which accounts for most of the difference.
+
+The 120 uA leave 37.98 uA for VDDD beside the 82.02 uA of VDDA at ff_cold,
+and the parts hold 53.15 uA. Each part has a floor in this topology. A cell
+must raise one switch gate of 6.79 fF a period (net charge table), 9.0 fC, so
+eight cells need 7.2 uA for the gates alone, and their drivers' own gates,
+junctions and wiring bring the event to about 21 fC. The clock must reach the
+six clocked gates of eight cells, and every enable toggles in every period at
+code 4. The pointer's registers and its last rotation stage switch in every
+period as well. Against those floors the remaining 15 uA is more than the
+wiring that is left to cut, so the row stays open with its three attempts.
+
+**Attempts.** Each row is the extracted block at ff_cold by ``signoff sim
+signoff/dac9.toml tran --corner tt,ss_hot,ff_cold`` (scratch copies, the last
+``signoff run signoff/dac9.toml``), the cell bench's figures by ``signoff sim
+signoff/dac9.toml cell --corner ff_cold`` with the ideal clock of its time.
+
+=============================================  ============  ============  ============  ============
+design                                         supply,       VDDA, uA      VDDD, uA      settling at
+                                               ff_cold, uA                               ss_hot, ns
+=============================================  ============  ============  ============  ============
+first cell and pointer, as first laid out     150.14        82.02         68.12         4.77 (wrong
+                                                                                         periods)
+1: driver without its two clocked pull-ups     144.33        82.02         62.31         4.32 (wrong
+(cell 28.58 to 27.43 fC), logic wiring at                                                periods)
+minimum width between pads (25.76 fC), RST_N
+split at the clock cell, channel tracks
+spread to 1.0 um
+2: clock-tree branches of twice the width      145.62        82.02         63.60         3.86 (wrong
+                                                                                         periods)
+3: the redrawn pointer (~P in ``dfrtp_2``,     135.17        82.02         53.15         3.87
+shallow decode, last rotation and next value
+in modules of their own)
+=============================================  ============  ============  ============  ============
+
+Attempt 3 gives 130.02 and 125.89 uA at tt and ss_hot.
 
 **Charge of the unit cell by net.** ``benches/net_charge.py`` gives the
 capacitance of named nets of a cell extracted by Magic and the charge C x VDD
@@ -610,40 +656,42 @@ switches). The table is that of ``signoff extract signoff/dac9.toml
 dac9_cell`` followed by ``python3 -m benches.net_charge
 build/extracted/dac9_cell.spice dac9_cell --vdd 1.32 --corner ff --nets
 GP,GN,A,B,BF,CLKB,CLK,DP_m,DN_m,DP_a,DN_a,DN_r,RST``.
+The first cell, with its clocked pull-ups and wiring at full width, had
+27.57 fF of wiring on these nets and 62.28 fF in all.
 
 ====  =========  ========  ============  ========  ===================
 net   wiring fF  gates fF  junctions fF  total fF  charge fC at 1.32 V
 ====  =========  ========  ============  ========  ===================
-GP    3.29       6.79      0.99          11.07     14.61
-GN    3.49       6.79      1.13          11.41     15.06
-A     2.06       1.14      0.96          4.16      5.49
-B     4.27       2.27      0.82          7.36      9.72
-BF    3.61       1.14      1.35          6.10      8.05
-CLKB  2.23       1.14      0.67          4.04      5.33
-CLK   4.99       4.55      0.00          9.54      12.59
-DP_m  0.89       0.00      0.87          1.76      2.32
-DN_m  0.80       0.00      0.87          1.67      2.20
+GP    2.63       6.79      0.82          10.24     13.51
+GN    3.62       6.79      1.13          11.54     15.24
+A     1.46       1.14      0.96          3.57      4.71
+B     3.61       2.27      0.82          6.70      8.84
+BF    3.33       1.14      1.35          5.82      7.68
+CLKB  1.60       1.14      0.67          3.41      4.50
+CLK   3.51       3.42      0.00          6.93      9.15
+DP_m  0.51       0.00      0.72          1.24      1.63
+DN_m  0.18       0.00      0.51          0.69      0.91
 DP_a  0.19       0.00      0.46          0.65      0.86
 DN_a  0.20       0.00      0.46          0.66      0.87
-DN_r  0.16       0.00      0.51          0.67      0.89
-RST   1.38       1.14      0.67          3.20      4.22
-sum   27.57      24.95     9.76          62.28     82.22
+DN_r  0.18       0.00      0.51          0.68      0.90
+RST   1.09       1.14      0.67          2.91      3.84
+sum   22.12      23.82     9.08          55.02     72.63
 ====  =========  ========  ============  ========  ===================
 
 The table is compared with the ``cell`` bench at ff_cold (see "Unit cell").
 CLKB rises once in every period, whether the cell switches or not, and its
-5.33 fC stand against 5.58 fC from VDDH with EN held high (1.05). In a pair of
+4.50 fC stand against 4.71 fC from VDDH with EN held high (1.05). In a pair of
 periods that turns the cell on and off, each of GP, GN, B, BF, DP_m, DN_m,
-DP_a, DN_a and DN_r rises once from VDDD, 54.58 fC in all or 27.29 fC a
-period. The bench draws 27.80 fC from VDDD in a switching period, 22.22 fC
-more than with EN held, which is 0.81 of the estimate. The estimate is high
+DP_a, DN_a and DN_r rises once from VDDD, 50.44 fC in all or 25.22 fC a
+period. The bench draws 25.43 fC from VDDD in a switching period, 20.72 fC
+more than with EN held, which is 0.82 of the estimate. The estimate is high
 because the gate capacitance is an upper bound, the junctions see reverse
 bias, and the stack nodes do not swing the whole supply (DP_a and DN_a are
 charged through an nfet to VDDD less a threshold). A is charged from EN
 through the master's transmission gate and RST is static, so neither draws
-from VDDD. CLK is charged by the tree, and its 12.59 fC stand against the
-11.60 fC that the bench integrates into the cell's CLK pin at a rising edge
-(0.92). The test ``tests/test_net_charge.py`` also charges one net of a small
+from VDDD. CLK is charged by the tree, and its 9.15 fC stand against the
+8.30 fC that the bench integrates into the cell's CLK pin at a rising edge
+(0.91). The test ``tests/test_net_charge.py`` also charges one net of a small
 extracted case from a source on the kit's ff models and finds the integral
 within 2% of the table (4.87 against 4.81 fC).
 
