@@ -249,8 +249,10 @@ this repository.
      - The bias branch is halved (1.25 uA) and the cell redrawn for less
        coupling. The estimate still leaves no margin; it is in the datasheet's
        supply section with the parts that would have to change.
-     - Pending row ``siacell:study:supply_budget``. supply_current on the
-       extracted top level is not measured yet.
+     - supply_current on the extracted block, 135.17 uA at ff_cold in
+       ``signoff run signoff/dac9.toml``; pending row
+       ``dac9:spec:supply_current`` with its three attempts (see the review of
+       the supply budget below).
    * - 18
      - Delay and settling. From CLK at the top pin to the gate crossing the
        delay is up to 2.55 ns wired, where the plan allows 0.5 ns, and settling
@@ -259,8 +261,9 @@ this repository.
      - medium
      - The two-nfet GP stack of row 11 shortens turn-on: 1.05 ns extracted at
        ss_hot against 1.33 ns with three nfets.
-     - The ``cell`` bench on the extracted cell. Settling on the extracted
-       top level is not measured yet.
+     - The ``cell`` bench on the extracted cell, and settling on the
+       extracted block, 2.71, 3.87 and 2.01 ns at tt, ss_hot and ff_cold in
+       ``signoff run signoff/dac9.toml``.
    * - 19
      - Bias. The mirror stays saturated at every corner (0.22 V across it at
        ss_cold). A two-finger 5/5 um diode is not a copy of the 10/5 um
@@ -286,3 +289,67 @@ this repository.
      - The cells are ``[[cell]]`` entries of ``signoff/dac9.toml``, each cell
        keeps its two wells 1.27 um apart, and the bias pfets sit in n+ rings.
      - DRC, LVS and extraction of the three cells, and the guard-ring check.
+
+Review of the supply budget
+---------------------------
+
+The extracted block's first supply figure was reviewed with the
+specification and the plan, by splitting the extracted cell's charge with
+three variants of the cell bench and working the parts by hand. The rows keep
+the plan's review numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 9
+     - With the measured split and a leaner pointer the block still comes to
+       about 126 to 131 uA at ff_cold. The switch gates are 22 to 39% of the
+       23 fC event, 19 fC of the cell's charge is wiring and junctions, and
+       the clock takes 17 fC a cell and period.
+     - high
+     - The 120 uA is split by part on the extracted block, and the cuts come
+       from the cell's wiring (minimum-width bars and tracks), its clock load
+       (no clocked pull-ups) and the pointer (a shallow decode whose toggling
+       part is kept apart).
+     - The datasheet's supply section (net charge table, split by part,
+       attempts). 135.17 uA at ff_cold in ``signoff run signoff/dac9.toml``,
+       pending row ``dac9:spec:supply_current``.
+   * - 10
+     - A 1/0.35 um switch pair slows the drain's recovery, and the cell bench
+       leaves the drain line's capacitance out.
+     - high
+     - The switch pair stays 2/0.35 um. The cell bench loads D with 29.6 fF
+       of the array's drain line, and settling at ss_hot is split into clock
+       path, cell, output RC and drain recovery.
+     - The ``cell`` bench, and settling on the extracted block, 3.87 ns at
+       ss_hot (datasheet, Extracted block).
+   * - 11
+     - With a 1/0.35 um switch the current source has about no margin at ss,
+       1.08 V.
+     - high
+     - As row 10.
+     - The margins bench at every corner and crossing (margins reference),
+       run on the schematic with the switch as built.
+   * - 12
+     - Weaker clock-tree inverters save about 0.5 uA but slow the edge.
+     - medium
+     - The cell's clock load is lightened and the bench runs on the tree's
+       real edge. The branches were then made twice as wide, which costs
+       1.1 uA at ff_cold and brings settling at ss_hot from 4.32 to 3.87 ns.
+     - The ``cell`` bench's tree rows (``tree_delay``, ``cell_clock_rise``,
+       ``tree_charge``) in ``signoff/dac9.toml``.
+   * - 13
+     - The leaner pointer is two periods late at ss_cold, and any pointer of
+       hd cells fails the slow-cold crossing.
+     - medium
+     - The pointer stays in ``sky130_fd_sc_hd``. Its variants are judged on
+       ff_cold current and ss_hot and ss_cold timing together (pointer
+       reference).
+     - The pointer bench in ``signoff/dac9_crossings.toml``; pending row
+       ``siacell:study:slow_cold_pointer``.
