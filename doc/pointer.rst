@@ -208,7 +208,10 @@ enable drives 9 fF, about the wire to a unit cell and the cell's latch input
 edge that ends the period before the one that takes it, so the enables after
 an edge follow both the register and the new code. The post script reads
 ``pointer.txt`` and the register nets ``p_n_0`` to ``p_n_2`` of
-``build/dac9_logic/dac9_logic.spice``.
+``build/dac9_logic/dac9_logic.spice``. The bench is listed in
+``signoff/dac9_crossings.toml``, whose ``dac9_logic`` has no layout, so it
+runs there on the schematic (``signoff sim signoff/dac9_crossings.toml pointer
+--corner ff_cold,ss_hot``).
 
 =================  ==============================================================
 figure             meaning
