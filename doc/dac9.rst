@@ -139,22 +139,21 @@ unit_mismatch    1.0 % at most        0.642                               extrac
                                                                           worst of 30
 area             20,000 um2 at most   16,698                              layout
 unit_current     8.5 to 11.5 uA       9.610       9.699       9.607       schematic
-settling         4.0 ns at most       1.489       2.028       1.183       schematic
+settling         4.0 ns at most       1.376       1.862       1.112       schematic
 update_rate      0.5 LSB at most      0.0013      0.0024      0.0011      schematic
-supply_current   120 uA at most       101.46      100.31      103.85      schematic
+supply_current   120 uA at most       95.75       95.15       97.53       schematic
 ===============  ===================  ==========  ==========  ==========  ==================
 
 On the extracted block every row holds at the three corners except
 supply_current, which stays over the specification's 120 uA at every corner
-and is out of reach for this topology (see Supply current). The schematic's
-rows are those of the design before the cell and pointer were redrawn for
-charge (see Supply current, Attempts), because the redrawn design was judged
-on its layout.
+and is out of reach for this topology (see Supply current). On the
+schematic VDDD draws 17.54, 16.16 and 19.35 uA (22.68 to 25.05 uA with the
+first cell and pointer).
 
 unit_current is the lowest of the eight units. On the schematic the units
-differ only through the output voltage, by 0.4 nA; on the extracted block by
-3 nA at tt. The settling figure is the
-worse of the 0-to-8 and 8-to-0 steps (at tt 1.489 ns rising and 1.341 ns
+differ only through the output voltage, by 0.2 nA; on the extracted block by
+1.6 nA at tt. The settling figure is the
+worse of the 0-to-8 and 8-to-0 steps (on the schematic at tt 1.376 ns rising and 1.218 ns
 falling).
 
 The configuration adds rows of its own. ``selection_errors`` is binding: in
