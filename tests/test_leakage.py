@@ -63,7 +63,7 @@ def test_pullups_of_the_cells_and_the_tree(schematic):
     found = leakage.devices(parts(schematic))
     paths = [device.path for device in found]
     assert len(paths) == len(set(paths))
-    assert "xtree.xrp" in paths and "xcell7.xdnpa" in paths
+    assert "xtree.xrp" in paths and "xcell7.xdnpb" in paths
     # series pfets below another pfet, transmission gates and the switches are not pull-ups
     assert "xcell0.xdppb" in paths and "xcell0.xgmpb" in paths
     assert not any(path.endswith((".xdppd", ".xdnpc", ".xdnpd", ".xtmp", ".xsp", ".xsn")) for path in paths)
@@ -164,7 +164,7 @@ def test_largest_pullup_of_a_block_in_both_orders(tmp_path, schematic, capsys, f
     assert leakage.post(tmp_path, schematic) == 0
     out = capsys.readouterr().out.splitlines()
     assert f"pullup_master_largest_ua = 0.9 {first}" in out
-    assert "pullup_driver_largest_ua = 0.2 xcell0.xdppa" in out
+    assert "pullup_driver_largest_ua = 0.2 xcell0.xdppb" in out
 
 
 @pytest.mark.parametrize("hold, extra, status", [

@@ -35,8 +35,7 @@ XSN OUTN GN D VDDA sky130_fd_pr__pfet_01v8_lvt w={{ switch_w }} l={{ switch_l }}
 {{- inv("IM", "B", "BF") }}
 {{- tg("TMF", "BF", "A", "CLK", "CLKB") }}
 
-* driver, a set-reset latch that CLK sets from the master, make-before-break so the unit drain never collapses;
-* no clocked pull-up: the gate that is to fall at the next edge floats high from the master's change to that edge
+* driver, a set-reset latch that CLK sets from the master, make-before-break so the unit drain never collapses; only its pull-downs are clocked, so the gate that is to fall at the next edge floats high from the master's change to that edge
 {{- nmos("DPNA", "GP", "CLK", "DP_a") }}
 {{- nmos("DPNB", "DP_a", "BF", "VSS") }}
 {{- nmos("DPND", "GP", "GN", "VSS") }}
