@@ -26,7 +26,7 @@ endif
 
 INSTALLED := build/.installed
 
-BENCH_DECKS := $(addprefix build/dac9/,margins.sp probe.sp pointer.sp flip_flop.sp timing.sp leakage.sp) build/dac9_cell/cell.sp build/dac9_cell/reset.sp
+BENCH_DECKS := $(addprefix build/dac9/,tran_register.sp margins.sp probe.sp pointer.sp flip_flop.sp timing.sp leakage.sp) build/dac9_cell/cell.sp build/dac9_cell/reset.sp
 
 all: $(foreach cell,$(CELLS) $(DRAWN) $(LOGIC),build/$(cell)/$(cell).gds) build/dac9/dac9.gds build/dac9/dac9.spice build/dac9/tran.sp build/dac9_logic/dac9_pointer.v build/dac9_logic/dac9_logic.spice build/dac9_logic/dac9_logic.gds $(BENCH_DECKS) build/drawn/drive.sp
 
@@ -84,7 +84,7 @@ build/dac9/dac9.spice: $(SOURCES) | $(INSTALLED)
 build/dac9/tran.sp: $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m benches.tran deck $@
 
-build/dac9/margins.sp build/dac9/flip_flop.sp build/dac9/timing.sp: build/dac9/%.sp: $(SOURCES) | $(INSTALLED)
+build/dac9/tran_register.sp build/dac9/margins.sp build/dac9/flip_flop.sp build/dac9/timing.sp: build/dac9/%.sp: $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m benches.$* deck $@
 
 build/dac9/probe.sp build/dac9/pointer.sp: build/dac9/%.sp: $(SOURCES) build/dac9_logic/dac9_logic.spice | $(INSTALLED)

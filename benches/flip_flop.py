@@ -7,13 +7,13 @@ from pathlib import Path
 from benches import command, number, tran
 from siacell.spice import CELL_LIBRARY, templates
 
-CELL = f"{CELL_LIBRARY}__dfrtp_2"
+CELL = f"{CELL_LIBRARY}__dfrtp_4"
 FILE = "flip_flop.txt"
 DEVICES_FILE = "devices.txt"
 DEVICES = ("nfet_01v8", "pfet_01v8_hvt")
 SLOW_PERIOD = 100.0     # ns
 STOP = 600.0            # ns
-# storage node of the master latch in the kit's netlist of dfrtp_2, pulled up through hvt pfets
+# storage node of the master latch in the kit's netlist of dfrtp_4, pulled up through hvt pfets
 MASTER_NODE = "a_543_47#"
 COLUMNS = ["time", "v(clk)", "v(d)", "v(q)", "v(clks)", "v(ds)", "v(qs)", "v(vddd)",
            f"v(xfast.{MASTER_NODE})"]

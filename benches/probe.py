@@ -14,8 +14,8 @@ from siacell.spice import CELL_LIBRARY, ROOT, NetlistError, cell_library, subcir
 FILE = "probe.txt"
 LOGIC = ROOT / "build" / "dac9_logic" / "dac9_logic.spice"
 FLIP_FLOP = f"{CELL_LIBRARY}__df"
-# the register of the RTL, p_n, holds ~P
-REGISTER_NET = re.compile(r"p_n_(\d+)")
+# the register of the RTL, hot, holds ~P one-hot
+REGISTER_NET = re.compile(r"hot_(\d+)")
 
 
 class ProbeError(ValueError):
@@ -28,7 +28,7 @@ class RegisterBit:
     bit: int
 
     def level(self, position, cells):
-        return (cells - 1 - position) >> self.bit & 1
+        return int(cells - 1 - position == self.bit)
 
 
 def register_bits(logic=LOGIC, library=None):
@@ -53,7 +53,7 @@ def register_bits(logic=LOGIC, library=None):
         bits.append(RegisterBit(net.lower(), int(match.group(1))))
     if not bits:
         raise ProbeError(f"{logic} has no flip-flops")
-    if sorted(bit.bit for bit in bits) != list(range(len(bits))):
+    if sorted(bit.bit for bit in bits) != list(range(tran.UNITS)):
         raise ProbeError(f"{logic}: the flip-flops hold bits {sorted(bit.bit for bit in bits)} of the pointer")
     return bits
 

@@ -81,9 +81,12 @@ def ns(time):
     return f"{time:.3f}n"
 
 
-def deck(periods=None, delay=CODE_DELAY, title=TITLE, bench="tran", code_time=ns, params=(), outputs=()):
+def deck(periods=None, delay=CODE_DELAY, title=TITLE, bench="tran", code_time=ns, params=(), outputs=(),
+         sources=(), code_net="c", clock_net="clk"):
     """The deck of a schedule. Other benches of the same stimulus name themselves, give the
-    time of each change of C as an expression (code_time), and add .param and wrdata lines."""
+    time of each change of C as an expression (code_time), add .param and wrdata lines, and may
+    drive the code sources into code_net and add sources that give C0 to C3 and the block's CLK
+    from them."""
     periods = periods or schedule()
     stop = stop_time(periods)
     reset = FIRST_EDGE + (RESET_EDGES - 1) * PERIOD + PERIOD / 2
@@ -102,10 +105,11 @@ def deck(periods=None, delay=CODE_DELAY, title=TITLE, bench="tran", code_time=ns
         # the first point is the state at 0, before any change
         times = [ns(points[0][0])] + [code_time(time) for time, _ in points[1:]]
         pwl = " ".join(f"{time} {{{level}*vdd}}" if level else f"{time} 0" for time, (_, level) in zip(times, points))
-        lines.append(f"VC{bit} c{bit} 0 pwl({pwl})")
+        lines.append(f"VC{bit} {code_net}{bit} 0 pwl({pwl})")
     lines += [
+        *sources,
         "",
-        "XDUT vdda vddd 0 clk rst_n c0 c1 c2 c3 iref outp outn dac9",
+        f"XDUT vdda vddd 0 {clock_net} rst_n c0 c1 c2 c3 iref outp outn dac9",
         f"RP outp 0 {LOAD_OHMS:g}",
         "CP outp 0 100f",
         f"RN outn 0 {LOAD_OHMS:g}",
@@ -234,16 +238,35 @@ def selection_errors(wave, periods):
     return errors
 
 
+def levels(wave, periods):
+    """Zero-scale output and LSB in V, from the ends of the hold0 and rise segments."""
+    by_segment = {}
+    for period in periods:
+        by_segment.setdefault(period.segment, []).append(period)
+    low, high = settled(wave, by_segment["hold0"]), settled(wave, by_segment["rise"])
+    lsb = (high - low) / UNITS
+    if not lsb > 0:
+        raise WaveformError(f"full scale {high:.4f} V is not above zero scale {low:.4f} V")
+    return low, lsb
+
+
+def update_error(wave, periods, low, lsb):
+    """Worst distance in LSB of OUTP at the end of a period from the settled level of its code."""
+    worst = 0.0
+    for period in periods:
+        reference = low + period.code * lsb
+        worst = max(worst, abs(wave.at("v(outp)", end_of(period)) - reference) / lsb)
+    return worst
+
+
 def measure(wave, periods=None):
     periods = periods or schedule()
     by_segment = {}
     for period in periods:
         by_segment.setdefault(period.segment, []).append(period)
 
-    low, high = settled(wave, by_segment["hold0"]), settled(wave, by_segment["rise"])
-    lsb = (high - low) / UNITS
-    if not lsb > 0:
-        raise WaveformError(f"full scale {high:.4f} V is not above zero scale {low:.4f} V")
+    low, lsb = levels(wave, periods)
+    high = low + UNITS * lsb
 
     figures = {"lsb_mv": lsb * 1e3, "zero_mv": low * 1e3, "full_mv": high * 1e3}
 
@@ -260,12 +283,7 @@ def measure(wave, periods=None):
         raise WaveformError(f"the code-7 periods turn off units {sorted(units)}, not every unit once")
     figures["unit_current_ua"] = [units[unit] for unit in range(UNITS)]
 
-    # update error against the settled levels of the same run
-    worst = 0.0
-    for period in periods:
-        reference = low + period.code * lsb
-        worst = max(worst, abs(wave.at("v(outp)", end_of(period)) - reference) / lsb)
-    figures["update_error_lsb"] = worst
+    figures["update_error_lsb"] = update_error(wave, periods, low, lsb)
 
     tolerance = lsb / 2
     rise = settle_time(wave, by_segment["rise"], high, tolerance)

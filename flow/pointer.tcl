@@ -12,10 +12,10 @@ read_liberty $library/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 read_verilog build/dac9_logic/dac9_pointer.v
 link_design dac9_pointer
 
-# seven rows of 84 sites, on the 0.46 um grid of the met2 tracks; a squarer die than
+# eight rows of 164 sites, on the 0.46 um grid of the met2 tracks; a squarer die than
 # the row of cells below keeps the pointer's own wires short
-set die_width 44.16
-set die_height 24.48
+set die_width 80.96
+set die_height 27.2
 initialize_floorplan -site unithd \
     -die_area [list 0 0 $die_width $die_height] \
     -core_area [list 2.76 2.72 [expr {$die_width - 2.76}] [expr {$die_height - 2.72}]]

@@ -19,7 +19,7 @@ VIA3 = (70, 44)
 ABOVE_MET3 = (71, 72)
 
 # the contract with the top level
-MAX_WIDTH = 72.0
+MAX_WIDTH = 84.0
 MAX_HEIGHT = 28.0
 MET2_SPACING = 0.14  # m2.2
 SOUTH = [f"EN{k}" for k in range(8)]

@@ -140,23 +140,21 @@ async def test_reset(dut):
         assert await bench.take(code) == model.step(code)
     assert model.position != 7
 
-    # assert in mid-period with every cell on
+    # assert in mid-period: P goes back to 7 at once, and the enables show the selection of
+    # the present code from P = 7, which the cells, held in reset by RST_N themselves, ignore
     await FallingEdge(dut.clk)
-    dut.c.value = 8
-    await Timer(1000, unit="ps")
-    await ReadOnly()
-    assert all(enables(dut))
-    await Timer(500, unit="ps")
+    dut.c.value = 3
+    await Timer(1500, unit="ps")
     dut.rst_n.value = 0
     await Timer(100, unit="ps")
     await ReadOnly()
-    assert not any(enables(dut)), f"cells {sorted(selected(enables(dut)))} still on in reset"
+    assert selected(enables(dut)) == {0, 1, 2}, f"cells {sorted(selected(enables(dut)))} in reset"
     if hierarchical():
         assert int(dut.p.value) == 7
 
-    # held in reset, no code moves the pointer or turns a cell on
+    # held in reset, no code moves the pointer
     for code in [8, 3, 5]:
-        assert not any(await bench.take(code))
+        assert await bench.take(code) == Pointer().enables(code)
     if hierarchical():
         assert await bench.register() == 7
 
@@ -180,7 +178,7 @@ async def test_reset(dut):
     dut.rst_n.value = 0
     await Timer(100, unit="ps")
     await ReadOnly()
-    assert not any(enables(dut))
+    assert all(enables(dut))
     await Timer(900, unit="ps")
     dut.rst_n.value = 1
     dut.c.value = 4

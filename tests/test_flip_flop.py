@@ -11,7 +11,7 @@ def test_deck():
     lines = flip_flop.deck().splitlines()
     assert lines[0].startswith("dac9 flip-flop")
     assert "tran 5p 600n 0 0.02n" in lines
-    assert "XFAST clk d reset_b 0 0 vddd vddd q sky130_fd_sc_hd__dfrtp_2" in lines
+    assert "XFAST clk d reset_b 0 0 vddd vddd q sky130_fd_sc_hd__dfrtp_4" in lines
     assert "VD d 0 pulse(0 {vdd} 17.5n 0.1n 0.1n 9.9n 20n)" in lines
     wrdata = next(line for line in lines if line.startswith("wrdata"))
     assert wrdata.split()[2:] == flip_flop.COLUMNS[1:]

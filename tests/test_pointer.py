@@ -64,7 +64,7 @@ def test_missing_kit():
 
 def test_failing_case_raises(tmp_path):
     broken = tmp_path / "dac9_pointer.v"
-    broken.write_text(RTL.read_text().replace("p_n <= 3'd0;", "p_n <= 3'd7;"))
+    broken.write_text(RTL.read_text().replace("hot <= 8'd1;", "hot <= 8'd2;"))
     with pytest.raises(sim.SimulationError, match="1 of 1 tests failed"):
         run_pointer("broken", "paper_sequence", [broken])
 
@@ -80,7 +80,7 @@ def test_flip_flops():
     assert all(kind.startswith("sky130_fd_sc_hd__") for kind in cells), sorted(set(cells))
     flops = [kind for kind in cells if re.match(r"sky130_fd_sc_hd__(s|e)?df", kind)]
     latches = [kind for kind in cells if re.match(r"sky130_fd_sc_hd__dl", kind)]
-    assert len(flops) == 3, flops
+    assert len(flops) == 8, flops
     assert latches == []
-    # the flip-flop bench studies the register cell of the pointer
-    assert set(flops) == {flip_flop.CELL}
+    # the flip-flop bench studies the cell of the seven bits that reset to 0; the eighth sets
+    assert sorted(flops) == [flip_flop.CELL] * 7 + ["sky130_fd_sc_hd__dfstp_4"]

@@ -7,16 +7,23 @@ from siacell.pointer import Pointer
 
 SUPPLY = 1.32
 CURRENT_UA = 11.5
-CELLS = """.subckt sky130_fd_sc_hd__dfrtp_2 CLK D RESET_B VGND VNB VPB VPWR Q
+CELLS = """.subckt sky130_fd_sc_hd__dfstp_4 CLK D SET_B VGND VNB VPB VPWR Q
+.ends
+.subckt sky130_fd_sc_hd__dfrtp_4 CLK D RESET_B VGND VNB VPB VPWR Q
 .ends
 """
 LOGIC = """.subckt dac9_logic CLK RST_N VDDD VSS
-X_63_ CLK d0 RST_N VSS VSS VDDD VDDD p_n_0 sky130_fd_sc_hd__dfrtp_2
-X_64_ CLK d1 RST_N VSS VSS VDDD VDDD p_n_1 sky130_fd_sc_hd__dfrtp_2
-X_65_ CLK d2 RST_N VSS VSS VDDD VDDD p_n_2 sky130_fd_sc_hd__dfrtp_2
+X_63_ CLK d0 RST_N VSS VSS VDDD VDDD hot_0 sky130_fd_sc_hd__dfstp_4
+X_64_ CLK d1 RST_N VSS VSS VDDD VDDD hot_1 sky130_fd_sc_hd__dfrtp_4
+X_65_ CLK d2 RST_N VSS VSS VDDD VDDD hot_2 sky130_fd_sc_hd__dfrtp_4
+X_66_ CLK d3 RST_N VSS VSS VDDD VDDD hot_3 sky130_fd_sc_hd__dfrtp_4
+X_67_ CLK d4 RST_N VSS VSS VDDD VDDD hot_4 sky130_fd_sc_hd__dfrtp_4
+X_68_ CLK d5 RST_N VSS VSS VDDD VDDD hot_5 sky130_fd_sc_hd__dfrtp_4
+X_69_ CLK d6 RST_N VSS VSS VDDD VDDD hot_6 sky130_fd_sc_hd__dfrtp_4
+X_70_ CLK d7 RST_N VSS VSS VDDD VDDD hot_7 sky130_fd_sc_hd__dfrtp_4
 .ends dac9_logic
 """
-BITS = [RegisterBit(f"p_n_{bit}", bit) for bit in range(3)]
+BITS = [RegisterBit(f"hot_{bit}", bit) for bit in range(8)]
 
 
 def figures(text):
@@ -84,7 +91,7 @@ def test_deck():
     assert f"tran 5p {pointer.stop():g}n 0 0.02n" in lines
     assert "set num_threads=1" in lines
     wrdata = next(line for line in lines if line.startswith("wrdata"))
-    assert wrdata.split()[2:] == pointer.COLUMNS[1:] + ["v(xdut.p_n_0)", "v(xdut.p_n_1)", "v(xdut.p_n_2)"]
+    assert wrdata.split()[2:] == pointer.COLUMNS[1:] + [f"v(xdut.hot_{bit})" for bit in range(8)]
     assert lines[-1] == ".end"
 
 
@@ -93,7 +100,7 @@ def test_schedule_is_the_tran_benchs_end():
     tran_codes = [period.code for period in tran.schedule()]
     assert codes == tran_codes[-len(codes):]
     assert codes[-10:] == [4] * 10
-    # the edges of the code-4 window move P[2] alone
+    # every edge of the code-4 window moves P by four, so every enable turns
     model = [period.selected for period in pointer.periods()[-10:]]
     for before, after in zip(model, model[1:]):
         assert all(one != other for one, other in zip(before, after))

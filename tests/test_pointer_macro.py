@@ -173,8 +173,8 @@ def set_height(record, height):
 
 
 @pytest.mark.parametrize("change, problem", [
-    (lambda record: record["bbox"].__setitem__(2, 72.005), "over 72.0 x 28.0"),
-    (lambda record: set_height(record, 28.005), "over 72.0 x 28.0"),
+    (lambda record: record["bbox"].__setitem__(2, 84.005), "over 84.0 x 28.0"),
+    (lambda record: set_height(record, 28.005), "over 84.0 x 28.0"),
     (lambda record: set_rect(record, "EN3", [7, 0.005, 7.28, 1]), "EN3 .* is not on the die edge"),
     (lambda record: set_rect(record, "C1", [9.6, 3.995, 9.88, 4.995]), "C1 .* is not on the die edge"),
     (lambda record: set_rect(record, "EN3", [7, -0.005, 7.28, 1]), "EN3 .* leaves the die"),
@@ -196,7 +196,7 @@ def test_contract_broken(tmp_path, change, problem):
 
 
 @pytest.mark.parametrize("change", [
-    lambda record: record["bbox"].__setitem__(2, 72.0),
+    lambda record: record["bbox"].__setitem__(2, 84.0),
     lambda record: set_height(record, 28.0),
     lambda record: set_rect(record, "VDDD", [2.38, 0, 2.86, 5]),
     lambda record: set_rect(record, "VDDD", [3.42, 0, 3.9, 5]),

@@ -6,16 +6,24 @@ from benches.probe import ProbeError, RegisterBit
 from siacell.pointer import Pointer
 
 SUPPLY = 1.2
-CELLS = """.subckt sky130_fd_sc_hd__dfrtp_2 CLK D RESET_B VGND VNB VPB VPWR Q
+CELLS = """.subckt sky130_fd_sc_hd__dfstp_4 CLK D SET_B VGND VNB VPB VPWR Q
+.ends
+.subckt sky130_fd_sc_hd__dfrtp_4 CLK D RESET_B VGND VNB VPB VPWR Q
 .ends
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 .ends
 """
+FLIP_FLOPS = """X_89_ CLK d0 RST_N VSS VSS VDDD VDDD hot_0 sky130_fd_sc_hd__dfstp_4
+X_90_ CLK d1 RST_N VSS VSS VDDD VDDD hot_1 sky130_fd_sc_hd__dfrtp_4
+X_91_ CLK d2 RST_N VSS VSS VDDD VDDD hot_2 sky130_fd_sc_hd__dfrtp_4
+X_92_ CLK d3 RST_N VSS VSS VDDD VDDD hot_3 sky130_fd_sc_hd__dfrtp_4
+X_93_ CLK d4 RST_N VSS VSS VDDD VDDD hot_4 sky130_fd_sc_hd__dfrtp_4
+X_94_ CLK d5 RST_N VSS VSS VDDD VDDD hot_5 sky130_fd_sc_hd__dfrtp_4
+X_95_ CLK d6 RST_N VSS VSS VDDD VDDD hot_6 sky130_fd_sc_hd__dfrtp_4
+X_96_ CLK d7 RST_N VSS VSS VDDD VDDD hot_7 sky130_fd_sc_hd__dfrtp_4
+"""
 LOGIC = """.subckt dac9_logic CLK RST_N VDDD VSS
-X_89_ CLK d0 RST_N VSS VSS VDDD VDDD p_n_0 sky130_fd_sc_hd__dfrtp_2
-X_90_ CLK d1 RST_N VSS VSS VDDD VDDD p_n_1 sky130_fd_sc_hd__dfrtp_2
-X_91_ CLK d2 RST_N VSS VSS VDDD VDDD p_n_2 sky130_fd_sc_hd__dfrtp_2
-X_2_ a VSS VSS VDDD VDDD y sky130_fd_sc_hd__inv_1
+""" + FLIP_FLOPS + """X_2_ a VSS VSS VDDD VDDD y sky130_fd_sc_hd__inv_1
 .ends dac9_logic
 """
 
@@ -29,26 +37,26 @@ def netlists(tmp_path):
 
 
 def test_register_bits_hold_the_inverted_position():
-    bits = [RegisterBit(f"p_n_{bit}", bit) for bit in range(3)]
+    bits = [RegisterBit(f"hot_{bit}", bit) for bit in range(8)]
     for position in range(8):
-        assert [bit.level(position, 8) for bit in bits] == [(7 - position) >> bit & 1 for bit in range(3)]
-    assert [bit.level(7, 8) for bit in bits] == [0, 0, 0]
+        assert [bit.level(position, 8) for bit in bits] == [int(bit == 7 - position) for bit in range(8)]
+    assert [bit.level(Pointer(8).position, 8) for bit in bits] == [1, 0, 0, 0, 0, 0, 0, 0]
 
 
 def test_register_bits_read_from_the_netlist(netlists):
     logic, library = netlists
-    assert probe.register_bits(logic, library) == [
-        RegisterBit("p_n_0", 0), RegisterBit("p_n_1", 1), RegisterBit("p_n_2", 2)]
+    assert probe.register_bits(logic, library) == [RegisterBit(f"hot_{bit}", bit) for bit in range(8)]
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("p_n_1 sky130", "p_reg_1 sky130", "which bit"),
-    ("p_n_1 sky130", "p_n_2 sky130", "hold bits"),
-    ("X_89_ CLK d0 RST_N VSS VSS VDDD VDDD p_n_0 sky130_fd_sc_hd__dfrtp_2\n"
-     "X_90_ CLK d1 RST_N VSS VSS VDDD VDDD p_n_1 sky130_fd_sc_hd__dfrtp_2\n"
-     "X_91_ CLK d2 RST_N VSS VSS VDDD VDDD p_n_2 sky130_fd_sc_hd__dfrtp_2\n",
-     "", "no flip-flops"),
-    ("sky130_fd_sc_hd__dfrtp_2\nX_90_", "sky130_fd_sc_hd__dfxbp_1\nX_90_", "not a flip-flop"),
+    ("hot_1 sky130", "hot_reg_1 sky130", "which bit"),
+    ("hot_1 sky130", "hot_2 sky130", "hold bits"),
+    (FLIP_FLOPS, "", "no flip-flops"),
+    ("X_96_ CLK d7 RST_N VSS VSS VDDD VDDD hot_7 sky130_fd_sc_hd__dfrtp_4\n", "", "hold bits"),
+    ("X_96_ CLK d7 RST_N VSS VSS VDDD VDDD hot_7 sky130_fd_sc_hd__dfrtp_4\n",
+     "X_96_ CLK d7 RST_N VSS VSS VDDD VDDD hot_7 sky130_fd_sc_hd__dfrtp_4\n"
+     "X_97_ CLK d8 RST_N VSS VSS VDDD VDDD hot_8 sky130_fd_sc_hd__dfrtp_4\n", "hold bits"),
+    ("sky130_fd_sc_hd__dfstp_4\nX_90_", "sky130_fd_sc_hd__dfxbp_1\nX_90_", "not a flip-flop"),
 ])
 def test_unreadable_register_fails(netlists, old, new, message):
     logic, library = netlists
@@ -68,7 +76,7 @@ def test_deck_adds_one_wrdata(netlists):
     bits = probe.register_bits(*netlists)
     lines = probe.deck(bits).splitlines()
     assert lines[-3].startswith(f"wrdata {probe.FILE} v(clk) ")
-    assert "v(xdut.xlogic.p_n_2)" in lines[-3].split()
+    assert "v(xdut.xlogic.hot_7)" in lines[-3].split()
     assert lines[-2:] == [".endc", ".end"]
     assert lines[1].startswith("* made by python3 -m benches.probe deck")
     assert lines[2:-3] == tran.deck().splitlines()[2:-2]
@@ -124,7 +132,7 @@ def test_pointer_that_follows_the_model(tmp_path, netlists, capsys):
 
 
 def test_stuck_register_bit_is_counted(tmp_path, netlists, capsys):
-    synthetic(tmp_path, stuck="p_n_1")
+    synthetic(tmp_path, stuck="hot_1")
     status, found = run(tmp_path, capsys)
     assert status == 0
     assert int(found["register_errors"]) > 0
@@ -165,7 +173,7 @@ def test_garbled_waveform_fails(tmp_path, netlists, capsys):
 def test_waveform_without_a_register_column_fails(tmp_path, netlists, capsys):
     synthetic(tmp_path)
     path = tmp_path / probe.FILE
-    path.write_text(path.read_text().replace("v(xdut.xlogic.p_n_0)", "v(x)", 1))
+    path.write_text(path.read_text().replace("v(xdut.xlogic.hot_0)", "v(x)", 1))
     assert probe.post(tmp_path, *netlists) == 2
     assert "lacks the columns" in capsys.readouterr().err
 
