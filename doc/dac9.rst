@@ -42,11 +42,13 @@ nfet_01v8_lvt of 0.42/0.15 um, because lvt pull-ups leak too much at 125 C
 (see "Outside the sign-off corners"). The clock reaches the eight cells
 through a root inverter and two branch inverters of four cells each, all lvt.
 
-The pointer (``rtl/dac9_pointer.v``, see the pointer reference) holds ~P in three
-``sky130_fd_sc_hd__dfrtp_2`` registers and decodes the eight enables
-combinationally from P and C, so the code is taken at the edge at which the
-cells switch. It is synthesised by Yosys to 60 ``sky130_fd_sc_hd`` cells, which
-the schematic instantiates from the kit's SPICE.
+The pointer (``rtl/dac9_pointer.v``, see the pointer reference) holds ~P
+one-hot in eight flip-flops (``sky130_fd_sc_hd__dfrtp_4`` and one
+``dfstp_4``) and decodes the eight enables combinationally from P and C, so
+the code is taken at the edge at which the cells switch. From C to an enable
+there are four gates, from CLK a flip-flop and two gates. It is synthesised
+by Yosys to 120 ``sky130_fd_sc_hd`` cells, which the schematic instantiates
+from the kit's SPICE.
 
 Ports
 -----
@@ -57,7 +59,8 @@ port     direction  description
 VDDA     supply     1.2 V for the current cells and the bias
 VDDD     supply     1.2 V for the pointer, the latches, the drivers and the clock
 VSS      ground     common ground and substrate
-CLK      input      update clock, rising edge, 100 MHz
+CLK      input      update clock, rising edge, 100 MHz; the figures are for
+                    an edge of 0.1 ns from 10 to 90 % at the pin
 RST_N    input      asynchronous reset, active low: pointer to 7, every cell to OUTN
 C0..C3   input      code 0 to 8, binary; 9 to 15 are taken as 8
 IREF     input      2.5 uA into the block
@@ -109,10 +112,10 @@ inputs                 C0 to C3, CLK and RST_N on met2 straight up from the macr
                        tree's input and to the row's reset line
 =====================  ====================================================================
 
-The block is 153.67 x 108.67 um (16,698 um2, ``dac9.area_um2`` of ``signoff
+The block is 153.67 x 111.39 um (17,116 um2, ``dac9.area_um2`` of ``signoff
 run signoff/dac9.toml``), against the specification's 20,000 um2. Every port
 is labelled on metal in the top cell. DRC (the kit's KLayout deck and Magic's
-full rules) and LVS (790 devices and 12 ports, no subcell left as a black
+full rules) and LVS (1,718 devices and 12 ports, no subcell left as a black
 box) are clean in the same run.
 
 Specification
@@ -122,46 +125,50 @@ The figures are from ``signoff run signoff/dac9.toml``: the ``tran`` bench on
 the extracted block (Magic's extraction with wiring capacitance, the
 configuration's default for ``dac9``) at the three sign-off corners and the
 ``mismatch`` bench on the extracted array, as the run leaves them in
-``build/signoff/dac9/spec/values.csv``. The schematic's figures are those of
-``signoff sim signoff/dac9.toml tran --schematic``. The tran bench loads each
+``build/signoff/dac9/spec/values.csv``. The tran bench loads each
 output with 2.5 kohm parallel 100 fF and changes C at the CLK edge, the hold
 limit of the block.
 
 ===============  ===================  ==========  ==========  ==========  ==================
 row              limit                tt          ss_hot      ff_cold     view
 ===============  ===================  ==========  ==========  ==========  ==================
-unit_current     8.5 to 11.5 uA       9.931       9.688       10.064      extracted block
-settling         4.0 ns at most       2.713       3.865       2.010       extracted block
-update_rate      0.5 LSB at most      0.0034      0.0221      0.0032      extracted block
-supply_current   120 uA at most       130.02      125.89      135.17      extracted block
+unit_current     8.5 to 11.5 uA       9.931       9.876       10.064      extracted block
+settling         4.0 ns at most       2.712       3.863       2.009       extracted block
+update_rate      0.5 LSB at most      0.0034      0.0066      0.0032      extracted block
+supply_current   120 uA at most       159.94      153.02      167.96      extracted block
 selection        0 periods            0           0           0           extracted block
+selection,       0 periods            0           0           0           extracted block
+registered C
+update_rate,     0.5 LSB at most      0.0034      0.0100      0.0033      extracted block
+registered C
 unit_mismatch    1.0 % at most        0.642                               extracted array,
                                                                           worst of 30
-area             20,000 um2 at most   16,698                              layout
-unit_current     8.5 to 11.5 uA       9.610       9.699       9.607       schematic
-settling         4.0 ns at most       1.376       1.862       1.112       schematic
-update_rate      0.5 LSB at most      0.0013      0.0024      0.0011      schematic
-supply_current   120 uA at most       95.75       95.15       97.53       schematic
+area             20,000 um2 at most   17,116                              layout
 ===============  ===================  ==========  ==========  ==========  ==================
 
 On the extracted block every row holds at the three corners except
 supply_current, which stays over the specification's 120 uA at every corner
-and is out of reach for this topology (see Supply current). On the
-schematic VDDD draws 17.54, 16.16 and 19.35 uA (22.68 to 25.05 uA with the
-first cell and pointer).
+(see Supply current). The schematic's
+figures have not been rerun with the one-hot pointer.
 
-unit_current is the lowest of the eight units. On the schematic the units
-differ only through the output voltage, by 0.2 nA; on the extracted block by
-1.6 nA at tt. The settling figure is the
-worse of the 0-to-8 and 8-to-0 steps (on the schematic at tt 1.376 ns rising and 1.218 ns
-falling).
+The figures hold for the CLK edge of the tran bench, 0.1 ns from 10 to 90 %
+at the pin. A slower edge lengthens settling at ss_hot, where it is 0.14 ns
+inside its row.
+
+unit_current is the lowest of the eight units; on the extracted block they
+differ by 1.6 nA at tt. The settling figure is the worse of the 0-to-8 and
+8-to-0 steps.
 
 The configuration adds rows of its own. ``selection_errors`` is binding: in
 every period of the tran sequence the eight switch states must agree with the
-pointer model, so a stopped or skipping pointer fails by name. On the
-schematic they agree at every corner (0 of 42 periods); on the extracted block
-they agree at tt and ff_cold and differ in 15 periods at ss_hot. The tran post
-script also fails the run on a difference. ``vdda_current`` and ``vddd_current`` are stretch rows with the
+pointer model, so a stopped or skipping pointer fails by name; they agree in
+all 42 periods at the three corners. The tran post script also fails the run
+on a difference. ``selection_errors_register`` and ``update_rate_register``
+are the same rows of the bench ``tran_register``, with C from registers (see
+Extracted block, Timing), and ``register_clk_to_c`` gives those registers'
+clock-to-C delay. ``selection_errors_cold`` and ``update_rate_cold`` are the
+tran rows at tt, 1.08 V and -40 C, where the block does not work (see
+Operating range). ``vdda_current`` and ``vddd_current`` are stretch rows with the
 two parts of ``supply_current`` (see Supply current), and ``unit_ua_0`` to
 ``unit_ua_7`` are stretch rows that list the eight unit currents of every
 Monte Carlo sample for the extracted shaping proof.
@@ -174,7 +181,7 @@ capacitance without resistance: the cells keep their own RC extraction in the
 cell bench, and an RC extraction of the whole block gave 55,583 resistors,
 43,489 of them on VDDA in the array, and its tran run at tt was stopped
 unfinished after 12 minutes, where the capacitance-only netlist ran the three
-corners side by side in 6.5 minutes). The pex check gives 1,699 fF of wiring.
+corners side by side in 6.5 minutes). The pex check gives 2,317 fF of wiring.
 The table groups the extracted capacitance of each net, ground and coupling
 together, from ``build/signoff/dac9/netlists/dac9.spice``.
 
@@ -183,51 +190,45 @@ nets                     C (fF)      note
 =======================  ==========  ==================================================
 D0 to D7                 217.1       18.6 (D4) to 37.4 (D0); 15.4 to 29.6 of each is the
                                      array's own drain lines and bars
-inside the pointer       397.0       the pex figure of ``dac9_logic``, 60 cells
+inside the pointer       1018.2      the pex figure of ``dac9_logic``, 120 cells
 inside the unit cells    151.6       eight cells, 19 fF each
-EN0 to EN7               82.2        6.2 to 15.5 fF each, macro pin to the cell
-RST_N                    64.0        the row's reset line, static in operation
+EN0 to EN7               105.6       7.3 to 23.1 fF each, from the last gate in the
+                                     macro to the cell
+RST_N                    70.1        the row's reset line, static in operation
 CLK0, CLK1               47.4        24.0 and 23.4 fF, from the tree to four cells each,
                                      with the cells' own CLK wiring (4 x 3.51 fF)
-C0 to C3                 60.7        driven from outside
+C0 to C3                 43.2        driven from outside, 1.6 (C3) to 15.6 fF
 OUTP, OUTN               25.9, 25.1  the met3 rails across the row
 VBP                      219.1       the array's gate line, static
 =======================  ==========  ==================================================
 
-**Supply.** VDDA draws 80.95, 80.59 and 82.02 uA at tt, ss_hot and ff_cold
-(78.2 uA on the schematic): the extracted array's units carry 9.93 uA at tt
-against 9.61 uA. VDDD draws 49.07, 45.30 and 53.15 uA. "Supply current" splits
-it by part.
+**Supply.** VDDA draws 80.95, 80.59 and 82.02 uA at tt, ss_hot and ff_cold:
+the extracted array's units carry 9.93 uA at tt. VDDD draws 79.00, 72.42 and
+85.94 uA. "Supply current" gives the parts.
 
-**Timing at ss_hot.** The pointer's registers take CLK at the pin and the
-cells take their enables at CLK0 and CLK1, 0.66 ns later at ss_hot through the
-tree (the cell bench's tree delay). Every period selects the model's cells at
-the three corners. With the pointer of the first layout (``dfstp_1``
-registers holding P, 52 cells) the enables came up to 10.9 ns after the edge
-at ss_hot and 15 of 42 periods were wrong. The attempts on that pointer:
+**Timing.** The pointer's registers take CLK at the pin and the cells take
+their enables at CLK0 and CLK1, 0.66 ns later at ss_hot through the tree (the
+cell bench's tree delay). An enable must settle before its cell's latch
+closes, from the CLK edge through a flip-flop and two gates and from a change
+of C through four gates. The tran bench changes C at the edge. The bench
+``tran_register`` (``benches/tran_register.py``) runs the same stimulus with
+C0 to C3 from four ``sky130_fd_sc_hd__dfxtp_1`` registers on the block's
+clock and CLK from a ``sky130_fd_sc_hd__clkbuf_16``, both on VDDD, as a
+modulator's quantiser drives the block. Its rows are binding:
 
-==========================================  ==========================  ==========================
-attempt                                     periods wrong at ss_hot     cost
-==========================================  ==========================  ==========================
-pointer macro of four rows, 69.92 x 16.32   22 of 42                    339 fF inside the pointer
-um (the first layout)
-seven rows, 44.16 x 24.48 um                15 of 42                    282 fF inside the pointer
-``dfstp_2`` registers                       0.2 ns less from clock to   more register area
-                                            Q (90 ns probe)
-a delay target for ABC (``abc -D``, 2500    the same netlist
-to 500 ps)
-logic cells of drive 2 only (``-dont_use    1 of 42 (a different,       VDDD 7.5 uA more at tt,
-\*_0 -dont_use \*_1``), 49 cells, 548 um2   code-change period)         8.3 uA more at ff_cold
-~P in ``dfrtp_2``, a shallow decode with    0 of 42 (as built)          8 cells more, 397 fF inside
-its last rotation and the next value in                                 the pointer, 10 uA less at
-modules of their own, 60 cells                                          ff_cold
-==========================================  ==========================  ==========================
+=================================  ==========  ==========  ==========
+figure                             tt          ss_hot      ff_cold
+=================================  ==========  ==========  ==========
+selection_errors_register          0           0           0
+update_rate_register, LSB          0.0034      0.0100      0.0033
+register_clk_to_c, ns              1.99        3.11        1.20
+=================================  ==========  ==========  ==========
 
-The first, the last but one and the last rows are ``signoff sim
-signoff/dac9.toml tran --corner tt,ss_hot,ff_cold`` on scratch copies of the
-project (the last one is ``signoff run signoff/dac9.toml``); the others used
-the probe deck. The pointer reference gives the variants of the redrawn
-pointer on its own bench.
+The figures are those of ``signoff run signoff/dac9.toml``. Every period of
+both benches selects the model's cells at the three corners, so C may change
+from the CLK edge (the tran bench) to at least 3.11 ns after it at ss_hot (a
+setup of 6.89 ns). The pointer bench on the schematic puts its latest enable
+3.42 ns after the edge at ss_hot with C at the edge (pointer reference).
 
 **Settling.** The full-scale step settles in 2.71, 3.87 and 2.01 ns at tt,
 ss_hot and ff_cold. At ss_hot it adds up as follows, with the parts from the
@@ -256,38 +257,39 @@ Code timing
 
 C is taken at the rising edge of CLK by the pointer registers and, through the
 decode, by the eight cell latches. C must be stable from its setup time before
-the edge until its hold time after it. The bench ``timing`` of
-``signoff/dac9_crossings.toml`` runs the stimulus of the tran bench (the
-paper's sequence, a mixed sequence and full-scale steps, 21 codes) with every
-change of C moved to ``code_delay`` ns after the edge before the one that
-takes it, and counts the periods whose switch states differ from the pointer
-model. A code_delay of d gives the old code a hold of d and the new code a
-setup of 10 - d ns. The times are measured at the pins, from the middle of the
-CLK edge to the start of the 100 ps ramp of C.
+the edge until its hold time after it. The bench ``timing``
+(``benches/timing.py``, listed in ``signoff/dac9.toml`` without a row) runs
+the stimulus of the tran bench (the paper's sequence, a mixed sequence and
+full-scale steps, 21 codes) on the extracted block with every change of C
+moved to ``code_delay`` ns after the edge before the one that takes it, and
+counts the periods whose switch states differ from the pointer model. A
+code_delay of d gives the old code a hold of d and the new code a setup of
+10 - d ns, from the middle of the CLK edge to the start of the 100 ps ramp of
+C at the pins.
 
 .. code-block:: sh
 
-   signoff sim signoff/dac9_crossings.toml timing -j 3 --out build/crossing/timing \
-       --corner tt,ss_hot,ff_cold --at code_delay=0,0.1,6,7,8,9
+   signoff sim signoff/dac9.toml timing --corner ss_hot --at code_delay=5,6,7
+   signoff sim signoff/dac9.toml timing --corner tt --at code_delay=5,7
 
-The table gives the shortest setup and hold of that run at which no period
-was wrong, in steps of 1 ns for the setup and 0.1 ns for the hold.
+=======  ==========  ========================  =========
+corner   setup of C  periods wrong at less     hold of C
+=======  ==========  ========================  =========
+tt       5 ns        14 of 21 at 3 ns          0 ns
+ss_hot   5 ns        14 of 21 at 4 ns,         0 ns
+                     19 of 21 at 3 ns
+ff_cold  8.80 ns     not measured              0 ns
+=======  ==========  ========================  =========
 
-=======  ==========  ===============  =========
-corner   setup of C  periods wrong    hold of C
-                     at 1 ns less
-=======  ==========  ===============  =========
-tt       3 ns        1 of 21 at 2 ns  0 ns
-ss_hot   4 ns        6 of 21 at 3 ns  0 ns
-ff_cold  2 ns        7 of 21 at 1 ns  0 ns
-=======  ==========  ===============  =========
-
-The setup time is set by the decode from C to the enables. A code from a
-register on the same clock is settled long before that. The hold time is zero
-because the cell latches close within the clock tree's two inverters and their
-own, well before the decode passes a change of C on. The tran bench changes C
-at the hold limit, at the edge itself, and fails when a cell other than the
-model's is on in any period.
+The setup at tt was not run at 4 ns, and at ff_cold only the registered
+bench's 1.20 ns after the edge was run. The ``dfxtp_1`` registers of
+``tran_register`` change C 1.99, 3.11 and 1.20 ns after the edge at tt,
+ss_hot and ff_cold, inside these setups, and every period of that bench
+selects the model's cells (``signoff run signoff/dac9.toml``). The hold is
+zero: the cell latches close within the clock tree's two inverters and their
+own, before the four gates from C pass a change on. The tran bench changes C
+at the edge itself and fails when a cell other than the model's is on in any
+period.
 
 Cells
 -----
@@ -570,7 +572,14 @@ at its VSG (0.70 V at tt) while a unit sees about 0.55 V across it.
 The table above is the schematic of the first cell and pointer (``dfstp_1``
 registers, 52 cells, a driver with clocked pull-ups).
 
-**Split on the extracted block.** The block's VDDD cannot be fed part by part
+**Split on the extracted block.** The split below is of the block with the
+binary pointer (~P in three ``dfrtp_2``, 60 cells), before the pointer was
+redrawn one-hot for the registered code (attempt 4 below); it has not been
+redone. The one-hot pointer raises VDDD at ff_cold from 53.15 to 85.94 uA: on
+its own bench (schematic, pointer reference) it draws 27.20 uA against
+11.35 uA, and its macro holds 1018 fF of wiring against 397 fF.
+
+The block's VDDD cannot be fed part by part
 once it is extracted flat, so the split at ff_cold (1.32 V, 100 MHz) adds up
 the parts' own benches and the block's wires, with I = n x C x V x f, n = 1 for
 a clock net and 0.5 for a net that rises in every other period. The cell
@@ -599,15 +608,16 @@ The parts add up to 1.04 of the tran figure. The in-macro part of each
 enable is counted twice (in the pointer's bench and in the block's EN nets),
 which accounts for most of the difference.
 
-The 120 uA leave 37.98 uA for VDDD beside the 82.02 uA of VDDA at ff_cold,
-and the parts hold 53.15 uA. Each part has a floor in this topology. A cell
+The 120 uA leave 37.98 uA for VDDD beside the 82.02 uA of VDDA at ff_cold;
+the parts held 53.15 uA with the binary pointer and hold 85.94 uA now. Each part has a floor in this topology. A cell
 must raise one switch gate of 6.79 fF a period (net charge table), 9.0 fC, so
 eight cells need 7.2 uA for the gates alone, and their drivers' own gates,
 junctions and wiring bring the event to about 21 fC. The clock must reach the
 six clocked gates of eight cells, and every enable toggles in every period at
-code 4. The pointer's registers and its last rotation stage switch in every
-period as well. Against those floors the remaining 15 uA is more than the
-wiring that is left to cut, so the row stays open with its three attempts.
+code 4. The pointer's registers and its select and next-value gates switch in
+every period as well, and a pointer fast enough for a registered code drives
+sixteen gate inputs from each register bit. Against those floors the row
+stays open with its four attempts.
 
 **Attempts.** Each row is the extracted block at ff_cold by ``signoff sim
 signoff/dac9.toml tran --corner tt,ss_hot,ff_cold`` (scratch copies, the last
@@ -630,9 +640,13 @@ spread to 1.0 um
 3: the redrawn pointer (~P in ``dfrtp_2``,     135.17        82.02         53.15         3.87
 shallow decode, last rotation and next value
 in modules of their own)
+4: ~P one-hot in eight ``dfrtp_4``, as built;  167.96        82.02         85.94         3.86
+3 selects other cells with C from a register
 =============================================  ============  ============  ============  ============
 
-Attempt 3 gives 130.02 and 125.89 uA at tt and ss_hot.
+Attempt 3 gives 130.02 and 125.89 uA at tt and ss_hot, attempt 4 159.94 and
+153.02 uA (``signoff run signoff/dac9.toml``). Attempt 3 is the lowest, but
+it fails ``selection_errors_register`` at ss_hot (10 of 42 periods).
 
 **Charge of the unit cell by net.** ``benches/net_charge.py`` gives the
 capacitance of named nets of a cell extracted by Magic and the charge C x VDD
@@ -719,18 +733,53 @@ fault", gives the bench and its runs.
 Outside the sign-off corners
 ----------------------------
 
+**Operating range.** The pointer's ``sky130_fd_sc_hd`` cells pull up through
+pfet_01v8_hvt, which is near its threshold at 1.08 V and -40 C. On the
+extracted block the tran bench (C at the edge) gives, by ``signoff sim
+signoff/dac9.toml tran --corner tt --at vdd=V --at temp=T``:
+
+=======  =======  ========  ===============  ==========  =========
+process  VDD (V)  temp (C)  periods wrong    settling    update
+                            (of 42)          (ns)        error (LSB)
+=======  =======  ========  ===============  ==========  =========
+tt       1.08     27        0                3.45        0.0045
+tt       1.08     -20       30               void        void
+tt       1.08     -40       33               void        void
+tt       1.14     -40       0                3.31        0.0120
+tt       1.20     -40       0                2.86        0.0033
+=======  =======  ========  ===============  ==========  =========
+
+The post script stops on wrong periods, so their settling and update error
+are void; the -40 C, 1.08 V line is ``signoff run signoff/dac9.toml``.
+
+At tt, 1.08 V and -40 C (``selection_errors_cold`` and ``update_rate_cold``,
+open) the register's outputs rise over about 5 ns into their load, and a
+register bit and the next value together take more than a period, so the
+pointer loses its place.
+
+With typical transistors the block therefore needs either a supply of 1.14 V
+or more at -40 C, or a temperature above -20 C at 1.08 V; between those runs
+the boundary has not been narrowed. At ss and sf with 1.08 V and -40 C the
+pointer stops as well (below).
+
 The crossings of the operating range that CI does not run are corners of
 ``signoff/dac9_crossings.toml``, which includes the locked limits, and run
-through ``signoff sim``. The commands and tables are in "dac9 crossings and
-margins", sections "Commands" and "tran at every corner". Two crossings break
-a row of the specification, and every other crossing holds the rows of the
-tran bench.
+through ``signoff sim`` on the schematic. The commands and tables are in "dac9
+crossings and margins", sections "Commands" and "tran at every corner"; they
+are of the schematic with the earlier, binary pointers, and have not been
+rerun. On the extracted block with the one-hot pointer fs_cold (fs, 1.08 V,
+-40 C) holds every tran row: 0 of 42 periods wrong, update error 0.014 LSB,
+settling 3.41 ns, 148.26 uA (``signoff sim CONFIG tran --corner fs_cold``,
+CONFIG being a copy of ``signoff/dac9_crossings.toml`` that gives ``dac9``
+and ``dac9_logic`` their layouts). The other crossings have not been run on
+the extracted block. On the schematic two crossings broke a row of the
+specification:
 
 =======  ========================  ==========================================================
 corner   result                    cause
 =======  ========================  ==========================================================
-ss_cold  35 of 42 periods select   the pointer's ``sky130_fd_sc_hd__dfstp_1`` registers never
-         other cells               leave reset at 100 MHz, and the decode takes up to 9.9 ns
+ss_cold  35 of 42 periods select   the pointer's registers do not work at 100 MHz, and the
+         other cells               decode takes up to 9.9 ns
 sf_cold  OUTP does not settle      as at ss_cold
 =======  ========================  ==========================================================
 
@@ -742,8 +791,8 @@ latches. The cells' own pfet_01v8 pull-ups are weak there too (3.3 uA at
 ss_cold and 1.5 uA at sf_cold for 0.42/0.15 um at full drive), and need sizing
 once the pointer runs at these crossings. Both are open in ``signoff/pending``.
 
-At ff, 1.08 V, 125 C and fs, 1.08 V, 125 C the block draws 104.75 and 106.00
-uA on the schematic. With lvt pull-ups of 0.42/0.35 um in the cells it drew
+At ff, 1.08 V, 125 C and fs, 1.08 V, 125 C the block with the first pointer
+drew 104.75 and 106.00 uA on the schematic. With lvt pull-ups of 0.42/0.35 um in the cells it drew
 137.07 and 148.86 uA there, nearly all of the excess being leakage of the
 pull-ups that were held off (0.480 uA each at ff_hot). A pfet_01v8 of 0.42/0.15
 um leaks 7.5 nA there, and the eight cells now leak 0.25 and 0.43 uA with the
@@ -751,3 +800,23 @@ clock stopped, less than the clock tree's lvt pfets (0.89 and 1.52 uA). At
 ff_hot and fs_hot the switches leave saturation (80.1 and 138.3 mV below
 VDSAT) while the sources keep at least 350 mV of margin, so the unit currents
 hold.
+
+Open items
+----------
+
+The rows of ``signoff/pending`` that bear on dac9, each with its figure and
+reason there:
+
+=====================================  ================================================
+row                                    state
+=====================================  ================================================
+``dac9:spec:supply_current``           159.94 to 167.96 uA against 120 uA; out of reach
+                                       in this topology with a pointer fast enough for
+                                       a registered code
+``dac9:spec:selection_errors_cold``,   tt, 1.08 V, -40 C: 33 of 42 periods select other
+``dac9:spec:update_rate_cold``         cells; out of reach with ``sky130_fd_sc_hd``
+``siacell:study:slow_cold_pointer``    ss and sf at 1.08 V, -40 C: the pointer stops
+``siacell:study:corner_crossings``     the crossings on the extracted block
+``siacell:proof:paper_sequence``       the co-simulation of the pointer with the cells
+``siacell:doc:datasheet``              the release's datasheet with the above
+=====================================  ================================================

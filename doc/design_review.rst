@@ -353,3 +353,10 @@ the plan's review numbers.
        reference).
      - The pointer bench in ``signoff/dac9_crossings.toml``; pending row
        ``siacell:study:slow_cold_pointer``.
+   * - 14
+     - With C from a register on the block's clock, the binary pointer's
+       decode missed the cells' latches at ss_hot, and at tt, 1.08 V, -40 C
+       even with C at the edge.
+     - high
+     - ~P is held one-hot; four gates lie from C to an enable.
+     - The registered and cold rows of ``signoff/dac9.toml``.

@@ -104,7 +104,12 @@ The runs of the code-timing bench are given in the dac9 datasheet, section
 tran at every corner
 --------------------
 
-The table gives the figures of the tran command. The unit current is the
+The table gives the figures of the tran command on the schematic, with the
+first pointer (``dfstp_1`` registers holding P), the cells of their time and
+no wiring; it has not been rerun with the redrawn cells or pointers. It is no
+guide to the extracted block, where tt at 1.08 V and -40 C selects other
+cells than the model (dac9 datasheet, section "Outside the sign-off
+corners"). The unit current is the
 least and the greatest of the eight units.
 
 ===============  =========  ==============  ======  ======  =====  =====  ======  ======

@@ -23,14 +23,19 @@ add a period of delay to the user's modulator loop. Reset sets P to 7, so the
 first code turns on cells from 0, and holds every enable low while RST_N is
 low.
 
-The register stores ~P (``p_n`` in the RTL) in three
-``sky130_fd_sc_hd__dfrtp_2`` flip-flops, whose reset to 0 gives P = 7.
+The register holds ~P one-hot (``hot`` in the RTL): eight flip-flops, of
+which bit m is set when ~P = m. Bit 0 is a ``sky130_fd_sc_hd__dfstp_4`` and
+bits 1 to 7 are ``sky130_fd_sc_hd__dfrtp_4``, so reset gives ~P = 0, P = 7.
+One-hot, the register reaches the enables through two gates, where a binary
+register would need a decode of two more.
 
 =======  =========  =====================================================
 port     direction  description
 =======  =========  =====================================================
 clk      input      update clock, rising edge
-rst_n    input      asynchronous reset, active low: P = 7, every enable low
+rst_n    input      asynchronous reset, active low: P = 7; the enables
+                    show the selection of the present code from P = 7,
+                    which the cells, held in reset by RST_N, ignore
 c[3:0]   input      code 0 to 8, binary
 en[7:0]  output     enables for the coming period, one a cell
 =======  =========  =====================================================
@@ -38,50 +43,57 @@ en[7:0]  output     enables for the coming period, one a cell
 Decode
 ~~~~~~
 
-Since mod8(k - P - 1) = mod8(k + ~P), cell k is on when bit mod8(k + ~P) of the
-thermometer of the code is set. The enables are that thermometer rotated by
-~P, one bit of ~P at a time.
+Since mod8(k - P - 1) = mod8(k + ~P), cell k is on when level[mod8(k + ~P)]
+is set, with level[j] = c > j. With the register one-hot this is an AND-OR of
+eight products hot[m] level[mod8(k + m)]. The decode has four stages, each a
+module of the RTL that Yosys maps on its own, one cell a function:
 
-======  ==============  ============================================================
-stage   select          function
-======  ==============  ============================================================
-level   none            level[j] = RST_N and (c > j)
-half    ~P[0]           half[k] is level[mod8(k + 1)] while ~P[0] is set, else
-                        level[k]
-near_n  ~P[1]           near_n[k] is not half[mod8(k + 2)] while ~P[1] is set, else
-                        not half[k]
-last    ~P[2] and P[2]  EN[k] is not near_n[mod8(k + 4)] while ~P[2] is set, else not
-                        near_n[k], one ``a22oi_1`` an enable in the module
-                        ``dac9_pointer_swap``
-======  ==============  ============================================================
+=====  ==========================  ===================  =========================================
+stage  module                      cells                function
+=====  ==========================  ===================  =========================================
+1      ``dac9_pointer_code``       ``inv_2``,           C inverted, and the products ~(c1 c0),
+                                   ``nand2_1``,         ~(c2 (c1 + c0)), ~(c2 c1) and
+                                   ``nand3_1``,         ~(c2 c1 c0)
+                                   ``o21ai_1``
+2      ``dac9_pointer_level``      ``inv_2``,           level[j] = c[2:0] > j for j < 7, and
+                                   ``nand2_2``,         level[7] = C[3]
+                                   ``nand3_2``
+3      ``dac9_pointer_select``     ``a22oi_2``,         for each cell, the seven products of
+                                   ``a21oi_2``          level[0] to level[6] in pairs, the
+                                                        seventh paired with level[7] alone
+4      ``dac9_pointer_enable``     ``nand4_2``          en[k], any of the four pairs of cell k
+=====  ==========================  ===================  =========================================
 
-At code 4 held P moves by four cells at every edge, so only P[2] changes and
-every enable turns. The level, half and near_n stages and the two lower bits
-of the register then hold, and the switching is limited to the P[2]
-flip-flop, the inverter that gives P[2] from ~P[2], one exclusive-or of the
-next value and the eight gates of the last stage with their enables. The last
-stage is a module of its own that ABC maps apart from the rest, and both
-polarities of its select are ports, so that each enable is one AND-OR-invert
-gate and P[2] reaches the enables through one gate (or the inverter and one
-gate).
+Stage 3 pairs level[7] with no bit of the register: exactly one bit is set,
+so the product that would take level[7] is level[7] itself, and a code of 8 or
+more turns every cell on through one gate. Each level drives eight
+``a22oi_2`` inputs, one for each cell, and each register bit eight more.
+From C to an enable there are four gates, from CLK a flip-flop and two gates.
+The gates are those with at most two pfets in series, because the
+``sky130_fd_sc_hd`` pull-ups are pfet_01v8_hvt, slowest where they have least
+overdrive.
 
 Next value
 ~~~~~~~~~~
 
-The register takes ~P(n+1) = mod8(~P - c). The module ``dac9_pointer_next``
-picks it from the four values mod8(v - c), v = 0 to 3, which the code gives
-alone, by ~P[1:0] (two ``mux4_2``), and inverts bit 2 when ~P[2] is set. The
-code settles while the flip-flops switch, so only one selection and one
-exclusive-or lie between the flip-flops and their inputs. With the subtraction
-mapped as a ripple of ``or3b_1``, ``maj3_1`` and two ``xnor2_1``, bit 2 of the
-extracted macro settled more than a period after the edge at ss_hot, and the
-register missed a step (variant d1 below).
+The register takes ~P(n+1) = mod8(~P - c): bit m takes hot[mod8(m + c)], an
+AND-OR of eight products hot[mod8(m + v)] step[v], with step[v] set for a code
+of v and step[0] for a code of 0 or of 8 and more. It has five stages after
+the inverters of stage 1:
 
-The flip-flops are of drive 2, because each bit drives the rotation or the
-last stage and its own next value. On six-row macros of the same netlist
-otherwise, the latest enable at ss_hot came 8.43 ns after the edge with
-``dfrtp_2`` against 9.58 ns with ``dfrtp_1`` (variant d2), at 21.55 against
-21.35 uA at ff_cold.
+=====  ==========================  ===================  =========================================
+stage  module                      cells                function
+=====  ==========================  ===================  =========================================
+2      ``dac9_pointer_step_n``     ``nand4_1``,         step_n[v] = ~(~C[3] and c[2:0] = v),
+                                   ``nand3_1``          v = 1 to 7; step_n[0] = ~(c[2:0] = 0)
+3      ``dac9_pointer_step``       ``inv_2``,           step[v], and step[0] = C[3] or
+                                   ``nand2_2``          c[2:0] = 0
+4      ``dac9_pointer_turn``       ``a22oi_1``          for each bit, the eight products in pairs
+5      ``dac9_pointer_enable``     ``nand4_2``          the next value of the bit
+=====  ==========================  ===================  =========================================
+
+A register that lost its bit, or held two, would stay so until RST_N: the
+next value rotates what the register holds. Nothing in the block corrects it.
 
 Codes above 8
 -------------
@@ -112,24 +124,26 @@ to 21, after a reset and 14 other codes, and compares the eight switch states
 of every period with this model. ``signoff run signoff/dac9.toml`` runs it on
 the extracted block (the layout of dac9 as Magic extracts it, with the placed
 and routed pointer macro), which is the extracted-block part of the proof.
-With the macro as built, ``signoff sim signoff/dac9.toml tran --corner
-ss_hot,ff_cold -j 1`` finds every period in agreement at both corners, the
-five of this table among them, where the former macro differed in 15 of 42
-periods at ss_hot (dac9 datasheet, section "Extracted block"). The co-simulation of the pointer with the cells is not built
-yet.
+With the macro as built, ``signoff run signoff/dac9.toml`` finds every
+period in agreement at tt, ss_hot and ff_cold, the five of this table among
+them, both in ``tran`` (C at the edge) and in ``tran_register`` (C from
+registers on the block's clock). The co-simulation of the pointer with the
+cells is not built yet.
 
 Synthesis
 ---------
 
 ``make logic`` runs ``flow/synth.tcl`` in Yosys, which maps the RTL to
-``sky130_fd_sc_hd`` with the typical Liberty (tt, 25 C, 1.80 V) and writes
-``build/dac9_logic/dac9_pointer.v``. The low-power-flow cells of the library
-are not used, and the flip-flops are mapped without ``dfrtp_1``. The two
-modules marked ``keep_hierarchy`` are mapped by ABC on their own; the mark is
-then removed and the netlist flattened, so that the written netlist is flat.
-The netlist has 60 cells of 478.0 um2: the three ``dfrtp_2`` flip-flops, the
-eight ``a22oi_1`` of the last stage, the next value with its two ``mux4_2``,
-and the level, half and near_n stages.
+``sky130_fd_sc_hd`` with the slow, cold, low-voltage Liberty of the kit (ss,
+-40 C, 1.28 V, the nearest to the 1.08 to 1.32 V at which the pointer runs)
+and writes ``build/dac9_logic/dac9_pointer.v``. The flip-flops are mapped to
+``dfrtp_4`` and ``dfstp_4`` only. Each stage module, marked
+``keep_hierarchy``, is mapped by ABC with only the cells of its row in the
+tables above (and an inverter, a buffer and a 2-input NAND, which ABC needs
+in every library and which the stages do not use); the mark is then removed
+and the netlist flattened. The netlist has 120 cells of 1197.4 um2: the eight
+flip-flops, 24 ``a22oi_2`` and 8 ``a21oi_2`` of the select, 32 ``a22oi_1`` of
+the next value, 16 ``nand4_2`` and the gates of the code.
 
 Macro
 -----
@@ -145,18 +159,18 @@ flow's DEF, database, netlist and log are kept in ``build/dac9_logic/flow``.
 The routing figures below are those of ``build/dac9_logic/flow/pointer.log``.
 
 ==========================  ==================================================
-die                         44.16 x 24.48 um (1081.0 um2), origin at the
+die                         80.96 x 27.20 um (2202.1 um2), origin at the
                             lower-left corner
-core                        seven rows of 84 ``unithd`` sites, 38.64 x 19.04
+core                        eight rows of 164 ``unithd`` sites, 75.44 x 21.76
                             um from (2.76, 2.72)
-cells                       60 logic cells of 478.0 um2, 65.0% of the core;
-                            9 ``tapvpwrvgnd_1`` and 63 fill cells
-routing                     met1 665 um, met2 534 um, met3 29 um, 478 vias,
-                            no violation
+cells                       120 logic cells of 1197.4 um2, 72.9% of the core;
+                            25 ``tapvpwrvgnd_1`` and 107 fill cells
+routing                     met1 1586 um, met2 1418 um, met3 512 um, 1222
+                            vias, no violation
 rails                       met1, 0.48 um, along the rows
 straps                      met2, 0.48 um, from the south to the north edge:
-                            VDDD at x = 5.52 and 27.60 um, VSS at x = 16.56
-                            and 38.64 um
+                            VDDD at x = 10.12 and 50.60 um, VSS at x = 30.36
+                            and 70.84 um
 ==========================  ==================================================
 
 Every port is a met2 pin of 0.28 x 1.0 um on the die edge, labelled with the
@@ -165,24 +179,23 @@ of each eighth of the width, so that they face the unit cells below. The
 straps lie midway between enables and reach the south edge, where the top
 level joins them. CLK is fixed on the met2 track nearest the middle of the
 north edge, and the pin placer places the others with at least two tracks
-between pins. The top level lands a via to met4 on the stubs of CLK and RST_N,
-and its met2 pad came 0.135 um from a code pin on the next track (met2.2 asks
-for 0.14 um).
+between pins, because the top level lands a via to met4 on the stubs of CLK
+and RST_N, whose met2 pad is wider than a pin.
 
 =======  ======  =============  ===========
 pin      edge    x centre (um)  layer
 =======  ======  =============  ===========
-EN0-7    south   2.99 + 5.52 k  met2
-C3       north   19.09          met2
-C2       north   20.01          met2
-C1       north   20.93          met2
-CLK      north   21.85          met2
-C0       north   26.45          met2
-RST_N    north   33.81          met2
+EN0-7    south   5.29 + 10.12 k met2
+C2       north   34.73          met2
+C1       north   35.65          met2
+C0       north   36.57          met2
+C3       north   38.41          met2
+CLK      north   40.25          met2
+RST_N    north   65.09          met2
 =======  ======  =============  ===========
 
 The netlist must stay that of the schematic, so the flow has no buffering,
-resizing, repair or clock-tree step. The three flip-flops take CLK directly
+resizing, repair or clock-tree step. The eight flip-flops take CLK directly
 from its pin. Decap cells are not used, because they contain transistors that
 the schematic lacks, and the fill cells (``fill_1`` to ``fill_8``) contain
 none. The supply nets are named VDDD and VSS, with VPWR and VPB joined to VDDD
@@ -193,7 +206,7 @@ above met3 and on a manifest whose pins leave the edges that the top level
 expects.
 
 ``signoff run signoff/dac9.toml --only drc,lvs`` passes for ``dac9_logic``:
-no violation in the KLayout deck or in Magic's full rules, and 524 devices and
+no violation in the KLayout deck or in Magic's full rules, and 1,452 devices and
 16 ports match.
 
 Pointer bench
@@ -207,7 +220,7 @@ enable drives 9 fF, about the wire to a unit cell and the cell's latch input
 (7.2 to 10.6 fF of wire in the extracted block). As in tran, C changes at the
 edge that ends the period before the one that takes it, so the enables after
 an edge follow both the register and the new code. The post script reads
-``pointer.txt`` and the register nets ``p_n_0`` to ``p_n_2`` of
+``pointer.txt`` and the register nets ``hot_0`` to ``hot_7`` of
 ``build/dac9_logic/dac9_logic.spice``. The bench is listed in
 ``signoff/dac9_crossings.toml``, whose ``dac9_logic`` has no layout, so it
 runs there on the schematic (``signoff sim signoff/dac9_crossings.toml pointer
@@ -233,52 +246,28 @@ out. The register is read because, at code 4 where every enable turns at every
 edge, a register four cells off gives the same enables as a pointer a period
 late.
 
-Variants
-~~~~~~~~
+Figures
+~~~~~~~
 
-The variants below were synthesised by ``flow/synth.tcl`` from their own RTL
-(d3 is the RTL as built) and measured with the pointer bench. The schematic
-columns are ``signoff sim CONFIG pointer --schematic --corner
-ff_cold,ss_hot,ss_cold,tt -j 1`` and the extracted columns ``signoff sim
-CONFIG pointer --corner ff_cold,ss_hot -j 1``, where CONFIG is a copy of
-``signoff/dac9_crossings.toml`` that lists the bench (deck
-``build/dac9/pointer.sp``, post ``python3 -m benches.pointer``) and points
-``dac9_logic`` at the variant's netlist and macro. The macros of b to d2 have
-six rows (44.16 x 21.76 um), those of a and d3 seven. Variant a was measured
-before the post script read the register, because its register holds P.
+``signoff sim signoff/dac9_crossings.toml pointer --schematic --corner
+tt,ss_hot,ff_cold -j 1`` on the schematic:
 
-=======  =================================  =====  =====  =======  =======  =========  =========
-variant  design                             cells  area   ff_cold  ss_hot   ff_cold    ss_hot
-                                                   (um2)  schem.   schem.   extracted  extracted
-                                                          (uA)     (ns)     (uA)       (ns)
-=======  =================================  =====  =====  =======  =======  =========  =========
-a        P in ``dfstp_1``, decode by        52     420.4  17.85    6.14     31.08      6 enables
-         comparison (the former pointer)                                               missed
-b        ~P in ``dfrtp_1``, the next value  52     405.4  16.08    5.56     28.90      9.80
-         of P[2] in a module of its own
-c        thermometer rotated by ~P[1:0],    62     488.0  12.59    5.06     22.96      register
-         last stage of eight 2:1                                                       errors
-         selections by ~P[2] in a module
-         of its own
-c2       c with the rotation by ~P[0] and   46     417.9  12.59    4.29     23.14      register
-         ~P[1] written as two stages                                                   errors
-d1       c2 with both polarities of the     48     390.4  11.81    3.99     21.56      register
-         select, one ``a22oi_1`` an                                                    errors
-         enable
-d2       d1 with the next value picked by   60     474.2  11.14    4.09     21.35      9.58
-         ~P[1:0] in a module of its own
-d3       d2 with ``dfrtp_2``, as built      60     478.0  11.35    3.88     20.78      8.39
-=======  =================================  =====  =====  =======  =======  =========  =========
+=================  ==========  ==========  ==========
+figure             tt          ss_hot      ff_cold
+=================  ==========  ==========  ==========
+vddd_current_ua    24.51       22.23       27.20
+register_errors    0           0           0
+late_edges         0           0           0
+enable_misses      0           0           0
+clk_to_en_ns       1.977       3.415       1.137
+=================  ==========  ==========  ==========
 
-The register errors of c, c2 and d1 on the extracted macro at ss_hot are 12
-of 20 edges, from the edge that takes code 1 after code 7 onwards. In d1 a copy of
-the deck that also writes the register's inputs shows bit 2 of the next value
-settling after the edge that takes it. At tt the built pointer
-draws 10.25 uA with 2.83 ns to the latest enable on the schematic, and 19.02
-uA with 5.28 ns extracted. At ss_cold no variant runs at 100 MHz: the register
-differs from the model after 12 to 14 of 20 edges (after 19 on the extracted
-d3), and variant a misses 70 enables. The cause is the cells' hvt pull-ups
-(dac9 datasheet, section "Outside the sign-off corners").
+Each edge moves two register bits and, at code 4, every enable; the register
+bits each drive sixteen gate inputs.
+
+The pointer's timing in the block, with the extracted macro driving the
+cells, is in the dac9 datasheet, sections "Code timing" and "Operating
+range".
 
 Tests
 -----
@@ -296,15 +285,16 @@ case                   requirement
 ``random_codes``       2,000 codes of seed 2024 match the model at every edge
 ``first_edge``         the enables latched at an edge are those of the code
                        present at that edge
-``reset``              every enable low 0.1 ns after RST_N falls in mid-period,
-                       and P back at 7 after a pulse with no clock edge
+``reset``              P back at 7 at once when RST_N falls in mid-period, the
+                       enables then those of the present code from P = 7, and
+                       P at 7 after a pulse with no clock edge
 ``codes_above_eight``  9 to 15 behave as 8, in the RTL and the model
 =====================  ===================================================
 
 A missing netlist, a wrong kit name and a failing or empty simulation each
-fail the test rather than skip it. The synthesis test requires exactly three
-flip-flops, all of the cell that the flip-flop bench holds, and only
-``sky130_fd_sc_hd`` cells. The shaping of the rotation is proved in the loop
+fail the test rather than skip it. The synthesis test requires exactly eight
+flip-flops, seven of the cell that the flip-flop bench holds and one
+``dfstp_4``, and only ``sky130_fd_sc_hd`` cells. The shaping of the rotation is proved in the loop
 described in the mismatch shaping document.
 
 ``tests/test_pointer_macro.py`` runs the post step of the macro on a small
