@@ -9,6 +9,8 @@ from pathlib import Path
 from benches import command, tran
 
 FILE = "register.txt"
+# the segments of the tran stimulus in which C changes; with C held, the registers add nothing
+SEGMENTS = [(name, codes) for name, codes in tran.SEGMENTS if name not in ("unit", "supply")]
 REGISTER = "sky130_fd_sc_hd__dfxtp_1"
 BUFFER = "sky130_fd_sc_hd__clkbuf_16"
 # D changes half a period before the edge at which the register takes it, a period before the block does
@@ -23,6 +25,10 @@ class RegisterError(ValueError):
     pass
 
 
+def periods():
+    return tran.schedule(SEGMENTS)
+
+
 def deck():
     sources = [
         "",
@@ -30,7 +36,7 @@ def deck():
         f"XCKB clk 0 0 vddd vddd clk_pin {BUFFER}",
         *(f"XREG{bit} clk_pin d{bit} 0 0 vddd vddd c{bit} {REGISTER}" for bit in range(4)),
     ]
-    return tran.deck(delay=D_DELAY, title=TITLE, bench="tran_register", sources=sources, code_net="d",
+    return tran.deck(periods(), delay=D_DELAY, title=TITLE, bench="tran_register", sources=sources, code_net="d",
                      clock_net="clk_pin", outputs=[f"wrdata {FILE} " + " ".join(COLUMNS[1:])])
 
 
@@ -68,15 +74,15 @@ def clock_to_code(wave, periods):
 
 def post(folder):
     folder = Path(folder)
-    periods = tran.schedule()
+    schedule = periods()
     wave = tran.Waveform(folder / "tran.txt")
     registers = tran.Waveform(folder / FILE, COLUMNS)
-    low, lsb = tran.levels(wave, periods)
-    wrong = tran.selection_errors(wave, periods)
-    print(f"clk_to_c_ns = {clock_to_code(registers, periods):.6g}")
+    low, lsb = tran.levels(wave, schedule)
+    wrong = tran.selection_errors(wave, schedule)
+    print(f"clk_to_c_ns = {clock_to_code(registers, schedule):.6g}")
     print(f"selection_errors = {len(wrong)}")
-    print(f"update_error_lsb = {tran.update_error(wave, periods, low, lsb):.6g}")
-    print(f"periods = {len(periods)}")
+    print(f"update_error_lsb = {tran.update_error(wave, schedule, low, lsb):.6g}")
+    print(f"periods = {len(schedule)}")
     if wrong:
         print(f"wrong periods: {' '.join(map(str, wrong))}")
     return 0

@@ -139,7 +139,7 @@ supply_current   120 uA at most       159.94      153.02      167.96      extrac
 selection        0 periods            0           0           0           extracted block
 selection,       0 periods            0           0           0           extracted block
 registered C
-update_rate,     0.5 LSB at most      0.0034      0.0100      0.0033      extracted block
+update_rate,     0.5 LSB at most      0.0034      0.0100      0.0032      extracted block
 registered C
 unit_mismatch    1.0 % at most        0.642                               extracted array,
                                                                           worst of 30
@@ -167,8 +167,11 @@ on a difference. ``selection_errors_register`` and ``update_rate_register``
 are the same rows of the bench ``tran_register``, with C from registers (see
 Extracted block, Timing), and ``register_clk_to_c`` gives those registers'
 clock-to-C delay. ``selection_errors_cold`` and ``update_rate_cold`` are the
-tran rows at tt, 1.08 V and -40 C, where the block does not work (see
-Operating range). ``vdda_current`` and ``vddd_current`` are stretch rows with the
+tran rows at tt, 1.08 V and -40 C, ``selection_errors_slow_room`` and
+``update_rate_slow_room`` at ss, 1.08 V and 27 C, and
+``selection_errors_slow_cold`` and ``update_rate_slow_cold`` at ss, 1.2 V and
+-40 C (ss with high resistors and capacitors, as ss_hot); the block does not
+work at any of the three (see Operating range). ``vdda_current`` and ``vddd_current`` are stretch rows with the
 two parts of ``supply_current`` (see Supply current), and ``unit_ua_0`` to
 ``unit_ua_7`` are stretch rows that list the eight unit currents of every
 Monte Carlo sample for the extracted shaping proof.
@@ -211,8 +214,9 @@ their enables at CLK0 and CLK1, 0.66 ns later at ss_hot through the tree (the
 cell bench's tree delay). An enable must settle before its cell's latch
 closes, from the CLK edge through a flip-flop and two gates and from a change
 of C through four gates. The tran bench changes C at the edge. The bench
-``tran_register`` (``benches/tran_register.py``) runs the same stimulus with
-C0 to C3 from four ``sky130_fd_sc_hd__dfxtp_1`` registers on the block's
+``tran_register`` (``benches/tran_register.py``) runs the 24 periods of the
+tran stimulus in which C changes (zero scale, the full-scale steps, the
+paper's sequence and the mixed sequence) with C0 to C3 from four ``sky130_fd_sc_hd__dfxtp_1`` registers on the block's
 clock and CLK from a ``sky130_fd_sc_hd__clkbuf_16``, both on VDDD, as a
 modulator's quantiser drives the block. Its rows are binding:
 
@@ -220,7 +224,7 @@ modulator's quantiser drives the block. Its rows are binding:
 figure                             tt          ss_hot      ff_cold
 =================================  ==========  ==========  ==========
 selection_errors_register          0           0           0
-update_rate_register, LSB          0.0034      0.0100      0.0033
+update_rate_register, LSB          0.0034      0.0100      0.0032
 register_clk_to_c, ns              1.99        3.11        1.20
 =================================  ==========  ==========  ==========
 
@@ -734,9 +738,11 @@ Outside the sign-off corners
 ----------------------------
 
 **Operating range.** The pointer's ``sky130_fd_sc_hd`` cells pull up through
-pfet_01v8_hvt, which is near its threshold at 1.08 V and -40 C. On the
-extracted block the tran bench (C at the edge) gives, by ``signoff sim
-signoff/dac9.toml tran --corner tt --at vdd=V --at temp=T``:
+pfet_01v8_hvt, which has little overdrive at low supply and low temperature,
+and less with slow transistors. On the extracted block the tran bench (C at
+the edge) gives, by ``signoff sim signoff/dac9.toml tran --corner CORNER --at
+vdd=V --at temp=T``, CORNER being tt, or ss_hot for ss (ss transistors with
+high resistors and capacitors):
 
 =======  =======  ========  ===============  ==========  =========
 process  VDD (V)  temp (C)  periods wrong    settling    update
@@ -747,20 +753,46 @@ tt       1.08     -20       30               void        void
 tt       1.08     -40       33               void        void
 tt       1.14     -40       0                3.31        0.0120
 tt       1.20     -40       0                2.86        0.0033
+ss       1.08     125       0                3.86        0.0066
+ss       1.08     100       0                3.99        0.0125
+ss       1.08     75        0                4.14        0.0195
+ss       1.08     50        28               void        void
+ss       1.08     27        30               void        void
+ss       1.20     27        0                3.36        0.0034
+ss       1.20     -10       0                3.50        0.0136
+ss       1.20     -25       28               void        void
+ss       1.20     -40       30               void        void
+ss       1.26     -40       0                3.15        0.0041
+ss       1.32     -40       0                2.81        0.0030
 =======  =======  ========  ===============  ==========  =========
 
 The post script stops on wrong periods, so their settling and update error
-are void; the -40 C, 1.08 V line is ``signoff run signoff/dac9.toml``.
+are void. Four lines are rows of ``signoff run signoff/dac9.toml``: ss at
+1.08 V and 125 C (ss_hot), tt at 1.08 V and -40 C (``selection_errors_cold``),
+ss at 1.08 V and 27 C (``selection_errors_slow_room``) and ss at 1.2 V and
+-40 C (``selection_errors_slow_cold``); the last three are open.
 
-At tt, 1.08 V and -40 C (``selection_errors_cold`` and ``update_rate_cold``,
-open) the register's outputs rise over about 5 ns into their load, and a
-register bit and the next value together take more than a period, so the
-pointer loses its place.
+With typical transistors the block needs a supply of 1.14 V or more at -40 C,
+or a temperature above -20 C at 1.08 V. With slow transistors it stops further
+inside the range: at 1.08 V it works from 75 C up and stops at 50 C and below,
+at 1.2 V it works from -10 C up and stops at -25 C and below, and at -40 C it
+needs 1.26 V or more. Between those runs the boundaries have not been
+narrowed. At ss, 1.08 V and 75 C every period selects the model's cells but
+the full-scale step settles in 4.14 ns, over the specification's 4.0 ns.
 
-With typical transistors the block therefore needs either a supply of 1.14 V
-or more at -40 C, or a temperature above -20 C at 1.08 V; between those runs
-the boundary has not been narrowed. At ss and sf with 1.08 V and -40 C the
-pointer stops as well (below).
+Where the block stops, the one-hot register takes a wrong value within the
+first codes and keeps it until RST_N, so every later period with a code from
+1 to 7 selects other cells. Its loop, from a flip-flop through the next
+value's two gates back to the flip-flops, must close within a period. On the
+extracted macro at ss, 1.08 V and 27 C the register's bits settle 6.0 to
+8.7 ns after the CLK edge and the next value up to 10.4 ns after it; at
+ss_hot they settle by 3.7 and 5.7 ns (the pointer bench, ``signoff sim
+CONFIG pointer --corner ss_hot --at temp=27``, CONFIG being a copy of
+``signoff/dac9_crossings.toml`` that gives ``dac9_logic`` its layout, its deck
+rerun in ngspice with the register and next-value nets added to ``wrdata``).
+The flip-flops of ``sky130_fd_sc_hd`` with an asynchronous reset take most of
+that time; no arrangement of them measured so far closes the loop there
+(``signoff/pending``).
 
 The crossings of the operating range that CI does not run are corners of
 ``signoff/dac9_crossings.toml``, which includes the locked limits, and run
@@ -807,16 +839,21 @@ Open items
 The rows of ``signoff/pending`` that bear on dac9, each with its figure and
 reason there:
 
-=====================================  ================================================
-row                                    state
-=====================================  ================================================
-``dac9:spec:supply_current``           159.94 to 167.96 uA against 120 uA; out of reach
-                                       in this topology with a pointer fast enough for
-                                       a registered code
-``dac9:spec:selection_errors_cold``,   tt, 1.08 V, -40 C: 33 of 42 periods select other
-``dac9:spec:update_rate_cold``         cells; out of reach with ``sky130_fd_sc_hd``
-``siacell:study:slow_cold_pointer``    ss and sf at 1.08 V, -40 C: the pointer stops
-``siacell:study:corner_crossings``     the crossings on the extracted block
-``siacell:proof:paper_sequence``       the co-simulation of the pointer with the cells
-``siacell:doc:datasheet``              the release's datasheet with the above
-=====================================  ================================================
+===========================================  ================================================
+row                                          state
+===========================================  ================================================
+``dac9:spec:supply_current``                 159.94 to 167.96 uA against 120 uA; out of reach
+                                             in this topology with a pointer fast enough for
+                                             a registered code
+``dac9:spec:selection_errors_cold``,         tt, 1.08 V, -40 C: 33 of 42 periods select other
+``dac9:spec:update_rate_cold``               cells; out of reach with ``sky130_fd_sc_hd``
+``dac9:spec:selection_errors_slow_room``,    ss, 1.08 V, 27 C: 30 of 42 periods select other
+``dac9:spec:update_rate_slow_room``          cells; out of reach with ``sky130_fd_sc_hd``
+                                             flip-flops
+``dac9:spec:selection_errors_slow_cold``,    ss, 1.2 V, -40 C: 30 of 42 periods; as above
+``dac9:spec:update_rate_slow_cold``
+``siacell:study:slow_cold_pointer``          where the pointer stops with slow transistors
+``siacell:study:corner_crossings``           the crossings on the extracted block
+``siacell:proof:paper_sequence``             the co-simulation of the pointer with the cells
+``siacell:doc:datasheet``                    the release's datasheet with the above
+===========================================  ================================================

@@ -360,3 +360,9 @@ the plan's review numbers.
      - high
      - ~P is held one-hot; four gates lie from C to an enable.
      - The registered and cold rows of ``signoff/dac9.toml``.
+   * - 15
+     - With slow transistors the pointer stops at 1.08 V, 27 C and at 1.2 V,
+       -40 C.
+     - high
+     - Out of reach with hd flip-flops; the rows stay open.
+     - The slow rows of ``signoff/dac9.toml``.

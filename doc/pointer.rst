@@ -95,6 +95,12 @@ stage  module                      cells                function
 A register that lost its bit, or held two, would stay so until RST_N: the
 next value rotates what the register holds. Nothing in the block corrects it.
 
+The register's loop, a flip-flop and the two gates of stages 4 and 5, must
+close within a period. With slow transistors it does not at 1.08 V and 50 C or
+below, nor at 1.2 V and -25 C or below, nor at tt, 1.08 V and -40 C, and the
+register then takes a wrong value (dac9 datasheet, section Outside the
+sign-off corners).
+
 Codes above 8
 -------------
 

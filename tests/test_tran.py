@@ -30,10 +30,10 @@ def vddd_current(time):
 
 
 def synthesise(path, levels=ideal, outputs=None, selections=None, rise=0.3, fall=0.3, gates=None,
-               vddd=SUPPLY, supply=vddd_current):
+               vddd=SUPPLY, supply=vddd_current, periods=None):
     """A tran.txt of an ideal DAC: OUTP steps at every edge and settles as a single pole; gates are
     the switch gate voltages of each period, supply the VDDD current as a function of ns."""
-    periods = tran.schedule()
+    periods = periods or tran.schedule()
     outputs = outputs or [period.code for period in periods]
     selections = selections or [period.selected for period in periods]
     gates = gates or [[0.0 if chosen else vddd for chosen in selected] for selected in selections]

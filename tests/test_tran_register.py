@@ -35,7 +35,7 @@ def test_deck():
     # each change half a period before the register's edge, 1.5 periods before the block's
     sources = [line for line in lines if CODE_SOURCE.match(line)]
     assert [line.split()[:3] for line in sources] == [[f"VC{bit}", f"d{bit}", "0"] for bit in range(4)]
-    periods = tran.schedule()
+    periods = tran_register.periods()
     codes = [0] + [period.code for period in periods]
     for bit, line in enumerate(sources):
         times = [float(word.rstrip("n")) for word in line[line.index("pwl(") + 4:-1].split()[::2]]
@@ -56,7 +56,7 @@ def ramps(time, changes, start):
 
 def first_change(after):
     """(period index, bit) of the first change of C at or after a period."""
-    periods = tran.schedule()
+    periods = tran_register.periods()
     for before, period in zip(periods[after - 1:], periods[after:]):
         if before.code != period.code:
             return period.index, next(bit for bit in range(4) if (before.code ^ period.code) >> bit & 1)
@@ -67,7 +67,7 @@ def registers(path, delays=None, missing=None, glitch=None, clock=True):
     delay of delays {period index: ns}; missing keeps a (period index, bit) at its old level and
     glitch moves it there and back."""
     delays = delays or {}
-    periods = tran.schedule()
+    periods = tran_register.periods()
     time = np.arange(round(tran.stop_time(periods) * RESOLUTION) + 1) / RESOLUTION
     rises = tran.FIRST_EDGE + BUFFER_DELAY + PERIOD * np.arange(round(tran.stop_time(periods) / PERIOD))
     pin = ramps(time, [(when + shift, level) for when in rises for shift, level in ((0, 1), (PERIOD / 2, 0))], 0)
@@ -93,13 +93,13 @@ def registers(path, delays=None, missing=None, glitch=None, clock=True):
 
 @pytest.mark.parametrize("first, second", [(0.6, 0.8), (0.8, 0.6)])
 def test_latest_clock_to_code(tmp_path, first, second):
-    early, late = first_change(10)[0], first_change(30)[0]
+    early, late = first_change(10)[0], first_change(16)[0]
     wave = registers(tmp_path, {early: first, late: second})
-    assert tran_register.clock_to_code(wave, tran.schedule()) == pytest.approx(0.8, abs=1e-6)
+    assert tran_register.clock_to_code(wave, tran_register.periods()) == pytest.approx(0.8, abs=1e-6)
 
 
 def test_clock_to_code_as_set(tmp_path):
-    assert tran_register.clock_to_code(registers(tmp_path), tran.schedule()) == pytest.approx(CLOCK_TO_C, abs=1e-6)
+    assert tran_register.clock_to_code(registers(tmp_path), tran_register.periods()) == pytest.approx(CLOCK_TO_C, abs=1e-6)
 
 
 def command(folder):
@@ -117,8 +117,8 @@ def test_bad_register_waveform_fails(tmp_path, kind, message):
     wave = registers(tmp_path, missing=change if kind == "missing" else None,
                      glitch=change if kind == "glitch" else None, clock=kind != "no clock")
     with pytest.raises(RegisterError, match=message):
-        tran_register.clock_to_code(wave, tran.schedule())
-    synthesise(tmp_path / "tran.txt")
+        tran_register.clock_to_code(wave, tran_register.periods())
+    synthesise(tmp_path / "tran.txt", periods=tran_register.periods())
     result = command(tmp_path)
     assert result.returncode == 2, result.stdout + result.stderr
     assert message in result.stderr
@@ -126,7 +126,7 @@ def test_bad_register_waveform_fails(tmp_path, kind, message):
 
 @pytest.mark.parametrize("kind, message", [("missing", "cannot read"), ("garbled", "unparsed")])
 def test_bad_register_file_fails(tmp_path, kind, message):
-    synthesise(tmp_path / "tran.txt")
+    synthesise(tmp_path / "tran.txt", periods=tran_register.periods())
     if kind == "garbled":
         registers(tmp_path)
         path = tmp_path / tran_register.FILE
@@ -146,10 +146,10 @@ def figures(text):
 
 @pytest.mark.parametrize("flipped, errors", [(False, "0"), (True, "1")])
 def test_post(tmp_path, capsys, flipped, errors):
-    selections = [list(period.selected) for period in tran.schedule()]
+    selections = [list(period.selected) for period in tran_register.periods()]
     if flipped:
         selections[20][3] = not selections[20][3]
-    synthesise(tmp_path / "tran.txt", selections=selections)
+    synthesise(tmp_path / "tran.txt", selections=selections, periods=tran_register.periods())
     registers(tmp_path)
     assert tran_register.post(tmp_path) == 0
     out = capsys.readouterr().out
@@ -158,3 +158,10 @@ def test_post(tmp_path, capsys, flipped, errors):
     assert float(found["update_error_lsb"]) == pytest.approx(0.0, abs=1e-6)
     assert float(found["clk_to_c_ns"]) == pytest.approx(CLOCK_TO_C, abs=1e-6)
     assert ("wrong periods: 20" in out.splitlines()) == flipped
+
+
+def test_schedule_keeps_the_segments_where_c_changes():
+    names = [name for name, _ in tran_register.SEGMENTS]
+    assert names == ["hold0", "rise", "fall", "paper", "mixed"]
+    assert len(tran_register.periods()) == 24
+    assert [period.code for period in tran_register.periods() if period.segment == "paper"] == [4, 3, 2, 2, 5]
