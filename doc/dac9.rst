@@ -800,11 +800,15 @@ through ``signoff sim`` on the schematic. The commands and tables are in "dac9
 crossings and margins", sections "Commands" and "tran at every corner"; they
 are of the schematic with the earlier, binary pointers, and have not been
 rerun. On the extracted block with the one-hot pointer fs_cold (fs, 1.08 V,
--40 C) holds every tran row: 0 of 42 periods wrong, update error 0.014 LSB,
-settling 3.41 ns, 148.26 uA (``signoff sim CONFIG tran --corner fs_cold``,
-CONFIG being a copy of ``signoff/dac9_crossings.toml`` that gives ``dac9``
-and ``dac9_logic`` their layouts). The other crossings have not been run on
-the extracted block. On the schematic two crossings broke a row of the
+-40 C) holds every tran row only with C changing at the CLK edge: 0 of 42
+periods wrong, update error 0.014 LSB, settling 3.41 ns, 148.26 uA
+(``signoff sim CONFIG tran --corner fs_cold``, CONFIG being a copy of
+``signoff/dac9_crossings.toml`` that gives ``dac9`` and ``dac9_logic`` their
+layouts). With C from ``sky130_fd_sc_hd__dfxtp_1`` registers on the block's
+clock at the block's supply, the stimulus of ``tran_register`` and the way a
+modulator drives the block, the pointer loses its place at fs_cold and the
+block selects other cells. The other crossings have not been run on the
+extracted block. On the schematic two crossings broke a row of the
 specification:
 
 =======  ========================  ==========================================================
