@@ -116,7 +116,13 @@ The block is 153.67 x 111.39 um (17,116 um2, ``dac9.area_um2`` of ``signoff
 run signoff/dac9.toml``), against the specification's 20,000 um2. Every port
 is labelled on metal in the top cell. DRC (the kit's KLayout deck and Magic's
 full rules) and LVS (1,718 devices and 12 ports, no subcell left as a black
-box) are clean in the same run.
+box) are clean in the same run. That KLayout deck is ``sky130A_mr.drc``, which
+has no poly.7 rule (diffusion 0.25 um past a gate). The kit's other KLayout deck,
+``sky130A.lydrc`` with its front-end rules on (``FEOL = true``), run with
+KLayout 0.30.8 on the block's GDS from ``make`` at this commit, finds no poly.7
+and one licon.12, over the decap of ``dac9_bias``. Its licon.12 test marks any
+diffusion under a gate that is 5.7 um across both ways; the decap's source and
+drain strips are 0.34 um wide, with 29 contacts each along their 10 um.
 
 Specification
 -------------

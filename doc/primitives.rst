@@ -268,21 +268,26 @@ next to its row.
 Strips and gates lie on a grid of 0.4 um, so that two met1 pads of 0.26 um
 (the width of Magic's via1 area) keep met1.2 between any two neighbouring
 columns. Neighbouring devices of a row share the strip between them where
-their terminal nets agree. Each device can be flipped, and the orientation of
-every column is chosen by dynamic programming for the fewest diffusion breaks;
-a break costs one empty column. Strips on a rail run straight to it in met1.
-Every other net with pins in more than one place, and every port, gets a met2
-track at one of the levels of a 0.48 um lattice that covers the cell from the
-VSS rail to the VDDD rail. Each pin (a strip or a gate contact) reaches its
-net's track through a vertical met1 bar and a via1. The levels are chosen by a
-search over the nets, fewest choices first, that keeps bars of different nets
-in one column 0.14 um apart and tracks on one level 0.14 um apart end to end.
-A net whose pins cannot all reach one level past the strips and contacts of
-other nets (two nets that cross between the rows, as the master latch's
-transmission gates do) takes two levels, joined through one of its own bars.
-The channel between the rows starts at 0.68 um (1.21 um where a column has two
-gate contacts) and grows, with levels above and below the rows, until the
-search succeeds within 3000 steps.
+their terminal nets agree. A shared strip is as high as the narrower of its
+two devices. The wider device's diffusion reaches 0.25 um past its gate over
+its whole width (poly.7): for a gate of 0.35 um that is 25 nm past the strip's
+centre, beside the narrower device's end cap, which keeps poly.4 from it. Two
+devices whose gates are too long for both are refused. Each device can be
+flipped, and the orientation of every column is chosen by dynamic programming
+for the fewest diffusion breaks; a break costs one empty column. Strips on a
+rail run straight to it in met1. Every other net with pins in more than one
+place, and every port, gets a met2 track at one of the levels of a 0.48 um
+lattice that covers the cell from the VSS rail to the VDDD rail. Each pin (a
+strip or a gate contact) reaches its net's track through a vertical met1 bar
+and a via1. The levels are chosen by a search over the nets, fewest choices
+first, that keeps bars of different nets in one column 0.14 um apart and
+tracks on one level 0.14 um apart end to end. A net whose pins cannot all
+reach one level past the strips and contacts of other nets (two nets that
+cross between the rows, as the master latch's transmission gates do) takes two
+levels, joined through one of its own bars. The channel between the rows
+starts at 0.68 um (1.21 um where a column has two gate contacts) and grows,
+with levels above and below the rows, until the search succeeds within 3000
+steps.
 
 Bars and tracks are drawn at the minimum width of their metal (0.14 um) and
 widen to 0.26 um only at their vias, and where two pads of one net come closer
@@ -341,22 +346,31 @@ schematic      the rendered subcircuit, kit devices with w= and l=   another lin
                                                                      off-grid sizes
 order          (pfet, nfet) pairs of device names                    a device of the wrong kind,
                                                                      named twice or not in the
-                                                                     subcircuit, an empty column
+                                                                     subcircuit, an empty column,
+                                                                     a device beside a narrower one
+                                                                     with gates too long for poly.7
+                                                                     and poly.4
 bodies         pfet bodies on VDDD, nfet bodies on VSS               any other body net
 gates          no gate on a rail                                     a tied gate
 =============  ====================================================  ==============================
 
 ``tests/test_logic_cell.py`` checks the netlist reader and its refusals, the
 sharing of strips and the breaks, the height of a strip between devices of
-unequal width in both orders, that every pin of every routed net has its
-via on a track piece and that bars and tracks of different nets keep their
-spacing (on a latch's crossed transmission gates, on ``dac9_cell`` and on the
-crossed cases), that crossed nets take a second level, that crossed inputs
-route only with a jog and are named when too few levels are allowed, and that
-too few levels are refused. It pins the wire cost (met1 bar heights and met2
-piece lengths) and the levels of the test cells, of ``dac9_cell`` (115500 nm,
-3 extra channel levels) and of ``dac9_clock`` (12890 nm, none). DRC, LVS and
-extraction of ``dac9_cell`` and ``dac9_clock`` are in the dac9 datasheet.
+unequal width in both orders, that the diffusion reaches 0.25 um past every
+gate along the row over the gate's width (on the two inverters and the latch's
+gates of the test, ``dac9_cell``, ``dac9_clock``, the crossed cases, and two
+inverters of 0.35 um lvt pfets of unequal width in both orders; the kit's
+KLayout deck that signoff runs, ``sky130A_mr.drc``, has no such rule), that
+gates too long beside a narrower device are refused, that every pin of every
+routed net has its via on a track piece and that bars and tracks of different
+nets keep their spacing (on a latch's crossed transmission gates, on
+``dac9_cell`` and on the crossed cases), that crossed nets take a second
+level, that crossed inputs route only with a jog and are named when too few
+levels are allowed, and that too few levels are refused. It pins the wire cost
+(met1 bar heights and met2 piece lengths) and the levels of the test cells, of
+``dac9_cell`` (115500 nm, 3 extra channel levels) and of ``dac9_clock`` (12890
+nm, none). DRC, LVS and extraction of ``dac9_cell`` and ``dac9_clock`` are in
+the dac9 datasheet.
 
 dac9_array
 ----------

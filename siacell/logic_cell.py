@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from .magic import NM_GRID, Cell, ParameterError, Rect, nm
 from .primitives import CONTACT, ENDCAP, VIA, GuardRing, HEAD_GAP, HEAD_POLY, LI_END
 from .primitives import VIA_M1_END as VIA_END
-from .tech import DEVICES
+from .tech import DEVICES, RULES
 
 HALF_PITCH = 400        # strip to gate centres, so that two 260 nm bars keep met1 spacing
 BAR = 260               # met1 pad, as wide as magic's via1 area
@@ -17,6 +17,8 @@ TRACK_PITCH = 480       # met2 tracks; opposing bar ends at one column stay 140 
 M1_SPACE = 140          # m1.2
 M2_SPACE = 140          # m2.2
 STRIP_INSET = 60        # licon.5c
+SOURCE_DRAIN = round(RULES["poly.7"] * 1000)
+POLY_DIFF = round(RULES["poly.4"] * 1000)
 CHANNEL_MIN = 1210      # n diff to p diff: two heads of 330 nm and poly.2
 CHANNEL_SHARED = 680    # the same, with one contact a column: poly licon to both diffs
 NWELL_DIFF = 180        # difftap.8
@@ -225,6 +227,20 @@ class LogicCell:
             for column, entry in self.rows[side].items():
                 if entry == rail:
                     raise ParameterError(f"the {side} row has a strip on {rail}")
+        # a diff reaching past a strip's centre beside a narrower device keeps poly.4 from its gate
+        for side in "pn":
+            for column, entry in self.rows[side].items():
+                after = self.rows[side].get(column + 2)
+                if not (column % 2 and isinstance(after, tuple)):
+                    continue
+                first, second = entry[0], after[0]
+                for wide, narrow, reach, edge in (
+                        (first, second, self.diff_reach(first)[1], self.gate_edges(second)[0]),
+                        (second, first, self.diff_reach(second)[0], self.gate_edges(first)[1])):
+                    space = 2 * HALF_PITCH - reach - edge
+                    if wide.w > narrow.w and space < POLY_DIFF:
+                        raise ParameterError(f"{wide.name} beside the narrower {narrow.name}: their gates are too "
+                                             f"long for poly.7 past one and poly.4 to the other ({space} nm)")
 
     # geometry of the rows
     def x(self, column):
@@ -238,6 +254,18 @@ class LogicCell:
         heights = [self.width(side, column + step) for step in (-1, 1)]
         heights = [height for height in heights if height]
         return min(heights)
+
+    @staticmethod
+    def gate_edges(device):
+        """Left and right gate edges from the gate's column centre, nm."""
+        left = device.l // 2 // NM_GRID * NM_GRID
+        return left, device.l - left
+
+    def diff_reach(self, device):
+        """Diff of a device from its gate's column centre, left and right: to the strips'
+        centres, or further where the gate is so long that a narrower neighbour's strip would
+        leave less than poly.7 past the gate (a 0.35 um pfet beside a narrower one)."""
+        return tuple(max(HALF_PITCH, edge + SOURCE_DRAIN) for edge in self.gate_edges(device))
 
     def layout(self, channel_levels, above_levels, below_levels):
         self.wp = max(device.w for device in self.devices if device.polarity == "p")
@@ -535,7 +563,8 @@ class LogicCell:
                 if column % 2:
                     device = entry[0]
                     y1, y2 = (self.yp, self.yp + device.w) if side == "p" else (self.yn - device.w, self.yn)
-                    paint(diff, Rect(xc - HALF_PITCH, y1, xc + HALF_PITCH, y2))
+                    before, after = self.diff_reach(device)
+                    paint(diff, Rect(xc - before, y1, xc + after, y2))
                     continue
                 height = self.strip_height(side, column)
                 y1, y2 = (self.yp, self.yp + height) if side == "p" else (self.yn - height, self.yn)
@@ -551,7 +580,7 @@ class LogicCell:
                     continue
                 device = entry[0]
                 xc = self.x(column)
-                gl = xc - device.l // 2 // NM_GRID * NM_GRID
+                gl = xc - self.gate_edges(device)[0]
                 y1, y2 = (self.yp, self.yp + device.w) if side == "p" else (self.yn - device.w, self.yn)
                 fet = DEVICES[device.model]["magic"]
                 paint(fet, Rect(gl, y1, gl + device.l, y2))
@@ -565,7 +594,7 @@ class LogicCell:
             sides = "pn" if side == "both" else side
             for row in sides:
                 device = self.rows[row][column][0]
-                gl = xc - device.l // 2 // NM_GRID * NM_GRID
+                gl = xc - self.gate_edges(device)[0]
                 if row == "p":
                     paint("poly", Rect(gl, pc.y1 - HEAD_POLY, gl + device.l, self.yp))
                 else:

@@ -5,7 +5,8 @@ import pytest
 
 from siacell import dac9, gallery
 from siacell.logic_cell import M1_SPACE, LogicCell, _gap, read_netlist
-from siacell.magic import ParameterError
+from siacell.magic import ParameterError, Rect
+from siacell.tech import DEVICES, RULES
 from siacell.spice import ROOT, templates
 
 INVERTERS = """* two inverters
@@ -289,3 +290,86 @@ def test_logic_case_without_its_subcircuit():
     params = dict(CROSSED["crossed_nand2"][1])
     with pytest.raises(ParameterError, match="no subcircuit other in the schematic"):
         gallery.logic_case("other", params)
+
+
+# poly.7, for which sky130A_mr.drc, the kit deck that signoff runs, has no rule: diff past each
+# gate along the row, over the gate's whole width
+FETS = {device["magic"] for device in DEVICES.values()}
+DIFFS = {"pdiff", "ndiff", "pdc", "ndc"}
+
+
+def short_source_drain(shapes, rule=round(RULES["poly.7"] * 1000)):
+    """(gate, side) of every gate with less than rule of diff past it on that side."""
+    gates = [rect for layer, rect in shapes if layer in FETS]
+    diffs = [rect for layer, rect in shapes if layer in DIFFS]
+    if not gates or not diffs:
+        raise ValueError("no gate or no diff among the shapes")
+
+    def inside(x, y, rects):
+        return any(r.x1 < x < r.x2 and r.y1 < y < r.y2 for r in rects)
+
+    def covered(area):
+        xs = sorted({area.x1, area.x2, *(v for r in gates + diffs for v in (r.x1, r.x2) if area.x1 < v < area.x2)})
+        ys = sorted({area.y1, area.y2, *(v for r in gates + diffs for v in (r.y1, r.y2) if area.y1 < v < area.y2)})
+        return all(inside(x, y, diffs) and not inside(x, y, gates)
+                   for x in ((a + b) / 2 for a, b in zip(xs, xs[1:]))
+                   for y in ((a + b) / 2 for a, b in zip(ys, ys[1:])))
+
+    return [(gate, side) for gate in gates
+            for side, area in (("left", Rect(gate.x1 - rule, gate.y1, gate.x1, gate.y2)),
+                               ("right", Rect(gate.x2, gate.y1, gate.x2 + rule, gate.y2)))
+            if not covered(area)]
+
+
+# a 1.68 um pfet of 0.35 um beside one of 0.84 um, the wide diff stopping at the shared strip's centre
+STEP = [("pdiff", Rect(-200, 0, 800, 1680)), ("pdiff", Rect(800, 0, 1800, 840)),
+        ("pfetlvt", Rect(225, 0, 575, 1680)), ("pfetlvt", Rect(1025, 0, 1375, 840))]
+
+
+def mirrored(shapes):
+    return [(layer, Rect(-rect.x2, rect.y1, -rect.x1, rect.y2)) for layer, rect in shapes]
+
+
+@pytest.mark.parametrize("shapes, short", [
+    (STEP, [(Rect(225, 0, 575, 1680), "right")]),
+    (mirrored(STEP), [(Rect(-575, 0, -225, 1680), "left")]),
+    ([*STEP, ("pdiff", Rect(800, 840, 825, 1680))], []),
+    ([*STEP, ("pdiff", Rect(800, 840, 820, 1680))], [(Rect(225, 0, 575, 1680), "right")]),
+    (mirrored([*STEP, ("pdiff", Rect(800, 840, 825, 1680))]), []),
+    # a neighbour's gate within the rule is no diff
+    ([("ndiff", Rect(0, 0, 1100, 420)), ("nfetlvt", Rect(300, 0, 450, 420)),
+      ("nfetlvt", Rect(695, 0, 845, 420))], [(Rect(300, 0, 450, 420), "right"), (Rect(695, 0, 845, 420), "left")]),
+])
+def test_short_source_drain_finds(shapes, short):
+    assert short_source_drain(shapes) == short
+
+
+@pytest.mark.parametrize("shapes", [[], [("pdiff", Rect(0, 0, 800, 420))], [("pfetlvt", Rect(0, 0, 350, 420))]])
+def test_short_source_drain_without_gates_or_diff(shapes):
+    with pytest.raises(ValueError, match="no gate or no diff"):
+        short_source_drain(shapes)
+
+
+# two inverters with lvt pfets of 0.35 um, 0.84 um and 0.42 um wide
+UNEQUAL_LVT = """.subckt unequal_lvt A Y Z VDDD VSS
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP1 Y A VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+XN2 Z Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XP2 Z Y VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+.ends unequal_lvt
+"""
+CELLS["unequal_lvt"] = lambda: LogicCell("unequal_lvt", UNEQUAL_LVT, [("P1", "N1"), ("P2", "N2")])
+CELLS["unequal_lvt_swapped"] = lambda: LogicCell("unequal_lvt", UNEQUAL_LVT, [("P2", "N2"), ("P1", "N1")])
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_diff_past_every_gate(name):
+    assert short_source_drain(fitted(name)[0].draw().cell.shapes) == []
+
+
+@pytest.mark.parametrize("order", [[("P1", "N1"), ("P2", "N2")], [("P2", "N2"), ("P1", "N1")]])
+def test_long_gates_beside_a_narrower_device(order):
+    # 0.475 um leaves poly.4 exactly; 0.48 um leaves 70 nm
+    LogicCell("unequal_lvt", UNEQUAL_LVT.replace("l=0.35", "l=0.475"), order)
+    with pytest.raises(ParameterError, match=r"P1 beside the narrower P2: .* \(70 nm\)"):
+        LogicCell("unequal_lvt", UNEQUAL_LVT.replace("l=0.35", "l=0.48"), order)
