@@ -364,7 +364,7 @@ CELLS["unequal_lvt_swapped"] = lambda: LogicCell("unequal_lvt", UNEQUAL_LVT, [("
 
 @pytest.mark.parametrize("name", list(CELLS))
 def test_diff_past_every_gate(name):
-    assert short_source_drain(fitted(name)[0].draw().cell.shapes) == []
+    assert short_source_drain(CELLS[name]().draw().cell.shapes) == []
 
 
 @pytest.mark.parametrize("order", [[("P1", "N1"), ("P2", "N2")], [("P2", "N2"), ("P1", "N1")]])
